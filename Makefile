@@ -1,0 +1,29 @@
+# Giadu build and checks
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := sp_rx sp_tx noise_rx p1db_tx power function trim
+
+.PHONY: all benches test check signoff clean
+
+all: benches
+
+# Every bench once at the typical corner, with its printed figures
+benches:
+	@set -e; for bench in $(BENCHES); do \
+		signoff sim signoff/giadu.toml $$bench --corner tt; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

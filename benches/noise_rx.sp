@@ -1,0 +1,19 @@
+Giadu receive noise figure at 24 GHz
+.include drive.inc
+Vdir dirsrc 0 0
+
+* NOISELESS PORTS, source noise added at 290 K by the reduction
+Vns srcant 0 dc 0 ac 1
+Rns srcant ant 50 noisy=0
+Rnl trx 0 50 noisy=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+noise v(trx) vns lin 1 24e9 24e9
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,27 @@
+Giadu transmit output compression, five 3 ns transients at 24 GHz
+.include drive.inc
+Vdir dirsrc 0 {vdd}
+
+* SOURCE AT TRX, LOAD AT ANT
+.param pin_dbm=-40
+Vsrc src 0 dc 0 sin(0 {sqrt(8*50*1e-3*10**(pin_dbm/10))} 24e9)
+Rsrc src trx 50
+Rload ant 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let level = 0
+foreach pin -40 -16 -12 -8 -3
+  alterparam pin_dbm = $pin
+  reset
+  tran 0.5p 3n 0 0.5p
+  let tx2_vce = v(xdut.a)
+  let tx2_ib = @q.xdut.xcore.xtx2.xq1.qnpn13g2[ib] + @q.xdut.xcore.xtx2.xq2.qnpn13g2[ib] + @q.xdut.xcore.xtx2.xq3.qnpn13g2[ib]
+  let rx1_vbe = v(xdut.xcore.xrx1.base) - v(xdut.e1)
+  let level = level + 1
+  wrdata p1db_{$&level}.txt v(src) v(ant) tx2_vce tx2_ib rx1_vbe
+end
+.endc
+.end

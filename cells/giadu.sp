@@ -1,0 +1,12 @@
+.include giadu_core.sp
+.include coil.sp
+
+.subckt giadu ANT TRX DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS
+Xcore ANT TRX A M B E1 DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS giadu_core
+
+* COILS, outside the core
+XLA A VDD coil l=296p
+XLM M VDD coil l=170p
+XLB B VDD coil l=329p
+XLE E1 VSS coil l=60p
+.ends giadu

@@ -1,0 +1,258 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from giadu.sparam import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
+
+# DECK CONVENTION
+# TRX is driven from a 50 ohm source and ANT is loaded by 50 ohm. Each drive
+# level is one 3 ns transient written to its own file, p1db_1.txt to p1db_5.txt,
+# in any order of level:
+#
+#     .param pin_dbm=-35
+#     Vsrc src 0 dc 0 sin(0 {sqrt(8*50*1e-3*10**(pin_dbm/10))} 24e9)
+#     Rsrc src trx 50
+#     Rload ant 0 50
+#     .control
+#     set num_threads=1
+#     set wr_singlescale
+#     set wr_vecnames
+#     tran 0.5p 3n 0 0.5p
+#     wrdata p1db_1.txt v(src) v(ant) tx2_vce tx2_ib rx1_vbe
+#     alterparam pin_dbm=-19
+#     reset
+#     tran 0.5p 3n 0 0.5p
+#     wrdata p1db_2.txt v(src) v(ant) tx2_vce tx2_ib rx1_vbe
+#     ...
+#     .endc
+#
+# The available input power is read from the fundamental of v(src), so the
+# levels are not passed on. The last three columns are optional vectors made
+# with let: TX2's collector-emitter voltage, the current into TX2's base (in A)
+# and RX1's base-emitter voltage.
+
+TONE_HZ = 24e9
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+STOP_S = 3e-9
+LEVELS = 5
+
+# Only the last 24 periods (1 ns) are analysed. The first 2 ns let the coupling
+# caps and bias lines take up each drive level, and a whole number of periods
+# puts DC and every harmonic exactly on other bins.
+PERIODS = 24
+SAMPLES_PER_PERIOD = 64
+RAW_SAMPLES_PER_PERIOD = 16       # largest raw step is a period over this
+
+LEVEL_COLUMNS = ("v(src)", "v(ant)")
+WAVEFORM_FIGURES = {             # column: figure, extreme, scale
+    "tx2_vce": ("tx2_vce_peak_v", "max", 1.0),
+    "tx2_ib": ("tx2_ib_min_ua", "min", 1e6),
+    "rx1_vbe": ("rx1_vbe_peak_v", "max", 1.0),
+}
+
+
+@dataclass
+class CompressionPoint:
+    input_dbm: float
+    output_dbm: float
+    gain_db: float
+
+
+# WAVEFORMS
+
+def analysed_span(time, frequency=TONE_HZ, periods=PERIODS):
+    time = np.asarray(time, float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("a record needs at least two time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards in the record")
+
+    end = time[-1]
+    start = end - periods / frequency
+    if start < time[0]:
+        raise MeasurementError(
+            f"record of {(end - time[0]) * 1e9:.3f} ns is shorter than {periods} periods at {frequency / 1e9:g} GHz")
+
+    covered = np.concatenate((time[time < start][-1:], time[time >= start]))
+    step = np.max(np.diff(covered))
+    if step > 1 / (frequency * RAW_SAMPLES_PER_PERIOD):
+        raise MeasurementError(f"a time step of {step * 1e12:.2f} ps is too coarse, set the transient's largest step")
+    return start, end
+
+
+def uniform_record(time, values, frequency=TONE_HZ, periods=PERIODS):
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if values.shape != time.shape:
+        raise MeasurementError("time and values differ in length")
+    start, end = analysed_span(time, frequency, periods)
+
+    # ngspice repeats a time point at some breakpoints
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, values = time[keep], values[keep]
+
+    first = max(int(np.searchsorted(time, start)) - 2, 0)
+    spline = CubicSpline(time[first:], values[first:])
+    grid = start + np.arange(periods * SAMPLES_PER_PERIOD) / (frequency * SAMPLES_PER_PERIOD)
+    return grid, spline(grid)
+
+
+def fundamental(time, values, frequency=TONE_HZ, periods=PERIODS):
+    """Peak phasor X of the tone, so that the record holds Re(X exp(j w t)), over the last periods."""
+    grid, samples = uniform_record(time, values, frequency, periods)
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def source_tone(time, values, frequency=TONE_HZ, periods=PERIODS):
+    """Fundamental of the source EMF, which must be a clean tone at the given frequency."""
+    grid, samples = uniform_record(time, values, frequency, periods)
+    phasor = 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+    if abs(phasor) ** 2 / 2 < 0.99 * np.var(samples):
+        raise MeasurementError(f"v(src) is not a clean tone at {frequency / 1e9:g} GHz")
+    return phasor
+
+
+def span_values(time, values, frequency=TONE_HZ, periods=PERIODS):
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if values.shape != time.shape:
+        raise MeasurementError("time and values differ in length")
+    start, end = analysed_span(time, frequency, periods)
+    return values[(time >= start) & (time <= end)]
+
+
+def span_peak(time, values, frequency=TONE_HZ, periods=PERIODS):
+    return float(np.max(span_values(time, values, frequency, periods)))
+
+
+def span_least(time, values, frequency=TONE_HZ, periods=PERIODS):
+    return float(np.min(span_values(time, values, frequency, periods)))
+
+
+# POWER AND COMPRESSION
+
+def power_dbm(watts):
+    if not watts > 0:
+        raise MeasurementError("a tone of zero amplitude has no power in dBm")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def available_dbm(source_amplitude, source_ohms=SOURCE_OHMS):
+    return power_dbm(abs(source_amplitude) ** 2 / (8 * source_ohms))
+
+
+def load_dbm(load_amplitude, load_ohms=LOAD_OHMS):
+    return power_dbm(abs(load_amplitude) ** 2 / (2 * load_ohms))
+
+
+def compression_point(input_dbm, output_dbm):
+    """1 dB compression point from (input, output) levels in dBm, in any order."""
+    input_dbm = np.asarray(input_dbm, float)
+    output_dbm = np.asarray(output_dbm, float)
+    if input_dbm.shape != output_dbm.shape or input_dbm.ndim != 1 or input_dbm.size < 3:
+        raise MeasurementError("compression needs at least three (input, output) pairs")
+    if not np.all(np.isfinite(input_dbm)) or not np.all(np.isfinite(output_dbm)):
+        raise MeasurementError("a level is not finite")
+
+    order = np.argsort(input_dbm)
+    level_in, level_out = input_dbm[order], output_dbm[order]
+    if np.any(np.diff(level_in) < 0.01):
+        raise MeasurementError("two levels have the same input power")
+
+    gain = level_out - level_in
+    small_signal = gain[0]
+    compression = small_signal - gain
+    crossed = np.flatnonzero(compression >= 1.0)
+    if crossed.size == 0:
+        if np.all(compression[1:] <= 0):
+            raise MeasurementError("the gain expands and never compresses")
+        raise MeasurementError(
+            f"the gain has dropped by only {compression.max():.2f} dB at {level_in[-1]:.2f} dBm input")
+    k = crossed[0]
+
+    # Interpolate the amplitude gain linearly in input power between the two
+    # levels around the crossing, which is exact for third-order compression.
+    ratio = 10 ** (-compression / 20)
+    power = 10 ** (level_in / 10)
+    target = 10 ** (-1 / 20)
+    crossing = power[k - 1] + (ratio[k - 1] - target) * (power[k] - power[k - 1]) / (ratio[k - 1] - ratio[k])
+    input_p1db = 10 * math.log10(crossing)
+    return CompressionPoint(input_p1db, input_p1db + small_signal - 1, small_signal)
+
+
+# LEVEL FILES
+
+def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S):
+    names, data = read_wrdata(path)
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: first column is {names[0]}, expected time")
+    columns = names[1:]
+    unknown = [name for name in columns if name not in LEVEL_COLUMNS and name not in WAVEFORM_FIGURES]
+    if unknown or len(set(columns)) != len(columns) or not all(name in columns for name in LEVEL_COLUMNS):
+        raise MeasurementError(
+            f"{path}: columns {' '.join(columns)}, expected {' '.join(LEVEL_COLUMNS)} "
+            f"and any of {' '.join(WAVEFORM_FIGURES)}")
+
+    time = data[:, 0]
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise MeasurementError(f"{path}: record ends at {time[-1] * 1e9:.4f} ns, not {stop * 1e9:g} ns")
+    traces = {name: data[:, index] for index, name in enumerate(names)}
+
+    try:
+        level = {
+            "input_dbm": available_dbm(source_tone(time, traces["v(src)"], frequency, periods)),
+            "output_dbm": load_dbm(fundamental(time, traces["v(ant)"], frequency, periods)),
+        }
+        for name in WAVEFORM_FIGURES:
+            if name in traces:
+                level[name] = span_values(time, traces[name], frequency, periods)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return level
+
+
+def level_figures(levels):
+    point = compression_point([level["input_dbm"] for level in levels], [level["output_dbm"] for level in levels])
+    result = {"op1db_dbm": point.output_dbm}
+
+    for name, (figure, extreme, scale) in WAVEFORM_FIGURES.items():
+        present = [name in level for level in levels]
+        if not any(present):
+            continue
+        if not all(present):
+            raise MeasurementError(f"{name} is in some level files and not in others")
+        pick = np.max if extreme == "max" else np.min
+        result[figure] = scale * float(pick([pick(level[name]) for level in levels]))
+    return point, result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="giadu.compress", description="output P1dB of a p1db bench run")
+    parser.add_argument("--levels", type=int, default=LEVELS, help="number of level files p1db_K.txt")
+    parser.add_argument("--freq", type=float, default=TONE_HZ, help="tone frequency in Hz")
+    parser.add_argument("--periods", type=int, default=PERIODS, help="periods analysed at the end of a record")
+    parser.add_argument("--stop", type=float, default=STOP_S, help="transient stop time in s")
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    def measure():
+        folder = run_folder(args.folder)
+        levels = [read_level(folder / f"p1db_{k}.txt", args.freq, args.periods, args.stop)
+                  for k in range(1, args.levels + 1)]
+        for k, level in enumerate(levels, start=1):
+            print(f"level {k}: input {level['input_dbm']:.3f} dBm, output {level['output_dbm']:.3f} dBm",
+                  file=sys.stderr)
+        point, result = level_figures(levels)
+        print(f"small-signal gain {point.gain_db:.3f} dB, input P1dB {point.input_dbm:.3f} dBm", file=sys.stderr)
+        return format_figures(result)
+
+    return run_cli("giadu.compress", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,238 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+# DECK CONVENTION
+# Port 1 is ANT and port 2 is TRX. Each port is driven through its own 50 ohm
+# resistor, and the deck sweeps once with each port excited:
+#
+#     .param e1=1 e2=0
+#     Vpant srcant 0 dc 0 ac {e1}
+#     Rpant srcant ant 50
+#     Vptrx srctrx 0 dc 0 ac {e2}
+#     Rptrx srctrx trx 50
+#     .control
+#     set num_threads=1
+#     set wr_singlescale
+#     set wr_vecnames
+#     ac lin 119 1e9 60e9
+#     wrdata sp_ant.txt v(ant) i(vpant) v(trx) i(vptrx)
+#     alterparam e1=0
+#     alterparam e2=1
+#     reset
+#     ac lin 119 1e9 60e9
+#     wrdata sp_trx.txt v(ant) i(vpant) v(trx) i(vptrx)
+#     .endc
+#
+# ngspice counts a source's current from its + node through the source, so the
+# current into the network at a port is -i(vpk). The sweep must span 1 to 60 GHz
+# and hold 24 GHz as one of its points, because S is read there without
+# interpolation.
+
+Z0 = 50.0
+REPORT_HZ = 24e9
+BAND_HZ = (1e9, 60e9)
+PORTS = ("ant", "trx")
+SWEEP_FILES = ("sp_ant.txt", "sp_trx.txt")
+SWEEP_COLUMNS = ("v(ant)", "i(vpant)", "v(trx)", "i(vptrx)")
+FREQUENCY_TOLERANCE = 1e-7        # relative, for 24 GHz and the band edges
+
+# wrdata writes every value as d.ddde+dd. A number cut short loses its exponent or
+# one exponent digit, and is refused here rather than read as another value.
+NUMBER = re.compile(r"[-+]?\d+\.\d+e[-+]\d{2,3}|[-+]?(nan|inf)", re.IGNORECASE)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# WRDATA FILES
+
+def read_wrdata(path):
+    """Header names and data rows of a file from wrdata with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: last line is cut short")
+    names = [name.lower() for name in lines[0][1].split()]
+
+    rows = []
+    for number, line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields under a header of {len(names)}")
+        if not all(NUMBER.fullmatch(field) for field in fields):
+            raise MeasurementError(f"{path}:{number}: unreadable number in '{line.strip()}'")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+
+    data = np.array(rows)
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, col = bad[0]
+        raise MeasurementError(f"{path}:{lines[row + 1][0]}: {names[col]} is not a finite number")
+    return names, data
+
+
+def run_folder(argument):
+    folder = argument or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no run folder given and SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no such folder")
+    return folder
+
+
+def format_figures(figures, digits=4):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    return "\n".join(f"{name} = {value:.{digits}f}" for name, value in figures.items())
+
+
+def run_cli(program, measure):
+    """Print the figures that measure() returns, or only an error on stderr."""
+    try:
+        text = measure()
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+# REDUCTION
+
+def read_sweep(path):
+    names, data = read_wrdata(path)
+    expected = ["frequency"] + [name for name in SWEEP_COLUMNS for _ in range(2)]
+    if names != expected:
+        raise MeasurementError(f"{path}: columns {' '.join(names)}, expected {' '.join(expected)}")
+
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequency does not rise")
+    values = data[:, 1::2] + 1j * data[:, 2::2]
+    return frequency, values
+
+
+def port_waves(values, ports=PORTS):
+    """Incident and reflected power waves, one column a port, ports given in port order."""
+    offsets = {"ant": 0, "trx": 2}
+    incident = np.empty((values.shape[0], len(ports)), complex)
+    reflected = np.empty_like(incident)
+    for k, port in enumerate(ports):
+        voltage = values[:, offsets[port]]
+        current = -values[:, offsets[port] + 1]
+        incident[:, k] = (voltage + Z0 * current) / (2 * math.sqrt(Z0))
+        reflected[:, k] = (voltage - Z0 * current) / (2 * math.sqrt(Z0))
+    return incident, reflected
+
+
+def reduce_sweeps(sweeps, ports=PORTS):
+    """Two-port network from two sweeps, each with a different port excited."""
+    if len(sweeps) != 2:
+        raise MeasurementError(f"{len(sweeps)} sweeps, a two-port needs 2")
+    frequency = sweeps[0][0]
+    for other, _ in sweeps[1:]:
+        if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=FREQUENCY_TOLERANCE, atol=0):
+            raise MeasurementError("the two sweeps have different frequency points")
+
+    waves = [port_waves(values, ports) for _, values in sweeps]
+    incident = np.stack([a for a, _ in waves], axis=-1)
+    reflected = np.stack([b for _, b in waves], axis=-1)
+
+    # Each excitation is one column of A and B
+    if np.any(np.linalg.cond(incident) > 1e6):
+        raise MeasurementError("the two sweeps do not excite independent ports")
+    s = reflected @ np.linalg.inv(incident)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
+
+
+# FIGURES
+
+def at_frequency(network, frequency=REPORT_HZ):
+    hits = np.flatnonzero(np.isclose(network.f, frequency, rtol=FREQUENCY_TOLERANCE, atol=0))
+    if hits.size != 1:
+        raise MeasurementError(f"the sweep has no point at {frequency / 1e9:g} GHz")
+    return network.s[hits[0]]
+
+
+def stability(network, band=BAND_HZ):
+    """Rollett K and Edwards-Sinsky mu at every sweep point inside the band."""
+    f = network.f
+    low, high = band
+    if f[0] > low * (1 + FREQUENCY_TOLERANCE) or f[-1] < high * (1 - FREQUENCY_TOLERANCE):
+        raise MeasurementError(
+            f"the sweep covers {f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz, not {low / 1e9:g} to {high / 1e9:g} GHz")
+    inside = (f >= low * (1 - FREQUENCY_TOLERANCE)) & (f <= high * (1 + FREQUENCY_TOLERANCE))
+
+    s = network.s[inside]
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    if np.any(np.abs(s12 * s21) == 0):
+        raise MeasurementError("K is undefined where S12*S21 is zero")
+    delta = s11 * s22 - s12 * s21
+    k = network.stability[inside]
+    mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+    return k, mu
+
+
+def db(value):
+    magnitude = abs(value)
+    if magnitude == 0:
+        raise MeasurementError("a zero S-parameter has no level in dB")
+    return 20 * math.log10(magnitude)
+
+
+def figures(network, mode):
+    s = at_frequency(network)
+    k, mu = stability(network)
+    s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
+    if mode == "rx":
+        result = {"gain_db": db(s21), "s11_db": db(s11), "s22_db": db(s22), "off_gain_db": db(s12)}
+    elif mode == "tx":
+        result = {"gain_db": db(s12), "input_rl_db": -db(s22), "off_gain_db": db(s21),
+                  "s11_db": db(s11), "s22_db": db(s22)}
+    else:
+        raise MeasurementError(f"unknown mode {mode}")
+    result["k_min"] = float(np.min(k))
+    result["mu_min"] = float(np.min(mu))
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="giadu.sparam", description="S-parameter figures of an sp bench run")
+    parser.add_argument("--mode", choices=("rx", "tx"), required=True)
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    def measure():
+        folder = run_folder(args.folder)
+        network = reduce_sweeps([read_sweep(folder / name) for name in SWEEP_FILES])
+        text = format_figures(figures(network, args.mode))
+        try:
+            network.write_touchstone(str(folder / f"sp_{args.mode}"))
+        except OSError as error:
+            raise MeasurementError(f"cannot write the Touchstone file ({error})") from None
+        return text
+
+    return run_cli("giadu.sparam", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,235 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import CASES, assert_failed, parse_figures, run_module, run_ngspice
+from giadu.compress import MeasurementError, compression_point, fundamental, span_least, span_peak
+
+TONE = 24e9
+OMEGA = 2 * math.pi * TONE
+STOP = 3e-9
+A1, A3 = 4.0, 29.0                                 # input 1 dB point at 0.02 V^2 of source EMF
+LEVELS = [-38.0, -22.0, -18.0, -14.0, -10.0]
+
+
+def cubic_op1db(a1=A1, a3=A3):
+    amplitude = math.sqrt(0.145 * a1 / a3)
+    return 10 * math.log10((a1 * amplitude * 10 ** (-1 / 20)) ** 2 / 100 / 1e-3)
+
+
+def time_grid(stop=STOP, largest=0.5e-12, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.4 * largest, largest, int(2 * stop / largest))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.concatenate((time[time < stop], [stop]))
+
+    # a repeated point, as at a breakpoint
+    return np.insert(time, len(time) // 2, time[len(time) // 2])
+
+
+def emf(level_dbm, time):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (level_dbm / 10)) * np.sin(OMEGA * time)
+
+
+def write_record(path, time, columns):
+    header = " " + " ".join(f"{name:<15}" for name in ["time", *columns])
+    np.savetxt(path, np.column_stack([time, *columns.values()]), fmt="% .8e", header=header, comments="")
+
+
+def write_levels(folder, levels, a1=A1, a3=A3, extra=None):
+    time = time_grid()
+    for k, level in enumerate(levels, start=1):
+        source = emf(level, time)
+        columns = {"v(src)": source, "v(ant)": a1 * source - a3 * source ** 3}
+        if extra:
+            columns.update(extra(level, time))
+        write_record(folder / f"p1db_{k}.txt", time, columns)
+    return folder
+
+
+# FUNDAMENTAL
+
+def test_fundamental_of_offset_sine_with_harmonics():
+    time = time_grid()
+    wave = (0.5 + 0.3 * np.cos(OMEGA * time + math.radians(40)) + 0.1 * np.cos(3 * OMEGA * time + 0.2)
+            + 0.05 * np.sin(2 * OMEGA * time))
+    wave[time < 1.9e-9] *= 3                      # outside the analysed span
+    assert fundamental(time, wave) == pytest.approx(0.3 * np.exp(1j * math.radians(40)), abs=1e-7)
+
+
+def test_fundamental_of_sine_source():
+    time = time_grid()
+    assert fundamental(time, 0.2 * np.sin(OMEGA * time)) == pytest.approx(-0.2j, abs=1e-8)
+
+
+def test_short_record_fails():
+    time = time_grid(stop=0.9e-9)
+    with pytest.raises(MeasurementError, match="shorter than 24 periods"):
+        fundamental(time, np.sin(OMEGA * time))
+
+
+def test_coarse_record_fails():
+    time = time_grid(largest=5e-12)
+    with pytest.raises(MeasurementError, match="too coarse"):
+        fundamental(time, np.sin(OMEGA * time))
+
+
+def test_span_extremes():
+    time = time_grid()
+    wave = 1 + 0.4 * np.sin(OMEGA * time)
+    wave[np.argmin(abs(time - 1e-9))] = 5          # a spike before the span
+    assert span_peak(time, wave) == pytest.approx(1.4, abs=1e-4)
+    assert span_least(time, wave) == pytest.approx(0.6, abs=1e-4)
+
+
+# COMPRESSION POINT
+
+def cubic_levels(levels, a1=A1, a3=A3):
+    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (np.array(levels) / 10))
+    output = a1 * amplitude - 0.75 * a3 * amplitude ** 3
+    return np.array(levels), 10 * np.log10(output ** 2 / 100 / 1e-3)
+
+
+def test_cubic_point():
+    point = compression_point(*cubic_levels(LEVELS))
+    assert point.output_dbm == pytest.approx(cubic_op1db(), abs=0.1)
+    assert point.input_dbm == pytest.approx(10 * math.log10(0.02 / 400 / 1e-3), abs=0.1)
+    assert point.gain_db == pytest.approx(20 * math.log10(2 * A1), abs=0.01)
+
+
+def test_level_order_does_not_matter():
+    levels, outputs = cubic_levels(LEVELS)
+    ascending = compression_point(levels, outputs)
+    shuffle = [3, 0, 4, 1, 2]
+    shuffled = compression_point(levels[shuffle], outputs[shuffle])
+    descending = compression_point(levels[::-1], outputs[::-1])
+    assert shuffled.output_dbm == ascending.output_dbm == descending.output_dbm
+
+
+def test_first_crossing_is_taken():
+    # Compression 0, 0.3, 0.8, 1.5 and 4.0 dB at 20 dB of gain. Between -15 and -10 dBm the
+    # amplitude gain falls from 10^-0.04 to 10^-0.075, which meets 10^-0.05 at 0.051724 mW.
+    levels = np.array([-30.0, -20.0, -15.0, -10.0, -5.0])
+    outputs = levels + 20 - np.array([0.0, 0.3, 0.8, 1.5, 4.0])
+    point = compression_point(levels, outputs)
+    assert point.input_dbm == pytest.approx(-12.8630, abs=1e-4)
+    assert point.output_dbm == pytest.approx(6.1370, abs=1e-4)
+
+
+def test_no_compression_raises():
+    with pytest.raises(MeasurementError, match="dropped by only"):
+        compression_point(*cubic_levels(LEVELS[:-2]))
+    with pytest.raises(MeasurementError):
+        compression_point(*cubic_levels(LEVELS, a3=0.0))
+
+
+def test_expansion_raises():
+    with pytest.raises(MeasurementError, match="expands"):
+        compression_point(*cubic_levels(LEVELS, a3=-29.0))
+
+
+def test_repeated_level_raises():
+    with pytest.raises(MeasurementError, match="same input"):
+        compression_point(*cubic_levels([-38.0, -22.0, -22.0, -14.0, -10.0]))
+
+
+# LEVEL FILES
+
+@pytest.mark.parametrize("levels", [LEVELS, [-18.0, -38.0, -10.0, -22.0, -14.0]])
+def test_cli_cubic(tmp_path, levels):
+    result = run_module("giadu.compress", write_levels(tmp_path, levels))
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout) == {"op1db_dbm": pytest.approx(cubic_op1db(), abs=0.1)}
+
+
+def waveforms(level, time):
+    swing = 10 ** (level / 20)
+    return {"tx2_vce": 1 + swing * np.sin(OMEGA * time),
+            "tx2_ib": 20e-6 + 1e-4 * swing * np.sin(OMEGA * time),
+            "rx1_vbe": 0.8 + 0.1 * swing * np.cos(OMEGA * time)}
+
+
+@pytest.mark.parametrize("levels", [LEVELS, LEVELS[::-1]])
+def test_cli_waveform_figures(tmp_path, levels):
+    result = run_module("giadu.compress", write_levels(tmp_path, levels, extra=waveforms))
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    swing = 10 ** (-10 / 20)
+    assert figures["tx2_vce_peak_v"] == pytest.approx(1 + swing, abs=1e-3)
+    assert figures["tx2_ib_min_ua"] == pytest.approx(20 - 100 * swing, abs=1e-2)
+    assert figures["rx1_vbe_peak_v"] == pytest.approx(0.8 + 0.1 * swing, abs=1e-3)
+
+
+def test_cli_expansion_fails(tmp_path):
+    assert_failed(run_module("giadu.compress", write_levels(tmp_path, LEVELS, a3=-29.0)))
+
+
+def test_cli_no_compression_fails(tmp_path):
+    assert_failed(run_module("giadu.compress", write_levels(tmp_path, LEVELS[:-1] + [-20.5])))
+
+
+def cut_at_time(text, stop):
+    lines = text.splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= stop]
+    return "\n".join(lines[:1] + kept) + "\n"
+
+
+EDITS = {
+    "record cut at 2.5 ns": (lambda text: cut_at_time(text, 2.5e-9), "record ends at 2.49"),
+    "last line cut": (lambda text: text.rstrip()[:-30] + "\n", "fields under a header"),
+    "exponent cut": (lambda text: text.rstrip()[:-1] + "\n", "unreadable"),
+    "no final newline": (lambda text: text.rstrip("\n"), "cut short"),
+    "garbled number": (lambda text: text.replace("e-01", "e-O1", 1), "unreadable"),
+    "nan": (lambda text: text.replace(text.splitlines()[2000].split()[2], "nan"), "not a finite"),
+    "missing column": (lambda text: "\n".join(" ".join(line.split()[:-1]) for line in text.splitlines()) + "\n",
+                       "columns"),
+    "unknown column": (lambda text: text.replace("v(ant)", "v(trx)", 1), "columns"),
+    "no data": (lambda text: text.splitlines()[0] + "\n", "no data"),
+}
+
+
+@pytest.mark.parametrize("case", EDITS)
+def test_cli_broken_level_fails(tmp_path, case):
+    edit, message = EDITS[case]
+    write_levels(tmp_path, LEVELS)
+    path = tmp_path / "p1db_3.txt"
+    text = path.read_text()
+    broken = edit(text)
+    assert broken != text
+    path.write_text(broken)
+    result = run_module("giadu.compress", tmp_path)
+    assert_failed(result)
+    assert message in result.stderr
+
+
+def test_cli_source_off_tone_fails(tmp_path):
+    write_levels(tmp_path, LEVELS)
+    time = time_grid()
+    source = 0.2 * np.sin(OMEGA * 25 / 24 * time)
+    write_record(tmp_path / "p1db_4.txt", time, {"v(src)": source, "v(ant)": A1 * source})
+    result = run_module("giadu.compress", tmp_path)
+    assert_failed(result)
+    assert "clean tone" in result.stderr
+
+
+def test_cli_missing_level_fails(tmp_path):
+    write_levels(tmp_path, LEVELS)
+    (tmp_path / "p1db_5.txt").unlink()
+    assert_failed(run_module("giadu.compress", tmp_path))
+
+
+def test_cli_waveform_in_some_levels_fails(tmp_path):
+    write_levels(tmp_path, LEVELS, extra=waveforms)
+    write_record(tmp_path / "p1db_2.txt", time_grid(), {"v(src)": emf(-22, time_grid()),
+                                                       "v(ant)": A1 * emf(-22, time_grid())})
+    assert_failed(run_module("giadu.compress", tmp_path))
+
+
+def test_ngspice_cubic(tmp_path):
+    shutil.copy(CASES / "compress_cubic.sp", tmp_path)
+    run_ngspice(tmp_path / "compress_cubic.sp", tmp_path)
+    result = run_module("giadu.compress", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout) == {"op1db_dbm": pytest.approx(cubic_op1db(), abs=0.1)}

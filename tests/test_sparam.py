@@ -1,0 +1,213 @@
+import cmath
+import math
+import shutil
+
+import numpy as np
+import pytest
+import skrf
+
+from conftest import CASES, assert_failed, parse_figures, run_module, run_ngspice
+from giadu.sparam import (SWEEP_FILES, MeasurementError, at_frequency, figures, read_sweep,
+                          reduce_sweeps, stability)
+
+NETWORKS = {
+    "pad6": "X1 ant trx pad6",
+    "tpad": "X1 ant trx tpad",
+    "tpad_flipped": "X1 trx ant tpad",
+    "active": "X1 ant trx active",
+}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folders = {}
+    for name, instance in NETWORKS.items():
+        folder = tmp_path_factory.mktemp(name)
+        shutil.copy(CASES / "sparam_bench.sp", folder)
+        (folder / "dut.sp").write_text(
+            f".include {CASES / 'sparam_networks.sp'}\n.subckt dut ant trx\n{instance}\n.ends dut\n")
+        run_ngspice(folder / "sparam_bench.sp", folder)
+        folders[name] = folder
+    return folders
+
+
+def network_of(folder, ports=("ant", "trx")):
+    return reduce_sweeps([read_sweep(folder / name) for name in SWEEP_FILES], ports)
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+# KNOWN NETWORKS
+
+def test_matched_pad(runs):
+    network = network_of(runs["pad6"])
+    s = at_frequency(network)
+    assert db(s[1, 0]) == pytest.approx(-6.0, abs=0.01)
+    assert db(s[0, 1]) == pytest.approx(-6.0, abs=0.01)
+    assert abs(s[0, 0]) < 0.01 and abs(s[1, 1]) < 0.01
+    k, mu = stability(network)
+    assert np.all(k > 1) and np.all(mu > 1)
+
+
+def test_asymmetric_pad_ports(runs):
+    # Ra = 30 at ANT, Rb = 10 at TRX, Rc = 200 shunt: Zin at ANT is 990/13 and at TRX 470/7
+    s11, s22, s21 = 17 / 82, 6 / 41, 25 / 41
+    s = at_frequency(network_of(runs["tpad"]))
+    np.testing.assert_allclose(s, [[s11, s21], [s21, s22]], atol=1e-6)
+
+    flipped = at_frequency(network_of(runs["tpad_flipped"]))
+    np.testing.assert_allclose(flipped, [[s22, s21], [s21, s11]], atol=1e-6)
+
+    swapped = at_frequency(network_of(runs["tpad"], ports=("trx", "ant")))
+    np.testing.assert_allclose(swapped, flipped, atol=1e-6)
+    assert abs(swapped[0, 0] - s[0, 0]) > 0.05
+
+
+def test_active_network(runs):
+    # alpha = -2 forward, beta = 0.1 reverse, then 45 degrees of matched line at TRX
+    turn = cmath.exp(-1j * math.pi / 4)
+    expected = np.array([[-1 / 6, turn / 12], [-5 / 3 * turn, 1j / 6]])
+    s = at_frequency(network_of(runs["active"]))
+    np.testing.assert_allclose(s, expected, atol=1e-6)
+
+
+def test_cli_figures(runs):
+    receive = run_module("giadu.sparam", "--mode", "rx", runs["active"])
+    assert receive.returncode == 0, receive.stderr
+    rx = parse_figures(receive.stdout)
+    assert list(rx) == ["gain_db", "s11_db", "s22_db", "off_gain_db", "k_min", "mu_min"]
+    assert rx["gain_db"] == pytest.approx(db(5 / 3), abs=1e-3)
+    assert rx["off_gain_db"] == pytest.approx(db(1 / 12), abs=1e-3)
+    assert rx["s11_db"] == pytest.approx(db(1 / 6), abs=1e-3)
+
+    transmit = run_module("giadu.sparam", "--mode", "tx", runs["active"])
+    assert transmit.returncode == 0, transmit.stderr
+    tx = parse_figures(transmit.stdout)
+    assert tx["gain_db"] == pytest.approx(db(1 / 12), abs=1e-3)
+    assert tx["off_gain_db"] == pytest.approx(db(5 / 3), abs=1e-3)
+    assert tx["input_rl_db"] == pytest.approx(-db(1 / 6), abs=1e-3)
+    assert (runs["active"] / "sp_tx.s2p").is_file()
+
+
+def test_cli_reads_signoff_dir(runs, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(runs["tpad"]))
+    result = run_module("giadu.sparam", "--mode", "rx")
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["gain_db"] == pytest.approx(db(25 / 41), abs=1e-4)
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert_failed(run_module("giadu.sparam", "--mode", "rx"))
+
+
+# STABILITY
+
+STABLE = [[0.2, 0.05], [2.0, 0.3]]                # K = 4.358, mu = 0.96 / 0.408
+MARGINAL = [[0.4, 0.1], [2.0, 0.4]]               # K = 1.704, mu = 0.84 / 0.616
+UNSTABLE = [[0.5j, 0.2], [3.0, 0.6]]              # K = 0.7, mu = 0.75 / (0.2925^0.5 + 0.6)
+
+
+def network(f_ghz, matrices):
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.array(f_ghz) * 1e9, unit="Hz"),
+                        s=np.array(matrices, complex), z0=50)
+
+
+def test_hand_values():
+    k, mu = stability(network([1, 30, 60], [STABLE, MARGINAL, UNSTABLE]))
+    np.testing.assert_allclose(k, [4.358, 1.704, 0.7], rtol=1e-9)
+    np.testing.assert_allclose(mu, [0.96 / 0.408, 0.84 / 0.616, 0.75 / (0.2925 ** 0.5 + 0.6)], rtol=1e-9)
+
+
+@pytest.mark.parametrize("order", [[UNSTABLE, MARGINAL, STABLE], [STABLE, MARGINAL, UNSTABLE]])
+def test_least_in_both_orders(order):
+    result = figures(network([1, 24, 60], order), "rx")
+    assert result["k_min"] == pytest.approx(0.7, rel=1e-9)
+    assert result["mu_min"] == pytest.approx(0.75 / (0.2925 ** 0.5 + 0.6), rel=1e-9)
+
+
+def test_band_edges():
+    k, _ = stability(network([0.5, 1, 24, 60, 65], [UNSTABLE, STABLE, MARGINAL, STABLE, UNSTABLE]))
+    assert k.min() == pytest.approx(1.704) and k.size == 3
+
+
+def test_band_not_covered():
+    with pytest.raises(MeasurementError, match="covers"):
+        stability(network([2, 24, 60], [STABLE] * 3))
+
+
+# BROKEN INPUT
+
+def corrupt(folder, tmp_path, name, edit):
+    for file in SWEEP_FILES:
+        shutil.copy(folder / file, tmp_path)
+    path = tmp_path / name
+    path.write_text(edit(path.read_text()))
+    return tmp_path
+
+
+def replace_field(text, line, field, value):
+    lines = text.splitlines()
+    fields = lines[line].split()
+    fields[field] = value
+    lines[line] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+EDITS = {
+    "truncated line": ("sp_trx.txt", lambda text: text.rstrip()[:-20] + "\n", "fields under a header"),
+    "garbled number": ("sp_ant.txt", lambda text: replace_field(text, 40, 3, "-7.9268x93e-03"), "unreadable"),
+    "nan": ("sp_ant.txt", lambda text: replace_field(text, 47, 5, "nan"), "not a finite"),
+    "missing column": ("sp_trx.txt", lambda text: "\n".join(" ".join(line.split()[:-1])
+                                                            for line in text.splitlines()) + "\n", "columns"),
+    "short sweep": ("sp_ant.txt", lambda text: "\n".join(text.splitlines()[:100]) + "\n", "different frequency"),
+    "no 24 GHz point": ("sp_ant.txt", lambda text: "\n".join(line for line in text.splitlines()
+                                                             if not line.startswith(" 2.40000000e+10")) + "\n",
+                        "different frequency"),
+    "no final newline": ("sp_trx.txt", lambda text: text.rstrip("\n"), "cut short"),
+    "exponent cut": ("sp_trx.txt", lambda text: text.rstrip()[:-1] + "\n", "unreadable"),
+    "empty": ("sp_ant.txt", lambda text: "", "empty"),
+}
+
+
+def test_unbroken_copy_passes(runs, tmp_path):
+    folder = corrupt(runs["tpad"], tmp_path, "sp_ant.txt", lambda text: text)
+    assert run_module("giadu.sparam", "--mode", "rx", folder).returncode == 0
+
+
+@pytest.mark.parametrize("case", EDITS)
+def test_broken_input_fails(runs, tmp_path, case):
+    name, edit, message = EDITS[case]
+    folder = corrupt(runs["tpad"], tmp_path, name, edit)
+    result = run_module("giadu.sparam", "--mode", "rx", folder)
+    assert_failed(result)
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("keep, message", [
+    (lambda number, line: number < 100, "covers"),
+    (lambda number, line: not line.startswith(" 2.40000000e+10"), "no point at 24 GHz"),
+])
+def test_sweeps_cut_alike_fail(runs, tmp_path, keep, message):
+    for name in SWEEP_FILES:
+        lines = (runs["tpad"] / name).read_text().splitlines()
+        kept = [line for number, line in enumerate(lines) if keep(number, line)]
+        (tmp_path / name).write_text("\n".join(kept) + "\n")
+    result = run_module("giadu.sparam", "--mode", "rx", tmp_path)
+    assert_failed(result)
+    assert message in result.stderr
+
+
+def test_same_excitation_fails(runs, tmp_path):
+    shutil.copy(runs["tpad"] / "sp_ant.txt", tmp_path / "sp_ant.txt")
+    shutil.copy(runs["tpad"] / "sp_ant.txt", tmp_path / "sp_trx.txt")
+    result = run_module("giadu.sparam", "--mode", "rx", tmp_path)
+    assert_failed(result)
+    assert "independent" in result.stderr
+
+
+def test_missing_file_fails(runs, tmp_path):
+    shutil.copy(runs["tpad"] / "sp_ant.txt", tmp_path)
+    result = run_module("giadu.sparam", "--mode", "tx", tmp_path)
+    assert_failed(result)
+    assert "sp_trx.txt" in result.stderr
