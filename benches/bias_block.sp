@@ -1,12 +1,9 @@
 Giadu bias generator block bench
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.temp 27
-.param vdd=1.2
-.include cells/bias.sp
-.options method=gear reltol=1e-4
+.include ../cells/bias.sp
+.include ../cells/rx_stage1.sp
+.include ../cells/rx_stage2.sp
+.include ../cells/tx_stage1.sp
+.include ../cells/tx_stage2.sp
 
 * DEVICE UNDER TEST
 Xbias DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF BRX BTX VDD 0 bias
@@ -15,7 +12,7 @@ Xbias DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF BRX BTX VDD 0 bias
 * VDD ramps up with IREF already enabled. The reference source runs from VDD
 * with about 50 mV of compliance, as a PMOS mirror would.
 Vsupply VDD 0 PWL(0 0 40n {vdd})
-Vlevel iref_level 0 PWL(0 0.82 340n 0.82 340.1n 0.861)
+Vlevel iref_level 0 PWL(0 1.65 340n 1.65 340.1n 1.7325)
 Biref VDD IREF I = 1m*v(iref_level)*tanh(max(v(VDD) - v(IREF), 0)/0.05)
 Rsource VDD IREF 200k
 
@@ -35,43 +32,18 @@ Rtrim1 trim1_source TRIM1 1k
 Rtrim0 trim0_source TRIM0 1k
 
 * STAGE LOADS
-* Emitter counts and RB as in the stage plan, RB x emitters = 32k. The
-* coupling caps to the shared nodes are estimates and go to VDD, which the
-* node coils hold at these time scales.
-XQRX1A crx1 brx1 0 0 npn13G2 Nx=4
-XQRX1B crx1 brx1 0 0 npn13G2 Nx=4
-XRBRX1 BRX brx1 0 rppd w=0.5u l=7.601u b=0
-XCRX1 brx1 VDD cap_cmim w=14.1u l=14.1u
-XWRX1 brx1 0 cparasitic c=3f
+* The four stage cells, with their shared-node inputs on VDD, which is where
+* the coils hold them at these time scales.
+Xrx1 VDD crx1 0 BRX 0 rx_stage1
+Xrx2 VDD crx2 BRX 0 rx_stage2
+Xtx1 VDD ctx1 BTX 0 tx_stage1
+Xtx2 VDD ctx2 BTX 0 tx_stage2
 Rrx1 feed_rx1 crx1 5
 Vrx1 VDD feed_rx1 0
-
-XQRX2A crx2 brx2 0 0 npn13G2 Nx=4
-XQRX2B crx2 brx2 0 0 npn13G2 Nx=4
-XQRX2C crx2 brx2 0 0 npn13G2 Nx=4
-XRBRX2 BRX brx2 0 rppd w=0.5u l=4.976u b=0
-XCRX2 brx2 VDD cap_cmim w=14.1u l=14.1u
-XWRX2 brx2 0 cparasitic c=3f
 Rrx2 feed_rx2 crx2 5
 Vrx2 VDD feed_rx2 0
-
-XQTX1A ctx1 btx1 0 0 npn13G2 Nx=4
-XQTX1B ctx1 btx1 0 0 npn13G2 Nx=4
-XRBTX1 BTX btx1 0 rppd w=0.5u l=7.601u b=0
-XCTX1 btx1 VDD cap_cmim w=14.1u l=14.1u
-XWTX1 btx1 0 cparasitic c=3f
 Rtx1 feed_tx1 ctx1 5
 Vtx1 VDD feed_tx1 0
-
-XQTX2A ctx2 btx2 0 0 npn13G2 Nx=4
-XQTX2B ctx2 btx2 0 0 npn13G2 Nx=4
-XQTX2C ctx2 btx2 0 0 npn13G2 Nx=4
-XQTX2D ctx2 btx2 0 0 npn13G2 Nx=4
-XQTX2E ctx2 btx2 0 0 npn13G2 Nx=4
-XQTX2F ctx2 btx2 0 0 npn13G2 Nx=4
-XRBTX2 BTX btx2 0 rppd w=0.5u l=2.349u b=0
-XCTX2 btx2 VDD cap_cmim w=25.8u l=25.8u
-XWTX2 btx2 0 cparasitic c=3f
 Rtx2 feed_tx2 ctx2 5
 Vtx2 VDD feed_tx2 0
 
@@ -107,10 +79,10 @@ meas tran tx1 find i(Vtx1) at=155n
 meas tran tx2 find i(Vtx2) at=155n
 meas tran pass_tx_on find pass_tx at=155n
 let qref_rx_ma = 1e3*qref_rx
-let rx1_per_qref = rx1/8/qref_rx
-let rx2_per_qref = rx2/12/qref_rx
-let tx1_per_qref = tx1/8/qref_tx
-let tx2_per_qref = tx2/24/qref_tx
+let rx1_per_qref = rx1/6/qref_rx
+let rx2_per_qref = rx2/4/qref_rx
+let tx1_per_qref = tx1/4/qref_tx
+let tx2_per_qref = tx2/12/qref_tx
 
 * START-UP
 * from VDD at 90% until the receive current stays within 1%
@@ -174,7 +146,7 @@ let step_ringing_pct = 100*(qref_after - qref_dip)/(qref_after - qref_before)
 * BIAS SUPPLY CURRENT
 * VDD current less the stage collectors, the reference source and its resistor
 meas tran supply_rx find i(Vsupply) at=95n
-let bias_vdd_ma = 1e3*(-supply_rx - rx1 - rx2 - 0.82m - (vdd_level - vref_rx_v)/200k)
+let bias_vdd_ma = 1e3*(-supply_rx - rx1 - rx2 - 1.65m - (vdd_level - vref_rx_v)/200k)
 
 * FIGURES
 echo "brx_rx_v = $&brx_rx_v"

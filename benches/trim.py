@@ -11,7 +11,7 @@ from giadu.trim import (BITS, NOMINAL_CODE, SWITCH_S, TARGET_A, TrimError, error
                         read_current, search, settled_current)
 
 TOP = ROOT / "cells" / "giadu.sp"
-IREF_A = 0.82e-3
+IREF_A = 1.65e-3                  # as the design's other benches drive it
 IREF_OHMS = 100e3
 PIN_OHMS = 1e3
 EDGE_S = 100e-12

@@ -49,9 +49,11 @@ SAMPLES_PER_PERIOD = 64
 RAW_SAMPLES_PER_PERIOD = 16       # largest raw step is a period over this
 
 LEVEL_COLUMNS = ("v(src)", "v(ant)")
+# The base current swings through its capacitances over each period, so its
+# figure is the mean over the analysed periods (the DC part), least over levels.
 WAVEFORM_FIGURES = {             # column: figure, extreme, scale
     "tx2_vce": ("tx2_vce_peak_v", "max", 1.0),
-    "tx2_ib": ("tx2_ib_min_ua", "min", 1e6),
+    "tx2_ib": ("tx2_ib_min_ua", "mean", 1e6),
     "rx1_vbe": ("rx1_vbe_peak_v", "max", 1.0),
 }
 
@@ -208,8 +210,12 @@ def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S):
             "input_dbm": available_dbm(source_tone(time, traces["v(src)"], frequency, periods)),
             "output_dbm": load_dbm(fundamental(time, traces["v(ant)"], frequency, periods)),
         }
-        for name in WAVEFORM_FIGURES:
-            if name in traces:
+        for name, (_, extreme, _) in WAVEFORM_FIGURES.items():
+            if name not in traces:
+                continue
+            if extreme == "mean":
+                level[name] = np.mean(uniform_record(time, traces[name], frequency, periods)[1])
+            else:
                 level[name] = span_values(time, traces[name], frequency, periods)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None

@@ -6,7 +6,7 @@ import numpy as np
 
 TARGET_A = 10.0e-3                # receive supply current at VDD
 BITS = 5
-NOMINAL_CODE = 20                 # the bias design's untrimmed code
+NOMINAL_CODE = 13                 # the bias design's untrimmed code
 
 # A step switches the code at SWITCH_S and runs STEP_S in all. Its reading is
 # the mean over the last READING_S, and it counts only when it agrees within

@@ -147,7 +147,7 @@ def test_cli_cubic(tmp_path, levels):
 def waveforms(level, time):
     swing = 10 ** (level / 20)
     return {"tx2_vce": 1 + swing * np.sin(OMEGA * time),
-            "tx2_ib": 20e-6 + 1e-4 * swing * np.sin(OMEGA * time),
+            "tx2_ib": 20e-6 - 5e-6 * swing + 1e-4 * swing * np.sin(OMEGA * time),
             "rx1_vbe": 0.8 + 0.1 * swing * np.cos(OMEGA * time)}
 
 
@@ -158,7 +158,7 @@ def test_cli_waveform_figures(tmp_path, levels):
     figures = parse_figures(result.stdout)
     swing = 10 ** (-10 / 20)
     assert figures["tx2_vce_peak_v"] == pytest.approx(1 + swing, abs=1e-3)
-    assert figures["tx2_ib_min_ua"] == pytest.approx(20 - 100 * swing, abs=1e-2)
+    assert figures["tx2_ib_min_ua"] == pytest.approx(20 - 5 * swing, abs=1e-2)
     assert figures["rx1_vbe_peak_v"] == pytest.approx(0.8 + 0.1 * swing, abs=1e-3)
 
 

@@ -152,7 +152,7 @@ def test_read_current_sign():
     assert np.all(current == pytest.approx(10.05e-3))
 
 
-@pytest.mark.parametrize("name", ["trim_garbled.txt", "trim_absent.txt"])
+@pytest.mark.parametrize("name", ["trim_garbled.txt", "trim_missing.txt"])
 def test_bad_current_file_fails(name):
     with pytest.raises(TrimError):
         trim.read_current(CASES / name)
@@ -160,21 +160,25 @@ def test_bad_current_file_fails(name):
 
 # COMMAND BENCH
 
+def standin_current(code):
+    """The stand-in cells draw 7.7 mA at code 31 and 0.3 mA more for each code below it."""
+    return 7.7e-3 + 0.3e-3 * (31 - code)
+
+
 def test_bench_on_standin(tmp_path):
-    # 7.7 mA at code 31 and 0.3 mA a code below it: 11.0 mA at code 20, 10.1 mA at code 23
     bench = load_bench()
     header = tmp_path / "header.sp"
     header.write_text(".temp 27\n")
     untrimmed, result = bench.run_search(tmp_path / "run", header, CASES / "trim_standin_cells.sp", 1.2,
                                          CASES / "trim_standin_top.sp")
-    assert untrimmed == pytest.approx(11.0e-3, rel=1e-3)
+    assert untrimmed == pytest.approx(standin_current(trim.NOMINAL_CODE), rel=1e-3)
     assert result.code == 23
     assert trim.error_pct(result.current) == pytest.approx(1.0, abs=0.05)
 
-    # the first search step starts settled at code 20 and switches to code 15
+    # the first search step starts settled at the nominal code and switches to code 15
     time, current = trim.read_current(tmp_path / "run" / "trim_step2.txt")
-    assert current[0] == pytest.approx(11.0e-3, rel=1e-3)
-    assert current[-1] == pytest.approx(12.5e-3, abs=0.1e-3)
+    assert current[0] == pytest.approx(standin_current(trim.NOMINAL_CODE), rel=1e-3)
+    assert current[-1] == pytest.approx(standin_current(15), abs=0.1e-3)
     assert time[-1] == pytest.approx(trim.STEP_S)
 
 
@@ -189,7 +193,8 @@ def test_bench_command_line(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert bench.main() == 0
     figures = parse_figures(capsys.readouterr().out)
-    assert figures == pytest.approx({"rx_current_error_pct": 1.0, "untrimmed_error_pct": 10.0, "code": 23}, abs=0.05)
+    untrimmed = trim.error_pct(standin_current(trim.NOMINAL_CODE))
+    assert figures == pytest.approx({"rx_current_error_pct": 1.0, "untrimmed_error_pct": untrimmed, "code": 23}, abs=0.05)
 
 
 def test_bench_fails_on_missing_cell(tmp_path):
