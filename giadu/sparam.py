@@ -192,6 +192,15 @@ def stability(network, band=BAND_HZ):
     return k, mu
 
 
+def loop_gain(network, band=BAND_HZ):
+    """Largest |S12 S21| in the band, the round trip that K weighs against the port losses."""
+    stability(network, band)
+    f = network.f
+    inside = (f >= band[0] * (1 - FREQUENCY_TOLERANCE)) & (f <= band[1] * (1 + FREQUENCY_TOLERANCE))
+    s = network.s[inside]
+    return float(np.max(np.abs(s[:, 0, 1] * s[:, 1, 0])))
+
+
 def db(value):
     magnitude = abs(value)
     if magnitude == 0:
@@ -212,6 +221,7 @@ def figures(network, mode):
         raise MeasurementError(f"unknown mode {mode}")
     result["k_min"] = float(np.min(k))
     result["mu_min"] = float(np.min(mu))
+    result["loop_gain_db"] = db(loop_gain(network))
     return result
 
 

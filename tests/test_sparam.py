@@ -77,7 +77,8 @@ def test_cli_figures(runs):
     receive = run_module("giadu.sparam", "--mode", "rx", runs["active"])
     assert receive.returncode == 0, receive.stderr
     rx = parse_figures(receive.stdout)
-    assert list(rx) == ["gain_db", "s11_db", "s22_db", "off_gain_db", "k_min", "mu_min"]
+    assert list(rx) == ["gain_db", "s11_db", "s22_db", "off_gain_db", "k_min", "mu_min", "loop_gain_db"]
+    assert rx["loop_gain_db"] == pytest.approx(db(5 / 3 / 12), abs=1e-3)
     assert rx["gain_db"] == pytest.approx(db(5 / 3), abs=1e-3)
     assert rx["off_gain_db"] == pytest.approx(db(1 / 12), abs=1e-3)
     assert rx["s11_db"] == pytest.approx(db(1 / 6), abs=1e-3)
@@ -124,6 +125,12 @@ def test_least_in_both_orders(order):
     result = figures(network([1, 24, 60], order), "rx")
     assert result["k_min"] == pytest.approx(0.7, rel=1e-9)
     assert result["mu_min"] == pytest.approx(0.75 / (0.2925 ** 0.5 + 0.6), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [[UNSTABLE, MARGINAL, STABLE], [STABLE, MARGINAL, UNSTABLE]])
+def test_loop_gain_largest_in_both_orders(order):
+    result = figures(network([1, 24, 60], order), "rx")
+    assert result["loop_gain_db"] == pytest.approx(db(0.6), rel=1e-9)
 
 
 def test_band_edges():
