@@ -161,8 +161,8 @@ def test_bad_current_file_fails(name):
 # COMMAND BENCH
 
 def standin_current(code):
-    """The stand-in cells draw 7.7 mA at code 31 and 0.3 mA more for each code below it."""
-    return 7.7e-3 + 0.3e-3 * (31 - code)
+    """The stand-in cells draw 7.8 mA at code 31 and 0.3 mA more for each code below it."""
+    return 7.8e-3 + 0.3e-3 * (31 - code)
 
 
 def test_bench_on_standin(tmp_path):
@@ -172,8 +172,8 @@ def test_bench_on_standin(tmp_path):
     untrimmed, result = bench.run_search(tmp_path / "run", header, CASES / "trim_standin_cells.sp", 1.2,
                                          CASES / "trim_standin_top.sp")
     assert untrimmed == pytest.approx(standin_current(trim.NOMINAL_CODE), rel=1e-3)
-    assert result.code == 23
-    assert trim.error_pct(result.current) == pytest.approx(1.0, abs=0.05)
+    assert result.code == 20
+    assert trim.error_pct(result.current) == pytest.approx(100 * 0.1 / 11, abs=0.05)
 
     # the first search step starts settled at the nominal code and switches to code 15
     time, current = trim.read_current(tmp_path / "run" / "trim_step2.txt")
@@ -194,7 +194,7 @@ def test_bench_command_line(tmp_path, monkeypatch, capsys):
     assert bench.main() == 0
     figures = parse_figures(capsys.readouterr().out)
     untrimmed = trim.error_pct(standin_current(trim.NOMINAL_CODE))
-    assert figures == pytest.approx({"rx_current_error_pct": 1.0, "untrimmed_error_pct": untrimmed, "code": 23}, abs=0.05)
+    assert figures == pytest.approx({"rx_current_error_pct": 100 * 0.1 / 11, "untrimmed_error_pct": untrimmed, "code": 20}, abs=0.05)
 
 
 def test_bench_fails_on_missing_cell(tmp_path):

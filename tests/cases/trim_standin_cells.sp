@@ -1,4 +1,4 @@
-* stand-in cells for the trim bench: 7.7 mA, plus 0.3 mA for each LSB below code 31,
+* stand-in cells for the trim bench: 7.8 mA, plus 0.3 mA for each LSB below code 31,
 * and each bit settles with a 10 ns time constant
 .subckt trimbit VDD TRIM VSS
 .param gm=0.25m
@@ -8,7 +8,7 @@ G1 VDD VSS VDD slow {gm}
 .ends trimbit
 
 .subckt giadu_core TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS
-R0 VDD VSS 155.844156
+R0 VDD VSS 153.846154
 XB0 VDD TRIM0 VSS trimbit gm=0.25m
 XB1 VDD TRIM1 VSS trimbit gm=0.5m
 XB2 VDD TRIM2 VSS trimbit gm=1m
