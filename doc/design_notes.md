@@ -39,3 +39,7 @@ The first p1db_tx run printed a TX2 base current of -2005 uA. A device current `
 ## Gear integration damped the function bench
 
 Gear integration ran the function transient 1.5 times faster, but read the receive gain 1.1 dB low against trapezoidal integration on the same 20 ns record. The function bench keeps the default trapezoidal method with a 2 ps step, and costs about 8 CPU minutes a corner.
+
+## Receive round trip at ff_cold
+
+The row on |S12 S21| gave -9.93 dB in receive at ff_cold (sp_rx), just over its -10 dB bound, with K still 1.46. RX2's series base resistor went from 12 to 15 ohm, which gives -10.53 dB there and costs 0.25 dB of receive gain at tt and 0.04 dB of noise figure at ss_hot.
