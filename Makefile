@@ -1,8 +1,10 @@
 # Giadu build and checks
+# The benches' post scripts call python3, which must be the project's venv
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp_rx sp_tx noise_rx p1db_tx power function trim
+BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim
 
 .PHONY: all benches test check signoff clean
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from giadu.sparam import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
+from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
 
 # DECK CONVENTION
 # TRX is driven from a 50 ohm source and ANT is loaded by 50 ohm. Each drive

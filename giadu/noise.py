@@ -5,7 +5,7 @@ import sys
 import numpy as np
 from scipy.constants import Boltzmann
 
-from giadu.sparam import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
+from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
 
 # DECK CONVENTION
 # The source and the load are 50 ohm resistors with noisy=0, so every noise at

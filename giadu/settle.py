@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from giadu.wrdata import MeasurementError, run_folder
+
 # DECK CONVENTION
 # ANT is driven by a 24.00 GHz source and TRX by a 24.25 GHz source, each
 # through 50 ohm. DIR is toggled twice, and every state is held 64 ns or more.
@@ -17,10 +19,11 @@ import numpy as np
 #     set num_threads=1
 #     set wr_singlescale
 #     set wr_vecnames
-#     tran 0.5p 192n 0 0.5p
+#     tran 1p 192n 0 2p
 #     wrdata function_a.txt v(dir) v(ant) v(trx) v(rxb) v(txb)
-#     alter @vdir[pulse] = [ 1.2 0 63.95n 100p 100p 63.9n 1 ]
-#     tran 0.5p 192n 0 0.5p
+#     alterparam dir0=1
+#     reset
+#     tran 1p 192n 0 2p
 #     wrdata function_b.txt v(dir) v(ant) v(trx) v(rxb) v(txb)
 #     .endc
 #
@@ -65,10 +68,6 @@ BOLTZMANN_EV = 8.617333262e-5     # k/q in V/K
 # are the bins left out of the spur search.
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 TONE_GUARD_BINS = len(BLACKMAN_HARRIS) - 1
-
-
-class MeasurementError(Exception):
-    pass
 
 
 @dataclass
@@ -153,16 +152,6 @@ def read_record(path, name=None):
     data = data[keep]
     columns = dict(zip(SIGNALS, data[:, 1:].T))
     return Record(name or path.name, data[:, 0], **columns)
-
-
-def run_folder(argument):
-    folder = argument or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("no run folder given and SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasurementError(f"{folder}: no such folder")
-    return folder
 
 
 # SIGNAL HELPERS

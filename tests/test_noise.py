@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 from scipy.constants import Boltzmann
