@@ -24,6 +24,8 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
 	done
+	@echo "== open items, signoff/pending"
+	@cat signoff/pending
 
 check: test signoff
 

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(ant) v(xdut.a) v(xdut.xcore.xrx1.base) v(xdut.e1) v(xdut.xcore.btx) v(xdut.xcore.xtx2.base)
 let level = 0
-foreach pin -40 -16 -12 -8 -3
+foreach pin -40 -22 -18 -14 -10
   alterparam pin_dbm = $pin
   reset
   tran 0.5p 3n 0 0.5p

@@ -43,3 +43,7 @@ Gear integration ran the function transient 1.5 times faster, but read the recei
 ## Receive round trip at ff_cold
 
 The row on |S12 S21| gave -9.93 dB in receive at ff_cold (sp_rx), just over its -10 dB bound, with K still 1.46. RX2's series base resistor went from 12 to 15 ohm, which gives -10.53 dB there and costs 0.25 dB of receive gain at tt and 0.04 dB of noise figure at ss_hot.
+
+## Output P1dB read across a 24 dB gap
+
+With drive levels of -40, -16, -12, -8 and -3 dBm, the transmit path at ff_cold was already 1.5 dB compressed at -16 dBm, so its 1 dB point was interpolated between -40 and -16 dBm (p1db_tx). The levels are now -40, -22, -18, -14 and -10 dBm, and the 1 dB point falls between two neighbouring levels at every corner (input P1dB -16.8 dBm at ff_cold to -11.8 dBm at ss_hot).
