@@ -21,7 +21,29 @@ This is the first cut: every block is transistors on the schematic, and nothing 
 
 The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), from the schematic with estimated wire loads, at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `.ci/run` on 2026-12-23.
 
-RESULTS_TABLE
+| Figure | Specification | Worst | Corner | Bench |
+|---|---|---|---|---|
+| Receive gain, whole-macro transient | >= 12 dB | 18.3 dB (22.2 dB at tt) | ss_hot | function |
+| Transmit gain, whole-macro transient | >= 10 dB | 14.0 dB (18.7 dB at tt) | ss_hot | function |
+| Receive S21 at 24 GHz | >= 12 dB | 18.5 dB | ss_hot | sp_rx |
+| Transmit S21 at 24 GHz | >= 10 dB | 14.4 dB | ss_hot | sp_tx |
+| Receive NF at 24 GHz | <= 4.5 dB | 4.37 dB | ss_hot | noise_rx |
+| Receive NF at tt (stretch) | <= 3.5 dB | 3.22 dB | tt | noise_rx |
+| Transmit output P1dB | >= 0 dBm | 1.63 dBm | ss_hot | p1db_tx |
+| Off-direction gain, receive | <= -20 dB | -36.4 dB | ss_hot | sp_rx |
+| Off-direction gain, transmit | <= -20 dB | -34.5 dB | ss_hot | sp_tx |
+| Receive S11 | <= -7 dB | -9.2 dB | ff_cold | sp_rx |
+| Receive S22 | <= -7 dB | -12.9 dB | ff_cold | sp_rx |
+| Transmit input return loss | >= 7 dB | 8.6 dB | ff_cold | sp_tx |
+| Least K, 1 to 60 GHz, receive | > 1 | 1.57 | ff_cold | sp_rx |
+| Least K, 1 to 60 GHz, transmit | > 1 | 1.25 | ff_cold | sp_tx |
+| Receive supply current after trim, 8 mismatch samples a corner | target +-5% | +1.41% (untrimmed -3.7% to +18.1%) | tt | trim |
+| Receive power | <= 17 mW | 15.2 mW | tt | power |
+| Transmit power | <= 25 mW | 22.5 mW | tt | power |
+| Direction change to within 1 dB (stretch) | <= 50 ns | 9.1 ns | ss_cold | function |
+| Model against transistors, receive S21 | <= 1 dB | not built | | model |
+
+The trim target is 11.0 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold), start-up within 50 ns (20.8 ns at ff_cold), spurs at -25 dBc or less (-36.5 dBc at ff_cold) and |S12 S21| at -10 dB or less over 1 to 60 GHz (-10.5 dB in receive at ff_cold). The transmit P1dB at ff_cold (6.2 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.58 V there. TX2's DC base current stays positive at every drive level, 5.1 uA at least (ff_cold).
 
 ## Sign-off
 
@@ -34,7 +56,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. CI_TIME
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 8 minutes 20 seconds (39 CPU minutes) on 2026-12-23, nearly all of it `signoff run`.
 
 ## Ports
 

@@ -34,7 +34,7 @@ The bias lines settle to 2 mV in 4.5 to 5.8 ns at tt (bias_block), not about 3 n
 
 ## TX2 base current read as -2 mA
 
-The first p1db_tx run printed a TX2 base current of -2005 uA. A device current `@q...[ib]` in a `let` after a transient returns the last value only, not the waveform. The bench now takes TX2's base current from the drop across its 2.67 kohm RB, and compress.py averages it over whole periods, so the capacitive current through the base drops out. It now reads 18.7 uA at tt and 6.7 uA at ff_cold, the least.
+The first p1db_tx run printed a TX2 base current of -2005 uA. A device current `@q...[ib]` in a `let` after a transient returns the last value only, not the waveform. The bench now takes TX2's base current from the drop across its 2.67 kohm RB, and compress.py averages it over whole periods, so the capacitive current through the base drops out. It now reads 18.1 uA at tt and 5.1 uA at ff_cold, the least (p1db_tx in the CI run of 2026-12-23).
 
 ## Gear integration damped the function bench
 
