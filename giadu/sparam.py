@@ -99,15 +99,19 @@ def at_frequency(network, frequency=REPORT_HZ):
     return network.s[hits[0]]
 
 
-def stability(network, band=BAND_HZ):
-    """Rollett K and Edwards-Sinsky mu at every sweep point inside the band."""
+def in_band(network, band=BAND_HZ):
+    """Mask of the sweep points inside the band, which the sweep must cover."""
     f = network.f
     low, high = band
     if f[0] > low * (1 + FREQUENCY_TOLERANCE) or f[-1] < high * (1 - FREQUENCY_TOLERANCE):
         raise MeasurementError(
             f"the sweep covers {f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz, not {low / 1e9:g} to {high / 1e9:g} GHz")
-    inside = (f >= low * (1 - FREQUENCY_TOLERANCE)) & (f <= high * (1 + FREQUENCY_TOLERANCE))
+    return (f >= low * (1 - FREQUENCY_TOLERANCE)) & (f <= high * (1 + FREQUENCY_TOLERANCE))
 
+
+def stability(network, band=BAND_HZ):
+    """Rollett K and Edwards-Sinsky mu at every sweep point inside the band."""
+    inside = in_band(network, band)
     s = network.s[inside]
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     if np.any(np.abs(s12 * s21) == 0):
@@ -120,10 +124,7 @@ def stability(network, band=BAND_HZ):
 
 def loop_gain(network, band=BAND_HZ):
     """Largest |S12 S21| in the band, the round trip that K weighs against the port losses."""
-    stability(network, band)
-    f = network.f
-    inside = (f >= band[0] * (1 - FREQUENCY_TOLERANCE)) & (f <= band[1] * (1 + FREQUENCY_TOLERANCE))
-    s = network.s[inside]
+    s = network.s[in_band(network, band)]
     return float(np.max(np.abs(s[:, 0, 1] * s[:, 1, 0])))
 
 

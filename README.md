@@ -66,7 +66,7 @@ make check
 | TRX | RF | transceiver-side port, 50 ohm, DC-blocked |
 | DIR | CMOS in | 0 receive (ANT to TRX), 1 transmit (TRX to ANT) |
 | TRIM4..TRIM0 | CMOS in | trim code, TRIM4 the MSB, 13 nominal |
-| IREF | analog in | reference current into the macro, 1.65 mA nominal, about 0.93 V |
+| IREF | analog in | reference current into the macro, 1.65 mA nominal, at 0.93 V (bias_block, tt) |
 | VDD | supply | 1.2 V +-5% |
 | VSS | ground | also the substrate |
 
