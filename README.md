@@ -56,7 +56,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 8 minutes 20 seconds (39 CPU minutes) on 2026-12-23, nearly all of it `signoff run`.
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 8 minutes 20 seconds and 8 minutes 54 seconds (39 and 42 CPU minutes) in two runs on 2026-12-23 that gave the same figures, nearly all of it `signoff run`.
 
 ## Ports
 
