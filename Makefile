@@ -2,11 +2,12 @@
 # The benches' post scripts call python3, which must be the project's venv
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim
 
-.PHONY: all benches test check signoff clean
+.PHONY: all benches test check signoff layout clean
 
 all: benches
 
@@ -15,6 +16,10 @@ benches:
 	@set -e; for bench in $(BENCHES); do \
 		signoff sim signoff/giadu.toml $$bench --corner tt; \
 	done
+
+# Drawn core, for DRC, LVS and extraction
+layout:
+	$(PYTHON_EXE) layout/giadu_core.py build/layout/giadu_core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests

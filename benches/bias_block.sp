@@ -4,6 +4,7 @@ Giadu bias generator block bench
 .include ../cells/rx_stage2.sp
 .include ../cells/tx_stage1.sp
 .include ../cells/tx_stage2.sp
+.include reference.inc
 
 * DEVICE UNDER TEST
 Xbias DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF BRX BTX VDD 0 bias
@@ -12,8 +13,8 @@ Xbias DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF BRX BTX VDD 0 bias
 * VDD ramps up with IREF already enabled. The reference source runs from VDD
 * with about 50 mV of compliance, as a PMOS mirror would.
 Vsupply VDD 0 PWL(0 0 40n {vdd})
-Vlevel iref_level 0 PWL(0 1.65 340n 1.65 340.1n 1.7325)
-Biref VDD IREF I = 1m*v(iref_level)*tanh(max(v(VDD) - v(IREF), 0)/0.05)
+Vlevel iref_level 0 PWL(0 1 340n 1 340.1n 1.05)
+Biref VDD IREF I = {iref}*v(iref_level)*tanh(max(v(VDD) - v(IREF), 0)/0.05)
 Rsource VDD IREF 200k
 
 * DIRECTION AND TRIM
@@ -30,6 +31,13 @@ Rtrim3 trim3_source TRIM3 1k
 Rtrim2 trim2_source TRIM2 1k
 Rtrim1 trim1_source TRIM1 1k
 Rtrim0 trim0_source TRIM0 1k
+
+* WIRE LOADS
+* The bias cell is drawn, so its schematic carries no wire loads. The port
+* nets get theirs here; its inner nets are not reachable from the deck.
+XWIREF IREF 0 cparasitic c=3f
+XWBRX BRX 0 cparasitic c=3f
+XWBTX BTX 0 cparasitic c=3f
 
 * STAGE LOADS
 * The four stage cells, with their shared-node inputs on VDD, which is where
@@ -50,7 +58,7 @@ Vtx2 VDD feed_tx2 0
 .control
 set num_threads=1
 save v(IREF) v(BRX) v(BTX) v(DIR) v(VDD) v(xbias.unit4_1) v(xbias.unit0_1)
-+ i(Vrx1) i(Vrx2) i(Vtx1) i(Vtx2) i(Vsupply)
++ i(Vrx1) i(Vrx2) i(Vtx1) i(Vtx2) i(Vsupply) @biref[i]
 + @q.xbias.xqref.qnpn13g2[ic]
 + @n.xbias.xpass_rx.nsg13_lv_pmos[ids] @n.xbias.xpass_tx.nsg13_lv_pmos[ids]
 + @n.xbias.xclamp_rx.nsg13_lv_nmos[ids] @n.xbias.xclamp_tx.nsg13_lv_nmos[ids]
@@ -146,7 +154,8 @@ let step_ringing_pct = 100*(qref_after - qref_dip)/(qref_after - qref_before)
 * BIAS SUPPLY CURRENT
 * VDD current less the stage collectors, the reference source and its resistor
 meas tran supply_rx find i(Vsupply) at=95n
-let bias_vdd_ma = 1e3*(-supply_rx - rx1 - rx2 - 1.65m - (vdd_level - vref_rx_v)/200k)
+meas tran iref_rx find @biref[i] at=95n
+let bias_vdd_ma = 1e3*(-supply_rx - rx1 - rx2 - iref_rx - (vdd_level - vref_rx_v)/200k)
 
 * FIGURES
 echo "brx_rx_v = $&brx_rx_v"

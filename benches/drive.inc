@@ -1,10 +1,11 @@
 * Macro under test with its supply, reference, trim code and RF ports
 .include ../cells/giadu.sp
+.include reference.inc
 
 * SUPPLY AND REFERENCE
 Vdd VDD 0 {vdd}
 Vrefsup refsup 0 {vdd}
-Iref refsup IREF 1.65m
+Iref refsup IREF {iref}
 Rrefout refsup IREF 100k
 
 * TRIM, code 13
@@ -20,4 +21,5 @@ Rtrim1 t1src TRIM1 1k
 Rtrim0 t0src TRIM0 1k
 
 Rdir dirsrc DIR 1k
-Xdut ant trx DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD 0 giadu
+Xcore ant trx a m b e1 DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD 0 giadu_core
+Xcoils a m b e1 VDD 0 giadu_coils

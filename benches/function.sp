@@ -16,10 +16,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 192n 0 2p
-wrdata function_a.txt v(dir) v(ant) v(trx) v(xdut.xcore.xrx1.base) v(xdut.xcore.xtx2.base)
+wrdata function_a.txt v(dir) v(ant) v(trx) v(xcore.xrx1.base) v(xcore.xtx2.base)
 alterparam dir0=1
 reset
 tran 1p 192n 0 2p
-wrdata function_b.txt v(dir) v(ant) v(trx) v(xdut.xcore.xrx1.base) v(xdut.xcore.xtx2.base)
+wrdata function_b.txt v(dir) v(ant) v(trx) v(xcore.xrx1.base) v(xcore.xtx2.base)
 .endc
 .end

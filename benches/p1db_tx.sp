@@ -12,16 +12,16 @@ Rload ant 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(ant) v(xdut.a) v(xdut.xcore.xrx1.base) v(xdut.e1) v(xdut.xcore.btx) v(xdut.xcore.xtx2.base)
+save v(src) v(ant) v(a) v(xcore.xrx1.base) v(e1) v(xcore.btx) v(xcore.xtx2.base)
 let level = 0
 foreach pin -40 -22 -18 -14 -10
   alterparam pin_dbm = $pin
   reset
   tran 0.5p 3n 0 0.5p
-  let tx2_vce = v(xdut.a)
+  let tx2_vce = v(a)
   * TX2's DC base current flows only through its 2.67 kohm RB
-  let tx2_ib = (v(xdut.xcore.btx) - v(xdut.xcore.xtx2.base))/2669
-  let rx1_vbe = v(xdut.xcore.xrx1.base) - v(xdut.e1)
+  let tx2_ib = (v(xcore.btx) - v(xcore.xtx2.base))/2669
+  let rx1_vbe = v(xcore.xrx1.base) - v(e1)
   let level = level + 1
   wrdata p1db_{$&level}.txt v(src) v(ant) tx2_vce tx2_ib rx1_vbe
 end

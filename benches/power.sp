@@ -8,11 +8,11 @@ Rtrx trx 0 50
 set num_threads=1
 tran 0.1n 200n
 let isup = -i(vdd)
-let iref = -i(vrefsup)
+let iref_sup = -i(vrefsup)
 meas tran i_rx_a avg isup from=80n to=100n
-meas tran i_rx_ref_a avg iref from=80n to=100n
+meas tran i_rx_ref_a avg iref_sup from=80n to=100n
 meas tran i_tx_a avg isup from=180n to=200n
-meas tran i_tx_ref_a avg iref from=180n to=200n
+meas tran i_tx_ref_a avg iref_sup from=180n to=200n
 meas tran v_sup_v avg v(vdd) from=0 to=200n
 let rx_mw = v_sup_v*(i_rx_a + i_rx_ref_a)*1000
 let tx_mw = v_sup_v*(i_tx_a + i_tx_ref_a)*1000

@@ -11,45 +11,65 @@ from giadu.trim import (BITS, NOMINAL_CODE, SWITCH_S, TARGET_A, TrimError, error
                         read_current, search, settled_current)
 
 TOP = ROOT / "cells" / "giadu.sp"
-IREF_A = 1.65e-3                  # as the design's other benches drive it
+REFERENCE = ROOT / "benches" / "reference.inc"
 IREF_OHMS = 100e3
 PIN_OHMS = 1e3
 EDGE_S = 100e-12
 PRINT_STEP_S = 0.1e-9
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 # DECK
 
-def top_subckt(path=TOP):
-    """The giadu subcircuit alone.
+def reference_current(path=REFERENCE):
+    """IREF as the other benches drive it, from its .param line."""
+    match = re.search(r"^\s*\.param\s+iref\s*=\s*([0-9.eE+-]+)([fpnumk]?)\s*$", path.read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        raise SimulationError(f"{path}: no .param iref line")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
 
-    Its cells come from $SIGNOFF_NETLIST, which may be extracted, and ngspice
+
+def top_blocks(path=TOP):
+    """Every subcircuit of the top file, giadu among them, without its includes.
+
+    The cells come from $SIGNOFF_NETLIST, which may be extracted, and ngspice
     keeps the first of two definitions of a subcircuit without a warning."""
     lines = path.read_text().splitlines()
-    start = next((k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+giadu\s", line, re.IGNORECASE)), None)
-    if start is None:
+    blocks = []
+    start = None
+    for k, line in enumerate(lines):
+        if re.match(r"\s*\.subckt\b", line, re.IGNORECASE):
+            if start is not None:
+                raise SimulationError(f"{path}: a subcircuit nested in another")
+            start = k
+        elif re.match(r"\s*\.ends\b", line, re.IGNORECASE):
+            if start is None:
+                raise SimulationError(f"{path}: .ends without .subckt")
+            blocks.append(lines[start:k + 1])
+            start = None
+    if start is not None:
+        raise SimulationError(f"{path}: .subckt without .ends")
+    if not any(re.match(r"\s*\.subckt\s+giadu\s", block[0], re.IGNORECASE) for block in blocks):
         raise SimulationError(f"{path}: no .subckt giadu")
-    for stop in range(start + 1, len(lines)):
-        if re.match(r"\s*\.ends\b", lines[stop], re.IGNORECASE):
-            return lines[start:stop + 1]
-        if re.match(r"\s*\.subckt\b", lines[stop], re.IGNORECASE):
-            raise SimulationError(f"{path}: a subcircuit nested in giadu")
-    raise SimulationError(f"{path}: .subckt giadu has no .ends")
+    return blocks
 
 
-def check_cells(block, netlist):
-    defined = re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.IGNORECASE | re.MULTILINE)
+def check_cells(blocks, netlist):
+    text = "\n".join([netlist.read_text(), *(line for block in blocks for line in block)])
+    defined = re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
     defined = {name.lower() for name in defined}
-    statements = []
-    for line in block[1:-1]:
-        if line.lstrip().startswith("+") and statements:
-            statements[-1] += " " + line.lstrip()[1:]
-        else:
-            statements.append(line)
-    for statement in statements:
-        fields = [field for field in statement.split() if "=" not in field]
-        if fields and fields[0][0] in "xX" and fields[-1].lower() not in defined:
-            raise SimulationError(f"{netlist}: no .subckt {fields[-1]} for '{statement.strip()}'")
+    for block in blocks:
+        statements = []
+        for line in block[1:-1]:
+            if line.lstrip().startswith("+") and statements:
+                statements[-1] += " " + line.lstrip()[1:]
+            else:
+                statements.append(line)
+        for statement in statements:
+            fields = [field for field in statement.split() if "=" not in field]
+            if fields and fields[0][0] in "xX" and fields[-1].lower() not in defined:
+                raise SimulationError(f"{netlist}: no .subckt {fields[-1]} for '{statement.strip()}'")
 
 
 def trim_levels(code, vdd):
@@ -61,8 +81,8 @@ def pwl(before, after):
 
 
 def write_deck(folder, header, netlist, vdd, top=TOP):
-    block = top_subckt(top)
-    check_cells(block, netlist)
+    blocks = top_blocks(top)
+    check_cells(blocks, netlist)
     levels = trim_levels(NOMINAL_CODE, vdd)
     pins = [f"trim{bit}" for bit in reversed(range(BITS))]
 
@@ -70,12 +90,12 @@ def write_deck(folder, header, netlist, vdd, top=TOP):
              f".include {header}",
              f".include {netlist}",
              "",
-             *block,
+             *(line for block in blocks for line in block),
              "",
              "* SUPPLIES",
              f"Vvdd vdd 0 {vdd}",
              f"Vrefrail refrail 0 {vdd}",
-             f"Iref refrail iref {IREF_A}",
+             f"Iref refrail iref {reference_current():g}",
              f"Riref refrail iref {IREF_OHMS:g}",
              "",
              "* PINS",

@@ -170,15 +170,4 @@ XPASS_TX IREF gate_tx BTX VDD sg13_lv_pmos w={n_tx*w_emitter} l={l_switch} ng={n
 XCLAMP_RX BRX dirp VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; sinks base charge
 XCLAMP_TX BTX dirn VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* WIRE LOADS
-XWREF IREF VSS cparasitic c=3f
-XWRB rbase VSS cparasitic c=3f
-XWQB qbase VSS cparasitic c=3f
-XWGL gate_level VSS cparasitic c=3f
-XWPG pgate VSS cparasitic c=3f
-XWNG ngate VSS cparasitic c=3f
-XWRX BRX VSS cparasitic c=3f
-XWTX BTX VSS cparasitic c=3f
-XWDG dacgate VSS cparasitic c=3f
-
 .ends bias

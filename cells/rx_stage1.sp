@@ -4,8 +4,11 @@ XCC IN base cap_cmim w=8.95u l=8.95u          ; 121 fF, noise match with LE
 XRB BIAS base VSS rppd w=0.5u l=10.22u        ; 5.3 kohm, 32 kohm per emitter
 XWB base VSS cparasitic c=3f
 
-* DEVICE, 6 emitters at 1 mA each
-XQ1 OUT base E VSS npn13G2 Nx=2
-XQ2 OUT base E VSS npn13G2 Nx=2
-XQ3 OUT base E VSS npn13G2 Nx=2
+* DEVICE, 6 single-emitter instances at 1 mA each
+XQ1 OUT base E VSS npn13G2 Nx=1
+XQ2 OUT base E VSS npn13G2 Nx=1
+XQ3 OUT base E VSS npn13G2 Nx=1
+XQ4 OUT base E VSS npn13G2 Nx=1
+XQ5 OUT base E VSS npn13G2 Nx=1
+XQ6 OUT base E VSS npn13G2 Nx=1
 .ends rx_stage1

@@ -1,13 +1,22 @@
 .subckt tx_stage2 IN OUT BIAS VSS
 * INPUT BRANCH
 XCC IN feed cap_cmim w=10.87u l=10.87u        ; 179 fF
-XRS feed base VSS rppd w=16.5u l=0.5u         ; 12 ohm, damps the A-M loop
+XRS feed base VSS rppd w=22u l=0.5u           ; 9 ohm, damps the A-M loop, a lossy shunt at M in receive
 XCT base VSS cap_cmim w=19.34u l=19.34u       ; 564 fF tap, keeps the off Cbc swing small
 XRB BIAS base VSS rppd w=0.5u l=4.98u         ; 2.7 kohm, 32 kohm per emitter
 XWB base VSS cparasitic c=3f
 
-* DEVICE, 12 emitters at 1 mA each
-XQ1 OUT base VSS VSS npn13G2 Nx=4
-XQ2 OUT base VSS VSS npn13G2 Nx=4
-XQ3 OUT base VSS VSS npn13G2 Nx=4
+* DEVICE, 12 single-emitter instances at 1 mA each
+XQ1 OUT base VSS VSS npn13G2 Nx=1
+XQ2 OUT base VSS VSS npn13G2 Nx=1
+XQ3 OUT base VSS VSS npn13G2 Nx=1
+XQ4 OUT base VSS VSS npn13G2 Nx=1
+XQ5 OUT base VSS VSS npn13G2 Nx=1
+XQ6 OUT base VSS VSS npn13G2 Nx=1
+XQ7 OUT base VSS VSS npn13G2 Nx=1
+XQ8 OUT base VSS VSS npn13G2 Nx=1
+XQ9 OUT base VSS VSS npn13G2 Nx=1
+XQ10 OUT base VSS VSS npn13G2 Nx=1
+XQ11 OUT base VSS VSS npn13G2 Nx=1
+XQ12 OUT base VSS VSS npn13G2 Nx=1
 .ends tx_stage2

@@ -221,3 +221,27 @@ def test_bench_without_environment_fails():
     result = subprocess.run([sys.executable, "benches/trim.py"], cwd=ROOT, capture_output=True, text=True,
                             env={"PATH": "/usr/local/bin:/usr/bin:/bin"})
     assert_failed(result)
+
+
+# REFERENCE CURRENT
+
+@pytest.mark.parametrize("line, amps", [(".param iref=1.65m", 1.65e-3), (".PARAM iref = 820u", 0.82e-3)])
+def test_reference_current(tmp_path, line, amps):
+    bench = load_bench()
+    path = tmp_path / "reference.inc"
+    path.write_text(f"* reference\n{line}\n")
+    assert bench.reference_current(path) == pytest.approx(amps, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["* no parameter\n", ".param iref=1.65q\n", ".param iref_other=1m\n"])
+def test_reference_current_garbled_fails(tmp_path, text):
+    bench = load_bench()
+    path = tmp_path / "reference.inc"
+    path.write_text(text)
+    with pytest.raises(bench.SimulationError):
+        bench.reference_current(path)
+
+
+def test_top_blocks_of_the_design():
+    names = [block[0].split()[1] for block in load_bench().top_blocks()]
+    assert names == ["giadu", "giadu_coils"]

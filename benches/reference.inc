@@ -1,0 +1,2 @@
+* Reference current into IREF, nominal
+.param iref=1.65m
