@@ -34,5 +34,15 @@ signoff:
 
 check: test signoff
 
+# Outside CI: the crossing corners and the design review's variant runs
+.PHONY: crossings review
+FUNCTION ?= yes
+
+crossings:
+	$(PYTHON) review/run.py crossings $(if $(filter no,$(FUNCTION)),--no-function)
+
+review:
+	$(PYTHON) review/run.py review
+
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(ant) v(a) v(xcore.xrx1.base) v(e1) v(xcore.btx) v(xcore.xtx2.base)
 let level = 0
-foreach pin -40 -22 -18 -14 -10
+foreach pin -40 -20 -15 -10 -5
   alterparam pin_dbm = $pin
   reset
   tran 0.5p 3n 0 0.5p

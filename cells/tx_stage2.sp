@@ -1,8 +1,10 @@
 .subckt tx_stage2 IN OUT BIAS VSS
 * INPUT BRANCH
+* The tap sits ahead of RS, so the off stage's divider is lossless at M in
+* receive, and RS carries only the base current there.
 XCC IN feed cap_cmim w=10.87u l=10.87u        ; 179 fF
-XRS feed base VSS rppd w=22u l=0.5u           ; 9 ohm, damps the A-M loop, a lossy shunt at M in receive
-XCT base VSS cap_cmim w=19.34u l=19.34u       ; 564 fF tap, keeps the off Cbc swing small
+XCT feed VSS cap_cmim w=19.34u l=19.34u       ; 564 fF tap, keeps the off Cbc swing small
+XRS feed base VSS rppd w=16.5u l=0.5u         ; 12 ohm, damps the A-M loop
 XRB BIAS base VSS rppd w=0.5u l=4.98u         ; 2.7 kohm, 32 kohm per emitter
 XWB base VSS cparasitic c=3f
 

@@ -128,6 +128,31 @@ def loop_gain(network, band=BAND_HZ):
     return float(np.max(np.abs(s[:, 0, 1] * s[:, 1, 0])))
 
 
+def passband(network, mode):
+    """Peak frequency of the forward gain and its 3 dB band edges, in Hz.
+
+    The edges are interpolated in dB between sweep points, and a band that
+    runs past either end of the sweep fails."""
+    forward = {"rx": (1, 0), "tx": (0, 1)}
+    if mode not in forward:
+        raise MeasurementError(f"unknown mode {mode}")
+    gain = 20 * np.log10(np.maximum(np.abs(network.s[:, forward[mode][0], forward[mode][1]]), 1e-300))
+    f = network.f
+    peak = int(np.argmax(gain))
+    level = gain[peak] - 3.0
+
+    def edge(step):
+        k = peak
+        while 0 <= k + step < len(f):
+            if gain[k + step] < level:
+                share = (gain[k] - level) / (gain[k] - gain[k + step])
+                return f[k] + share * (f[k + step] - f[k])
+            k += step
+        raise MeasurementError("the 3 dB band runs past the sweep")
+
+    return f[peak], edge(-1), edge(1)
+
+
 def db(value):
     magnitude = abs(value)
     if magnitude == 0:
@@ -135,7 +160,7 @@ def db(value):
     return 20 * math.log10(magnitude)
 
 
-def figures(network, mode):
+def figures(network, mode, band=False):
     s = at_frequency(network)
     k, mu = stability(network)
     s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
@@ -149,19 +174,23 @@ def figures(network, mode):
     result["k_min"] = float(np.min(k))
     result["mu_min"] = float(np.min(mu))
     result["loop_gain_db"] = db(loop_gain(network))
+    if band:
+        peak, low, high = passband(network, mode)
+        result.update(peak_ghz=peak / 1e9, band_low_ghz=low / 1e9, band_high_ghz=high / 1e9)
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="giadu.sparam", description="S-parameter figures of an sp bench run")
     parser.add_argument("--mode", choices=("rx", "tx"), required=True)
+    parser.add_argument("--band", action="store_true", help="also the gain peak and its 3 dB band")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
     def measure():
         folder = run_folder(args.folder)
         network = reduce_sweeps([read_sweep(folder / name) for name in SWEEP_FILES])
-        text = format_figures(figures(network, args.mode))
+        text = format_figures(figures(network, args.mode, args.band))
         try:
             network.write_touchstone(str(folder / f"sp_{args.mode}"))
         except OSError as error:

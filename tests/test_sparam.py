@@ -7,7 +7,7 @@ import pytest
 import skrf
 
 from conftest import CASES, assert_failed, parse_figures, run_module, run_ngspice
-from giadu.sparam import (SWEEP_FILES, MeasurementError, at_frequency, figures, read_sweep,
+from giadu.sparam import (SWEEP_FILES, MeasurementError, at_frequency, figures, passband, read_sweep,
                           reduce_sweeps, stability)
 
 NETWORKS = {
@@ -141,6 +141,48 @@ def test_band_edges():
 def test_band_not_covered():
     with pytest.raises(MeasurementError, match="covers"):
         stability(network([2, 24, 60], [STABLE] * 3))
+
+
+# PASSBAND
+
+def resonator(f0, q, gain, reverse, mode):
+    """Second-order band-pass as the forward gain of one mode, a flat small reverse gain."""
+    f = np.linspace(1e9, 60e9, 5901)
+    forward = gain / (1 + 1j * q * (f / f0 - f0 / f))
+    s = np.full((f.size, 2, 2), 0.1, complex)
+    s[:, 1, 0], s[:, 0, 1] = (forward, reverse) if mode == "rx" else (reverse, forward)
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=s, z0=50)
+
+
+@pytest.mark.parametrize("mode", ["rx", "tx"])
+def test_passband_of_a_resonator(mode):
+    f0, q = 23e9, 4.0
+    half = 1 / (2 * q)
+    peak, low, high = passband(resonator(f0, q, 8.0, 0.01, mode), mode)
+    assert peak == pytest.approx(f0, abs=10e6)
+    # a 3 dB drop is not exactly half power, so the edges are solved for 10^(-0.3)
+    spread = math.sqrt(10 ** 0.3 - 1) * half
+    assert low == pytest.approx(f0 * (math.sqrt(1 + spread ** 2) - spread), rel=1e-4)
+    assert high == pytest.approx(f0 * (math.sqrt(1 + spread ** 2) + spread), rel=1e-4)
+
+
+def test_passband_reads_the_forward_gain_of_its_mode():
+    # the tx mode must read S12, so a peak put in S21 alone is not seen there
+    network = resonator(23e9, 4.0, 8.0, 0.01, "rx")
+    with pytest.raises(MeasurementError, match="runs past"):
+        passband(network, "tx")
+
+
+def test_passband_past_the_sweep_fails():
+    with pytest.raises(MeasurementError, match="runs past"):
+        passband(resonator(23e9, 0.3, 8.0, 0.01, "rx"), "rx")
+
+
+def test_band_figures_of_the_cli_mode():
+    result = figures(resonator(23e9, 4.0, 8.0, 0.01, "tx"), "tx", band=True)
+    assert result["peak_ghz"] == pytest.approx(23.0, abs=0.01)
+    assert result["band_low_ghz"] < 23.0 < result["band_high_ghz"]
+    assert result["gain_db"] == pytest.approx(db(8.0 / (1 + 4j * (24 / 23 - 23 / 24))), abs=1e-9)
 
 
 # BROKEN INPUT
