@@ -31,7 +31,7 @@ XMN1B ngate ngate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=
 XMN1C ngate ngate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMN1D ngate ngate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMN1E ngate ngate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRFILT ngate dacgate VSS rppd w=0.5u l=0.512u b=0  ; phase margin
+XRFILT ngate dacgate VSS rppd w=0.5u l=0.51u b=0   ; phase margin
 
 * SWITCH GATE LEVEL
 * The DAC switch gates rise only to gate_level, so each switch holds its unit
