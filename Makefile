@@ -24,7 +24,7 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
@@ -37,12 +37,13 @@ check: test signoff
 # Outside CI: the crossing corners and the design review's variant runs
 .PHONY: crossings review
 FUNCTION ?= yes
+COMMIT ?=
 
 crossings:
-	$(PYTHON) review/run.py crossings $(if $(filter no,$(FUNCTION)),--no-function)
+	$(PYTHON) review/run.py crossings $(if $(filter no,$(FUNCTION)),--no-function) $(if $(COMMIT),--commit $(COMMIT))
 
 review:
-	$(PYTHON) review/run.py review
+	$(PYTHON) review/run.py review $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf build

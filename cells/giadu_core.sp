@@ -25,9 +25,4 @@ XCD1 VDD VSS cap_cmim w=40u l=40u             ; 2.4 pF each, coil returns
 XCD2 VDD VSS cap_cmim w=40u l=40u
 XCD3 VDD VSS cap_cmim w=40u l=40u
 XCD4 VDD VSS cap_cmim w=40u l=40u
-
-* WIRE LOADS
-XWA A VSS cparasitic c=10f
-XWM M VSS cparasitic c=10f
-XWB B VSS cparasitic c=10f
 .ends giadu_core

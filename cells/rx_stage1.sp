@@ -2,7 +2,6 @@
 * INPUT BRANCH
 XCC IN base cap_cmim w=8.95u l=8.95u          ; 121 fF, noise match with LE
 XRB BIAS base VSS rppd w=0.5u l=10.22u        ; 5.3 kohm, 32 kohm per emitter
-XWB base VSS cparasitic c=3f
 
 * DEVICE, 6 single-emitter instances at 1 mA each
 XQ1 OUT base E VSS npn13G2 Nx=1

@@ -4,7 +4,6 @@ XCC IN feed cap_cmim w=10.56u l=10.56u        ; 169 fF
 XRS feed base VSS rppd w=4.5u l=0.5u          ; 44 ohm, damps the M-B loop
 XCT base VSS cap_cmim w=6.11u l=6.11u         ; 57 fF tap, divides the off swing
 XRB BIAS base VSS rppd w=0.5u l=15.48u        ; 8 kohm, 32 kohm per emitter
-XWB base VSS cparasitic c=3f
 
 * DEVICE, 4 single-emitter instances at 1 mA each
 XQ1 OUT base VSS VSS npn13G2 Nx=1

@@ -1,0 +1,47 @@
+Giadu core receive supply current at code 13, coils replaced by their DC resistance
+.include reference.inc
+
+* COIL DC RESISTANCE, Q = 15 at 24 GHz as in cells/coil.sp
+.param rdc_a = {2*3.14159265358979*24e9*296p/15}
+.param rdc_m = {2*3.14159265358979*24e9*170p/15}
+.param rdc_b = {2*3.14159265358979*24e9*329p/15}
+.param rdc_e = {2*3.14159265358979*24e9*60p/15}
+
+* SUPPLY AND REFERENCE
+Vdd VDD 0 {vdd}
+Vrefsup refsup 0 {vdd}
+Iref refsup IREF {iref}
+Rrefout refsup IREF 100k
+
+* RECEIVE, CODE 13
+Vdir dirsrc 0 0
+Rdir dirsrc DIR 1k
+Vtrim4 t4src 0 0
+Vtrim3 t3src 0 {vdd}
+Vtrim2 t2src 0 {vdd}
+Vtrim1 t1src 0 0
+Vtrim0 t0src 0 {vdd}
+Rtrim4 t4src TRIM4 1k
+Rtrim3 t3src TRIM3 1k
+Rtrim2 t2src TRIM2 1k
+Rtrim1 t1src TRIM1 1k
+Rtrim0 t0src TRIM0 1k
+
+* CORE, COILS AND PORT LOADS
+Xcore ant trx a m b e1 DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD 0 giadu_core
+RLA a VDD {rdc_a}
+RLM m VDD {rdc_m}
+RLB b VDD {rdc_b}
+RLE e1 0 {rdc_e}
+Rant ant 0 50
+Rtrx trx 0 50
+
+.control
+set num_threads=1
+tran 0.1n 100n
+let isup = -i(vdd)
+meas tran i_rx_a avg isup from=80n to=100n
+let rx_supply_ma = i_rx_a*1000
+echo "rx_supply_ma = $&rx_supply_ma"
+.endc
+.end
