@@ -10,12 +10,14 @@ Giadu bias generator block bench
 Xbias DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF BRX BTX VDD 0 bias
 
 * SUPPLY AND REFERENCE
-* VDD ramps up with IREF already enabled. The reference source runs from VDD
-* with about 50 mV of compliance, as a PMOS mirror would.
+* VDD ramps up with IREF already enabled. IREF comes from a plain PMOS mirror
+* on the same supply ramp, as the system's bias block would drive the pin.
 Vsupply VDD 0 PWL(0 0 40n {vdd})
+Vsource source_vdd 0 PWL(0 0 40n {vdd})
 Vlevel iref_level 0 PWL(0 1 340n 1 340.1n 1.05)
-Biref VDD IREF I = {iref}*v(iref_level)*tanh(max(v(VDD) - v(IREF), 0)/0.05)
-Rsource VDD IREF 200k
+XMSD source_gate source_gate source_vdd source_vdd sg13_lv_pmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=21.36u pd=21.52u
+XMSO IREF source_gate source_vdd source_vdd sg13_lv_pmos w=20u l=1u ng=2 as=3.4p ad=3.8p ps=21.36u pd=21.52u
+Bsink source_gate 0 I = {iref}*v(iref_level)
 
 * DIRECTION AND TRIM
 * receive, transmit, receive at code 13, then code 0, code 31 and an IREF step
@@ -57,8 +59,8 @@ Vtx2 VDD feed_tx2 0
 
 .control
 set num_threads=1
-save v(IREF) v(BRX) v(BTX) v(DIR) v(VDD) v(xbias.unit4_1) v(xbias.unit0_1)
-+ i(Vrx1) i(Vrx2) i(Vtx1) i(Vtx2) i(Vsupply) @biref[i]
+save v(IREF) v(xbias.vref) v(BRX) v(BTX) v(DIR) v(VDD) v(xbias.unit4_1) v(xbias.unit0_1)
++ i(Vrx1) i(Vrx2) i(Vtx1) i(Vtx2) i(Vsupply) i(Vsource)
 + @q.xbias.xqref.qnpn13g2[ic]
 + @n.xbias.xpass_rx.nsg13_lv_pmos[ids] @n.xbias.xpass_tx.nsg13_lv_pmos[ids]
 + @n.xbias.xclamp_rx.nsg13_lv_nmos[ids] @n.xbias.xclamp_tx.nsg13_lv_nmos[ids]
@@ -74,14 +76,15 @@ let rx_current = i(Vrx1) + i(Vrx2)
 * RECEIVE AND TRANSMIT AT CODE 13
 meas tran brx_rx_v find v(BRX) at=95n
 meas tran btx_rx_v find v(BTX) at=95n
-meas tran vref_rx_v find v(IREF) at=95n
+meas tran pin_rx_v find v(IREF) at=95n
+meas tran vref_rx_v find v(xbias.vref) at=95n
 meas tran qref_rx find qref at=95n
 meas tran rx1 find i(Vrx1) at=95n
 meas tran rx2 find i(Vrx2) at=95n
 meas tran pass_rx_on find pass_rx at=95n
 meas tran brx_tx_v find v(BRX) at=155n
 meas tran btx_tx_v find v(BTX) at=155n
-meas tran vref_tx_v find v(IREF) at=155n
+meas tran pin_tx_v find v(IREF) at=155n
 meas tran qref_tx find qref at=155n
 meas tran tx1 find i(Vtx1) at=155n
 meas tran tx2 find i(Vtx2) at=155n
@@ -137,7 +140,8 @@ meas tran rx_code31 find rx_current at=335n
 let rx_code13_ma = 1e3*rx_code13_again
 let rx_code0_rel = rx_code0/rx_code13_again
 let rx_code31_rel = rx_code31/rx_code13_again
-meas tran vref_code31_v find v(IREF) at=335n
+meas tran pin_code0_v find v(IREF) at=275n
+meas tran pin_code31_v find v(IREF) at=335n
 meas tran dac_msb_vds find v(xbias.unit4_1) at=335n
 meas tran dac_lsb_vds find v(xbias.unit0_1) at=335n
 let dac_vds_min_v = min(dac_msb_vds, dac_lsb_vds)
@@ -152,19 +156,22 @@ meas tran qref_dip min qref from=$&qref_peak_t to=379n
 let step_ringing_pct = 100*(qref_after - qref_dip)/(qref_after - qref_before)
 
 * BIAS SUPPLY CURRENT
-* VDD current less the stage collectors, the reference source and its resistor
+* VDD current less the stage collectors
 meas tran supply_rx find i(Vsupply) at=95n
-meas tran iref_rx find @biref[i] at=95n
-let bias_vdd_ma = 1e3*(-supply_rx - rx1 - rx2 - iref_rx - (vdd_level - vref_rx_v)/200k)
+meas tran iref_rx find i(Vsource) at=95n
+let bias_vdd_ma = 1e3*(-supply_rx - rx1 - rx2)
+let iref_ua = -5e5*iref_rx
 
 * FIGURES
 echo "brx_rx_v = $&brx_rx_v"
 echo "btx_rx_v = $&btx_rx_v"
 echo "brx_tx_v = $&brx_tx_v"
 echo "btx_tx_v = $&btx_tx_v"
+echo "pin_rx_v = $&pin_rx_v"
+echo "pin_tx_v = $&pin_tx_v"
+echo "pin_code0_v = $&pin_code0_v"
+echo "pin_code31_v = $&pin_code31_v"
 echo "vref_rx_v = $&vref_rx_v"
-echo "vref_tx_v = $&vref_tx_v"
-echo "vref_code31_v = $&vref_code31_v"
 echo "qref_rx_ma = $&qref_rx_ma"
 echo "rx1_per_qref = $&rx1_per_qref"
 echo "rx2_per_qref = $&rx2_per_qref"
@@ -181,6 +188,7 @@ echo "settle_fall_ns = $&settle_fall_ns"
 echo "startup_ns = $&startup_ns"
 echo "step_ringing_pct = $&step_ringing_pct"
 echo "bias_vdd_ma = $&bias_vdd_ma"
+echo "iref_ua = $&iref_ua"
 .endc
 
 .end

@@ -1,11 +1,6 @@
-Giadu core receive supply current at code 13, coils replaced by their DC resistance
+Giadu core receive supply current at code 13, with the coils' DC resistance
+.include ../cells/giadu.sp
 .include reference.inc
-
-* COIL DC RESISTANCE, Q = 15 at 24 GHz as in cells/coil.sp
-.param rdc_a = {2*3.14159265358979*24e9*296p/15}
-.param rdc_m = {2*3.14159265358979*24e9*170p/15}
-.param rdc_b = {2*3.14159265358979*24e9*329p/15}
-.param rdc_e = {2*3.14159265358979*24e9*60p/15}
 
 * SUPPLY AND REFERENCE
 Vdd VDD 0 {vdd}
@@ -29,10 +24,7 @@ Rtrim0 t0src TRIM0 1k
 
 * CORE, COILS AND PORT LOADS
 Xcore ant trx a m b e1 DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD 0 giadu_core
-RLA a VDD {rdc_a}
-RLM m VDD {rdc_m}
-RLB b VDD {rdc_b}
-RLE e1 0 {rdc_e}
+Xcoils a m b e1 VDD 0 giadu_coils
 Rant ant 0 50
 Rtrx trx 0 50
 

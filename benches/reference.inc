@@ -1,2 +1,2 @@
 * Reference current into IREF, nominal
-.param iref=1.65m
+.param iref=190u

@@ -10,10 +10,20 @@
 .param l_switch=0.13u
 .param rref={rb_emitter/n_ref}
 
+* INPUT MIRROR
+* The pin sits at an NMOS VGS, so a plain PMOS source can drive it from the
+* lowest supply. XRLEV drops the input PMOS to about the VDS that XMPOUT sees
+* at VREF, so the 8.33:1 copy holds over code and corner.
+XMNIN IREF IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; pin at about 0.6 V
+XMNOUT mirror IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XRLEV mirror_top mirror VSS rppd w=0.5u l=2u b=0        ; 1.2 kohm, 0.23 V level shift
+XMPIN mirror_top mirror VDD VDD sg13_lv_pmos w=120u l=0.4u ng=6 as=28.8p ad=22.8p ps=162.88u pd=122.28u
+XMPOUT vref mirror VDD VDD sg13_lv_pmos w=1000u l=0.4u ng=50 as=196p ad=190p ps=1059.6u pd=1019u  ; low overdrive at 1.65 mA
+
 * REFERENCE
-* IREF is the reference node VREF itself.
-XQREF IREF qbase VSS VSS npn13G2 Nx=1        ; one emitter
-XMREP IREF VSS rbase VDD sg13_lv_pmos w={n_ref*w_emitter} l={l_switch} ng={n_ref}  ; pass switch replica
+* vref is the reference node that the lines copy.
+XQREF vref qbase VSS VSS npn13G2 Nx=1        ; one emitter
+XMREP vref VSS rbase VDD sg13_lv_pmos w={n_ref*w_emitter} l={l_switch} ng={n_ref}  ; pass switch replica
 + as={w_emitter*(0.68u+(n_ref-2)*0.19u)} ad={w_emitter*0.19u*n_ref}
 + ps={2*(w_emitter*(1+n_ref/2)+0.68u+(n_ref-2)*0.19u)} pd={(w_emitter+0.38u)*n_ref}
 * rppd at w=0.5u is 508 ohm/um plus 140 ohm of heads
@@ -65,71 +75,71 @@ XMG4N gate4 trim4_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 * Units are separate instances for a common centroid.
 * bit 0
 XMU0_1 unit0_1 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; ILSB unit
-XMS0_1 IREF gate0 unit0_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cascode and switch
+XMS0_1 vref gate0 unit0_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cascode and switch
 * bit 1
 XMU1_1 unit1_1 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS1_1 IREF gate1 unit1_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1_1 vref gate1 unit1_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU1_2 unit1_2 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS1_2 IREF gate1 unit1_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1_2 vref gate1 unit1_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit 2
 XMU2_1 unit2_1 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS2_1 IREF gate2 unit2_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2_1 vref gate2 unit2_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU2_2 unit2_2 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS2_2 IREF gate2 unit2_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2_2 vref gate2 unit2_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU2_3 unit2_3 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS2_3 IREF gate2 unit2_3 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2_3 vref gate2 unit2_3 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU2_4 unit2_4 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS2_4 IREF gate2 unit2_4 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2_4 vref gate2 unit2_4 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit 3
 XMU3_1 unit3_1 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_1 IREF gate3 unit3_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_1 vref gate3 unit3_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3_2 unit3_2 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_2 IREF gate3 unit3_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_2 vref gate3 unit3_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3_3 unit3_3 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_3 IREF gate3 unit3_3 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_3 vref gate3 unit3_3 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3_4 unit3_4 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_4 IREF gate3 unit3_4 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_4 vref gate3 unit3_4 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3_5 unit3_5 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_5 IREF gate3 unit3_5 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_5 vref gate3 unit3_5 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3_6 unit3_6 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_6 IREF gate3 unit3_6 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_6 vref gate3 unit3_6 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3_7 unit3_7 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_7 IREF gate3 unit3_7 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_7 vref gate3 unit3_7 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU3_8 unit3_8 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS3_8 IREF gate3 unit3_8 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS3_8 vref gate3 unit3_8 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bit 4
 XMU4_1 unit4_1 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_1 IREF gate4 unit4_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_1 vref gate4 unit4_1 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_2 unit4_2 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_2 IREF gate4 unit4_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_2 vref gate4 unit4_2 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_3 unit4_3 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_3 IREF gate4 unit4_3 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_3 vref gate4 unit4_3 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_4 unit4_4 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_4 IREF gate4 unit4_4 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_4 vref gate4 unit4_4 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_5 unit4_5 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_5 IREF gate4 unit4_5 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_5 vref gate4 unit4_5 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_6 unit4_6 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_6 IREF gate4 unit4_6 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_6 vref gate4 unit4_6 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_7 unit4_7 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_7 IREF gate4 unit4_7 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_7 vref gate4 unit4_7 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_8 unit4_8 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_8 IREF gate4 unit4_8 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_8 vref gate4 unit4_8 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_9 unit4_9 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_9 IREF gate4 unit4_9 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_9 vref gate4 unit4_9 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_10 unit4_10 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_10 IREF gate4 unit4_10 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_10 vref gate4 unit4_10 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_11 unit4_11 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_11 IREF gate4 unit4_11 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_11 vref gate4 unit4_11 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_12 unit4_12 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_12 IREF gate4 unit4_12 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_12 vref gate4 unit4_12 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_13 unit4_13 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_13 IREF gate4 unit4_13 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_13 vref gate4 unit4_13 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_14 unit4_14 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_14 IREF gate4 unit4_14 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_14 vref gate4 unit4_14 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_15 unit4_15 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_15 IREF gate4 unit4_15 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_15 vref gate4 unit4_15 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU4_16 unit4_16 dacgate VSS VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMS4_16 IREF gate4 unit4_16 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS4_16 vref gate4 unit4_16 VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * DIRECTION DRIVERS
 XMI1P dirb DIR VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; input buffer
@@ -161,10 +171,10 @@ XMGTXNB nand_tx delayp VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 * Both pass switches conduct until VDD can lift their gates to within a
 * threshold of VREF, so both lines follow VREF early in power-up. Junction
 * sizes assume an even finger count.
-XPASS_RX IREF gate_rx BRX VDD sg13_lv_pmos w={n_rx*w_emitter} l={l_switch} ng={n_rx}
+XPASS_RX vref gate_rx BRX VDD sg13_lv_pmos w={n_rx*w_emitter} l={l_switch} ng={n_rx}
 + as={w_emitter*(0.68u+(n_rx-2)*0.19u)} ad={w_emitter*0.19u*n_rx}
 + ps={2*(w_emitter*(1+n_rx/2)+0.68u+(n_rx-2)*0.19u)} pd={(w_emitter+0.38u)*n_rx}
-XPASS_TX IREF gate_tx BTX VDD sg13_lv_pmos w={n_tx*w_emitter} l={l_switch} ng={n_tx}
+XPASS_TX vref gate_tx BTX VDD sg13_lv_pmos w={n_tx*w_emitter} l={l_switch} ng={n_tx}
 + as={w_emitter*(0.68u+(n_tx-2)*0.19u)} ad={w_emitter*0.19u*n_tx}
 + ps={2*(w_emitter*(1+n_tx/2)+0.68u+(n_tx-2)*0.19u)} pd={(w_emitter+0.38u)*n_tx}
 XCLAMP_RX BRX dirp VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; sinks base charge

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-TARGET_A = 11.0e-3                # receive supply current at VDD, IREF apart
+TARGET_A = 12.8e-3                # receive supply current at VDD, IREF apart
 BITS = 5
 NOMINAL_CODE = 13                 # the bias design's untrimmed code
 

@@ -14,7 +14,7 @@ PRIMITIVES = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2
 SIZES = {
     "CA": 7.99, "CB": 6.53, "CD": 40.0,
     "rx1": {"n": 6, "cc": 8.95, "rb": 10.22},
-    "rx2": {"n": 4, "cc": 10.56, "rs": 4.5, "ct": 6.11, "ct_on": "base", "rb": 15.48},
+    "rx2": {"n": 4, "cc": 10.56, "rs": 9.0, "ct": 6.11, "ct_on": "base", "rb": 15.48},
     "tx1": {"n": 4, "cc": 6.9, "rs": 8.0, "ct": 7.0, "ct_on": "base", "rb": 15.48},
     "tx2": {"n": 12, "cc": 10.87, "rs": 16.5, "ct": 19.34, "ct_on": "feed", "rb": 4.98},
     "bias": {"rref": 31.23, "rfilt": 0.51, "rdly": 13.51, "cdly": 9.3},
@@ -488,9 +488,9 @@ class BiasDrawing:
     ROW_Y = [14.0, 27.0, 40.0, 53.0]
     DUMMY_ROW_Y = [4.0, 66.0]
     ROW_TRACKS = ["dacgate", "VSS", "ngate", "unit_level", "gate_level",
-                  "gate0", "gate1", "gate2", "gate3", "gate4", "IREF"]
+                  "gate0", "gate1", "gate2", "gate3", "gate4", "vref"]
     SPINES = ["VSS", "dacgate", "ngate", "gate_level",
-              "gate0", "gate1", "gate2", "gate3", "gate4", "IREF"]
+              "gate0", "gate1", "gate2", "gate3", "gate4", "vref"]
     SPINE_X = 47.1
     WEST_SPINE_X = 0.7
 
@@ -520,6 +520,17 @@ class BiasDrawing:
     RFILT_AT = (56.0, 5.0)
     RFILT_L = SIZES["bias"]["rfilt"]
 
+    # Input mirror, fingers in pairs: i is XMPIN or XMNIN, o is XMPOUT or XMNOUT
+    INPUT_N_AT = (62.0, 4.0)
+    INPUT_N_FINGER_W = 5.0
+    INPUT_P_AT = (75.0, 14.0)
+    INPUT_P_FINGER_W = 20.0
+    INPUT_P_PAIRS = "oooo" "i" "ooooooooo" "i" "oooooooo" "i" "oooo"
+    RLEV_AT = (72.0, 14.5)
+    RLEV_L = 2.0
+    INPUT_VDD_X = 86.0              # Metal3 strap from the north rail
+    IREF_DROP_X = 55.1              # Metal5 from the pin to XMNIN
+
     # Pass switches and logic
     PASS_Y = 74.0
     REPLICA_X = 108.0
@@ -539,10 +550,10 @@ class BiasDrawing:
 
     # M4 tracks outside the array
     TRACK_Y = {
-        "rfilt_dacgate": 4.72, "rfilt_ngate": 5.79, "iref_low": 51.3,
+        "rfilt_dacgate": 4.72, "rfilt_ngate": 5.79, "vref_feed": 24.5, "vref_low": 51.3,
         "dirb": 55.4, "delay": 57.0,
         "gate_level": 61.4, "gate0": 62.2, "gate1": 63.0, "gate2": 63.8, "gate3": 64.6, "gate4": 65.4,
-        "iref_high": 66.2, "ngate_mirror": 67.0, "trim_b": 67.0,
+        "vref_high": 66.2, "ngate_mirror": 67.0, "trim_b": 67.0,
         "dirp": 67.8, "dirn": 68.6, "delayp": 69.4, "delayb": 70.2,
         "gate_rx": 71.0, "gate_tx": 71.8, "nand": 72.6, "BRX": 73.4, "BTX": 74.2,
     }
@@ -685,7 +696,7 @@ class BiasDrawing:
         self.drop(track("VSS"), x + 0.15, on_track("VSS"))
         if kind == "unit":
             self.drop(track("dacgate"), x + 0.84, y - 0.5)
-            self.drop(track("IREF"), x + 0.65, y + 9.8, jog_to=x + 2.2)
+            self.drop(track("vref"), x + 0.65, y + 9.8, jog_to=x + 2.2)
             self.drop(track(gate_net), x + 1.09, y + 11.3, jog_to=x + 2.9)
         elif kind == "replica":
             self.drop(track("unit_level"), x + 1.53, on_track("unit_level"))
@@ -759,14 +770,15 @@ class BiasDrawing:
         # east spines and their exits
         exits = {
             "VSS": [], "dacgate": ["rfilt_dacgate"], "ngate": ["rfilt_ngate", "ngate_mirror"],
-            "gate_level": ["gate_level"], "IREF": ["iref_low", "iref_high"],
+            "gate_level": ["gate_level"], "vref": ["vref_feed", "vref_low", "vref_high"],
         }
         for k in range(5):
             exits["gate%d" % k] = ["gate%d" % k]
         for names in exits.values():
             for name in names:
                 self.track(name, self.TRACK_Y[name])
-        self.tracks["iref_low"]["width"] = 1.2
+        for name in ("vref_feed", "vref_low"):
+            self.tracks[name]["width"] = 1.2
         for j, net in enumerate(self.SPINES):
             x = self.SPINE_X + 0.8 * j
             names = ["row%d_%s" % (row, net) for row in range(4)]
@@ -777,8 +789,8 @@ class BiasDrawing:
                 low = self.RAIL_PORT_Y
                 high = max(high, self.ROW_Y[-1] + 9.5)
                 self.via(2, x, low)
-            if net == "IREF":
-                self.iref_spine(x, names, low)
+            if net == "vref":
+                self.vref_spine(x, names, low, high)
                 continue
             self.wire("M3", x, low, x, high)
             for name in names:
@@ -791,14 +803,13 @@ class BiasDrawing:
         self.drop("rfilt_dacgate", x + 0.25, y - 0.28)
         self.drop("rfilt_ngate", x + 0.25, y + self.RFILT_L + 0.28)
 
-    def iref_spine(self, x, names, low):
-        # The spine and pin are 2 um wide because IREF carries the whole reference current.
+    def vref_spine(self, x, names, low, high):
+        # The spine is 2 um wide because vref carries the whole reference current.
         east = x + 1.85
-        rect(self.cell, "M3", x - 0.15, low - 0.2, east, self.HEIGHT)
-        label(self.cell, "M3", (x - 0.15 + east) / 2, self.HEIGHT - 0.3, "IREF", 2.0, 0.6)
+        rect(self.cell, "M3", x - 0.15, low - 0.2, east, high + 0.6)
         for name in names:
             y = self.tracks[name]["y"]
-            if name == "iref_low":
+            if name in ("vref_feed", "vref_low"):
                 stack(self.cell, x - 0.15, y - 0.6, east, y + 0.6, "M3", "M4")
                 self.tracks[name]["xs"] += [x, east - 0.6]
                 continue
@@ -852,6 +863,115 @@ class BiasDrawing:
             self.ntap(strip(i) - 0.5, self.TAP_ROW_Y)
         return bar_y
 
+    # INPUT MIRROR
+    def finger_row(self, kind, x0, y0, finger_w, l, pairs, gate_below):
+        """Finger pairs that share a drain, with a gate bar on one side and shorted dummies at the ends."""
+        fingers = 2 * len(pairs) + 2
+        self.mos(kind, x0, y0, finger_w * fingers, l, fingers)
+        pitch = l + 0.38
+        top = y0 + finger_w
+        side = 1 if gate_below else -1
+        bar_edge, tie_edge = (y0, top) if gate_below else (top, y0)
+
+        def strip(i):
+            return x0 + 0.15 + pitch * i
+
+        def finger(j):
+            return x0 + 0.34 + pitch * j
+
+        bar_y = bar_edge - 0.44 * side
+        rect(self.cell, "GatPoly", finger(1), bar_edge - 0.7 * side, finger(fingers - 2) + l, bar_edge - 0.18 * side)
+        for j in range(1, fingers - 1):
+            self.square("Cont", finger(j) + l / 2, bar_y, 0.16)
+        rect(self.cell, "M1", finger(1), bar_y - 0.18, finger(fingers - 2) + l, bar_y + 0.18)
+
+        tie_y = tie_edge + 0.45 * side
+        for j in (0, fingers - 1):
+            rect(self.cell, "GatPoly", finger(j), tie_edge + 0.1 * side, finger(j) + l, tie_edge + 0.7 * side)
+            self.square("Cont", finger(j) + l / 2, tie_y, 0.16)
+            rect(self.cell, "M1", strip(j) - 0.08, tie_y - 0.18, strip(j + 1) + 0.08, tie_y + 0.18)
+        return strip, bar_y, fingers
+
+    def sources(self, strip, fingers, y0, y1):
+        for i in range(fingers + 1):
+            if i % 2 == 1 or i in (0, fingers):
+                rect(self.cell, "M1", strip(i) - 0.08, y0, strip(i) + 0.08, y1)
+
+    def draw_input_mirror(self):
+        # NMOS pair on the pin, sources to the south rail
+        x0, y0 = self.INPUT_N_AT
+        top = y0 + self.INPUT_N_FINGER_W
+        strip, _, fingers = self.finger_row("nmos", x0, y0, self.INPUT_N_FINGER_W, 1.0, "io", False)
+        self.sources(strip, fingers, self.VSS_RAIL[1] - 0.1, y0)
+        pin_x = strip(2)
+        rect(self.cell, "M1", pin_x - 0.08, top, pin_x + 0.08, top + 1.75)
+        stack(self.cell, pin_x - 0.4, top + 0.95, pin_x + 0.4, top + 1.75, "M1", "M5")
+        self.iref_pin(pin_x, top + 1.35)
+
+        # XMNOUT drain to the PMOS gates and XRLEV
+        x, y = self.RLEV_AT
+        place(self.cell, self.kit.pcell("rppd", w="0.5u", l="%gu" % self.RLEV_L, b=0), x, y)
+        head_x = x + 0.25
+        mirror_y = top + 2.5
+        self.via(1, strip(4), y0 + self.INPUT_N_FINGER_W / 2)
+        self.wire("M2", strip(4), y0 + self.INPUT_N_FINGER_W / 2, strip(4), mirror_y)
+        self.wire("M2", strip(4), mirror_y, head_x, mirror_y)
+        self.via(1, head_x, mirror_y)
+        self.wire("M1", head_x, mirror_y, head_x, y - 0.28)
+
+        # PMOS row, XMPIN spread through XMPOUT
+        x0, y0 = self.INPUT_P_AT
+        top = y0 + self.INPUT_P_FINGER_W
+        strip, p_bar_y, fingers = self.finger_row("pmos", x0, y0, self.INPUT_P_FINGER_W, 0.4,
+                                                  self.INPUT_P_PAIRS, True)
+        rect(self.cell, "M1", head_x - 0.15, p_bar_y - 0.18, x0 + 1.2, p_bar_y + 0.18)
+        rail = (top + 1.0, top + 2.4)
+        rect(self.cell, "M1", strip(0) - 0.08, rail[0], strip(fingers) + 0.08, rail[1])
+        self.sources(strip, fingers, top, rail[0])
+
+        # drains, XMPIN to XRLEV and XMPOUT to vref
+        level_y = y + self.RLEV_L + 0.28
+        vref_y = self.TRACK_Y["vref_feed"]
+        drains = {"i": [], "o": []}
+        for pair, device in enumerate(self.INPUT_P_PAIRS):
+            drains[device].append(strip(2 + 2 * pair))
+        for drain_x in drains["i"]:
+            self.via(1, drain_x, level_y)
+        for drain_x in drains["o"]:
+            self.via(1, drain_x, vref_y - 0.3)
+            self.via(1, drain_x, vref_y + 0.3)
+        self.via(1, head_x, level_y)
+        self.wire("M2", head_x, level_y, drains["i"][-1], level_y, 0.4)
+        feed_x = x0 - 2.7
+        rect(self.cell, "M2", feed_x - 0.9, vref_y - 1.0, drains["o"][-1] + 0.2, vref_y + 1.0)
+        stack(self.cell, feed_x - 0.9, vref_y - 0.6, feed_x + 0.9, vref_y + 0.6, "M2", "M4")
+        self.tracks["vref_feed"]["xs"].append(feed_x)
+
+        # well, ties and the VDD strap
+        # The fingers are 20 um long, so ties run on both sides to meet LU.a.
+        tie_rail = (y0 - 2.2, y0 - 1.1)
+        rect(self.cell, "M1", strip(1) - 0.5, tie_rail[0], strip(fingers - 1) + 0.5, tie_rail[1])
+        rect(self.cell, "NWell", x0 - 0.31, tie_rail[0] - 0.3, strip(fingers) + 0.46, rail[1] + 0.3)
+        for i in range(1, fingers, 8):
+            self.ntap(strip(i) - 0.5, rail[0] + 0.2)
+            self.ntap(strip(i) - 0.5, tie_rail[0] + 0.05)
+        vdd_x = self.INPUT_VDD_X
+        for low, high in (tie_rail, rail):
+            stack(self.cell, vdd_x - 1.0, low, vdd_x + 1.0, high, "M1", "M3")
+        rect(self.cell, "M3", vdd_x - 1.0, tie_rail[0], vdd_x + 1.0, self.VDD_RAIL[1] - 0.1)
+        stack(self.cell, vdd_x - 1.0, 78.3, vdd_x + 1.0, self.VDD_RAIL[1] - 0.1, "M2", "M3")
+
+    def iref_pin(self, x, y):
+        """Pin above the vref spine, dropped on Metal5 to the NMOS gates at (x, y)."""
+        west = self.SPINE_X + 0.8 * self.SPINES.index("vref") - 0.15
+        east = west + 2.0
+        rect(self.cell, "M3", west, self.HEIGHT - 4.0, east, self.HEIGHT)
+        label(self.cell, "M3", (west + east) / 2, self.HEIGHT - 0.3, "IREF", 2.0, 0.6)
+        stack(self.cell, west, self.HEIGHT - 3.6, east, self.HEIGHT - 2.0, "M3", "M5")
+        drop_x = self.IREF_DROP_X
+        rect(self.cell, "M5", drop_x - 0.5, y - 0.4, drop_x + 0.5, self.HEIGHT - 2.0)
+        rect(self.cell, "M5", drop_x - 0.5, y - 0.4, x + 0.4, y + 0.4)
+
     # REFERENCE
     def draw_reference(self, gate_bar_y):
         qref_x, q_y = self.QREF_AT
@@ -869,10 +989,10 @@ class BiasDrawing:
         self.tower(drop_x, q_y - 5.0, 1, 3)
 
         # collectors
-        iref_y = self.TRACK_Y["iref_low"]
-        rect(self.cell, "M1", qref_x - 0.9, q_y + 1.01, qref_x + 0.9, iref_y + 0.6)
-        stack(self.cell, qref_x - 0.9, iref_y - 0.6, qref_x + 0.9, iref_y + 0.6, "M1", "M4")
-        self.tracks["iref_low"]["xs"].append(qref_x + 0.3)
+        vref_y = self.TRACK_Y["vref_low"]
+        rect(self.cell, "M1", qref_x - 0.9, q_y + 1.01, qref_x + 0.9, vref_y + 0.6)
+        stack(self.cell, qref_x - 0.9, vref_y - 0.6, qref_x + 0.9, vref_y + 0.6, "M1", "M4")
+        self.tracks["vref_low"]["xs"].append(qref_x + 0.3)
         rect(self.cell, "M1", qdac_x - 0.2, q_y + 1.01, qdac_x + 0.2, gate_bar_y)
 
         # bases and RREF
@@ -921,12 +1041,12 @@ class BiasDrawing:
         self.line_switch(self.PASS_RX_X, 10, "gate_rx", "BRX", 7, self.PASS_RX_X + 1.0)
         self.line_switch(self.PASS_TX_X, 16, "gate_tx", "BTX", 11, self.PASS_TX_X + 1.5)
 
-        # IREF bar over every source
+        # vref bar over every source
         y = self.PASS_Y
         rect(self.cell, "M2", self.REPLICA_X, y + 1.45, self.PASS_TX_X + 8.46, y + 1.75)
-        iref_x = self.PASS_RX_X - 0.6
-        self.via(2, iref_x, y + 1.6)
-        self.riser("iref_high", iref_x, y + 1.6)
+        vref_x = self.PASS_RX_X - 0.6
+        self.via(2, vref_x, y + 1.6)
+        self.riser("vref_high", vref_x, y + 1.6)
 
         # replica drain to RREF, gate to VSS
         head_x, head_y = rbase_head
@@ -1060,6 +1180,7 @@ class BiasDrawing:
     def draw(self):
         self.draw_rails()
         self.draw_array()
+        self.draw_input_mirror()
         gate_bar_y = self.draw_mirror()
         rbase_head = self.draw_reference(gate_bar_y)
         self.draw_pass(rbase_head)

@@ -165,6 +165,15 @@ def standin_current(code):
     return 7.8e-3 + 0.3e-3 * (31 - code)
 
 
+# Against the 12.8 mA target the stand-in gives 12.9 mA at code 14 and 12.6 mA at 15
+STANDIN_CODE = 14
+STANDIN_ERROR_PCT = 100 * 0.1 / 12.8
+
+
+def test_standin_answer_matches_the_target():
+    assert trim.TARGET_A == pytest.approx(12.8e-3)
+
+
 def test_bench_on_standin(tmp_path):
     bench = load_bench()
     header = tmp_path / "header.sp"
@@ -172,8 +181,8 @@ def test_bench_on_standin(tmp_path):
     untrimmed, result = bench.run_search(tmp_path / "run", header, CASES / "trim_standin_cells.sp", 1.2,
                                          CASES / "trim_standin_top.sp")
     assert untrimmed == pytest.approx(standin_current(trim.NOMINAL_CODE), rel=1e-3)
-    assert result.code == 20
-    assert trim.error_pct(result.current) == pytest.approx(100 * 0.1 / 11, abs=0.05)
+    assert result.code == STANDIN_CODE
+    assert trim.error_pct(result.current) == pytest.approx(STANDIN_ERROR_PCT, abs=0.05)
 
     # the first search step starts settled at the nominal code and switches to code 15
     time, current = trim.read_current(tmp_path / "run" / "trim_step2.txt")
@@ -194,7 +203,8 @@ def test_bench_command_line(tmp_path, monkeypatch, capsys):
     assert bench.main() == 0
     figures = parse_figures(capsys.readouterr().out)
     untrimmed = trim.error_pct(standin_current(trim.NOMINAL_CODE))
-    assert figures == pytest.approx({"rx_current_error_pct": 100 * 0.1 / 11, "untrimmed_error_pct": untrimmed, "code": 20}, abs=0.05)
+    assert figures == pytest.approx({"rx_current_error_pct": STANDIN_ERROR_PCT, "untrimmed_error_pct": untrimmed,
+                                      "code": STANDIN_CODE}, abs=0.05)
 
 
 def test_bench_fails_on_missing_cell(tmp_path):
