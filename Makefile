@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim
 
-.PHONY: all benches test check signoff layout clean
+.PHONY: all benches test check signoff layout plots clean
 
 all: benches
 
@@ -20,6 +20,10 @@ benches:
 # Drawn core, for DRC, LVS and extraction
 layout:
 	$(PYTHON_EXE) layout/giadu_core.py build/layout/giadu_core.gds
+
+# Layout plot for the documents, committed
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/giadu_core.gds doc/giadu_core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

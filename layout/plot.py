@@ -1,0 +1,13 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+# Plot of the drawn core for the documents, 800 px square
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 800)

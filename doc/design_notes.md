@@ -47,3 +47,45 @@ The row on |S12 S21| gave -9.93 dB in receive at ff_cold (sp_rx), just over its 
 ## Output P1dB read across a 24 dB gap
 
 With drive levels of -40, -16, -12, -8 and -3 dBm, the transmit path at ff_cold was already 1.5 dB compressed at -16 dBm, so its 1 dB point was interpolated between -40 and -16 dBm (p1db_tx). The levels are now -40, -22, -18, -14 and -10 dBm, and the 1 dB point falls between two neighbouring levels at every corner (input P1dB -16.8 dBm at ff_cold to -11.8 dBm at ss_hot).
+
+## Stage devices for the drawn core
+
+The kit's notes said that its npn generators give GDS that the DRC deck refuses, so before drawing we moved every stage to repeated single-emitter npn13G2 instances (RX1 6, RX2 4, TX1 4, TX2 12) and re-ran sp_rx, sp_tx and noise_rx at four corners on the schematic. Nothing moved by more than 0.5 dB, and receive S11 at ff_cold went from -9.2 to -8.5 dB. The device trial that followed drew the PCell at Nx = 1, 2 and 4 and the fixed cell from sg13g2_pr.gds, each as a cell of its own, and all four passed signoff's drc and lvs (trial configuration in build/, `signoff run ... --only drc,lvs`). The PCell at Nx = 1 is the fixed cell on every drawn layer. We kept the fixed cell for every npn13G2, QREF and QDAC included, since the schematic had already been re-tuned on it.
+
+## LVS refuses the wire loads
+
+LVS refuses cparasitic in a drawn cell, so the estimated wire loads (10 fF on A, M and B, 3 fF on each base and on nine bias nets) left the cells once the core was drawn. The bias_block bench keeps 3 fF on IREF, BRX and BTX as elements of its deck. The bias cell's inner nets can't be reached from the deck, so their loads are gone from that bench, which is the one bench left on the schematic bias cell. Extraction gave 2 to 3 times the estimate on the shared nodes (A 29.5 fF, M 25.7 fF, B 13.6 fF) and 8.6 to 24.8 fF on the bases.
+
+## Round trips at -12 dB cost noise figure
+
+Taking rx_loop_gain from -10.75 to -12 dB at ff_cold with RX2's series resistor alone (15 to 30 ohm) cost 0.16 dB of noise figure at ss_hot, 4.32 to 4.48 dB (noise_rx on the schematic). The `.noise` contributions at ss_hot showed the off TX2's input branch on node M, CC in series with its 12 ohm RS and the 564 fF tap, as a lossy shunt with a Q near 4. TX2's tap now sits ahead of RS, so the divider is lossless in receive and RS carries only the off base's current. The loops are damped instead by TX1's series resistor (25 ohm, off in receive) with a larger TX1 tap (75 fF) and RX2's resistor at 44 ohm. On the schematic with estimated wire loads this gave -12.27 dB in receive and -15.1 dB in transmit at ff_cold, with 4.06 dB of noise figure at ss_hot. The extracted core has less gain, and RX2's resistor went back to 22 ohm there (see below).
+
+## Compression read past the drive range
+
+With the damping in place, the transmit gain at the ss corners fell to about 12.7 dB and the path had compressed only 0.81 dB at the top drive level of -10 dBm, so giadu.compress failed at ss_cold and ss_hot. The drive levels are now -40, -20, -15, -10 and -5 dBm, and the 1 dB point falls between two levels at every corner.
+
+## The IREF pin had no compliance
+
+The first cut used the reference node itself as the IREF pin, at 0.93 V at tt and 0.99 V at the ss corners (bias_block, code 13). A plain 1:1 sg13_lv_pmos mirror of 200 um / 0.5 um fed with 1.65 mA from 1.14 V gave QREF 0.786 mA instead of 0.985 mA at ss_hot, and code 0 only +30% (bias_block variant, outside CI). Even 1600 um / 0.3 um gave 0.889 mA. Inside the macro any PMOS that feeds that node has the same 0.15 V, so the fix is an input mirror that the pin no longer sits on. IREF now enters an NMOS diode at 0.52 to 0.63 V over the corners (the same at every code), and an 8.33:1 PMOS copy feeds VREF. The input PMOS drains through a 1.2 kohm level shift, which brings its VDS near the 0.15 to 0.25 V that the output sees. IREF is now 190 uA nominal, from a plain PMOS mirror in the bias_block bench. The internal 1.58 mA comes from VDD and counts in the receive current, so the trim target moved from 11.0 to 12.8 mA at VDD, and the receive power at tt from 15.2 to 15.6 mW (power). The copy loses about 10% at the ss corners (QREF 0.86 mA against 0.95 mA at tt and 1.02 mA at ff_cold, bias_block), which the trim absorbs.
+
+## Extraction pulled the bands down and the noise figure up
+
+The first extraction, with the schematic's coils, put the receive gain peak at 20.5 to 21.5 GHz and the transmit peak at 21.75 to 23 GHz. Noise figure rose to 4.51 dB at ss_hot, receive S11 to -6.3 dB at ff_cold, and transmit gain fell to 10.6 dB at ss_hot (sp_rx, sp_tx and noise_rx on the extracted core). The networks were re-centred by a coordinate search over the four coils on the extracted core, scoring the least margin against the extracted budgets over the four corners (a scratch script in build/, not committed). The extracted round trips had 4 dB to spare, so RX2's series resistor went back to 22 ohm, which bought about 0.15 dB of noise figure at ss_hot. The coils are now LA 254 pH, LM 135 pH, LB 351 pH and LE 69 pH. The receive peak sits at 22.25 to 23.5 GHz and the transmit peak at 23 to 24 GHz.
+
+## Noise at ss_hot on the extracted core
+
+The `.noise` contributions of the receive path at ss_hot, as shares of the output noise less the source's (a copy of noise_rx that prints every device, on the extracted core with the re-centred coils):
+
+| Source | Share |
+|---|---|
+| RX1, six devices | 53.8% |
+| RX2, four devices | 17.4% |
+| LA | 15.5% |
+| RX2's series rppd | 4.7% |
+| LM | 2.4% |
+| the off TX2, twelve devices | 1.8% |
+| TX2's series rppd | 1.6% |
+| RX1's bias rppd | 1.1% |
+| LE | 0.9% |
+
+RX1 sets the figure, and LA's loss at Q = 15 is next. A seventh emitter on RX1 lowered the schematic figure by 0.07 dB, but costs 1.2 mW of the 1.4 mW left under the receive power limit, so it was not taken.
