@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CROSSINGS_DIR = ROOT / "build" / "crossings"
 REVIEW_DIR = ROOT / "build" / "review"
+COPY_EXCLUDES = ["--exclude=/build", "--exclude=/.venv", "--exclude=/.git", "--exclude=__pycache__", "--exclude=/.pytest_cache"]
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
@@ -48,10 +49,12 @@ def read_figures(folder):
     return found
 
 
-def simulate(root, config, bench, corner, out, samples=None):
+def simulate(root, config, bench, corner, out, samples=None, schematic=False):
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(out)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if schematic:
+        command.append("--schematic")
     run = Run(bench, corner, " ".join(command))
     print(f"== {run.command}", flush=True)
     try:
@@ -108,13 +111,35 @@ def number(value, digits=4):
 
 def tree_state(root=ROOT):
     def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True).stdout.strip()
+        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True).stdout
 
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines() if line.strip()]
     if not changed:
         return f"commit {commit}, no uncommitted changes to tracked files"
     return f"commit {commit} with uncommitted changes to {', '.join(changed)}"
+
+
+def snapshot(folder, commit=None):
+    """The project as a commit holds it, or as the working tree stands, with the working tree's review/ folder."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    if not commit:
+        subprocess.run(["rsync", "-a", *COPY_EXCLUDES, f"{ROOT}/", f"{folder}/"], check=True)
+        state = tree_state()
+    else:
+        archive = subprocess.run(["git", "archive", commit], cwd=ROOT, capture_output=True, check=True).stdout
+        subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
+        shutil.rmtree(folder / "review", ignore_errors=True)
+        shutil.copytree(ROOT / "review", folder / "review", ignore=shutil.ignore_patterns("__pycache__"))
+        full = subprocess.run(["git", "rev-parse", "--short", commit], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        state = f"commit {full} as committed (git archive), with review/ from the working tree"
+
+    # A drawn core's GDS is never committed, so the copy draws its own
+    if (folder / "layout" / "giadu_core.py").is_file():
+        subprocess.run(["make", "-s", "layout"], cwd=folder, check=True)
+    return state
 
 
 def spec_rows(config, root=ROOT):
@@ -153,7 +178,9 @@ def verdicts(run, figure, rows):
         spec = rows.get(row["name"], {})
         if spec.get("figure") == f"{run.bench}.{figure}":
             stretch = ", stretch" if spec.get("stretch") else ""
-            words.append(f"{row['name']} {row['status']} ({row['limits']}{stretch})")
+            corners = spec.get("corners", [])
+            other = f", a row for {' and '.join(corners)}" if corners and run.corner not in corners else ""
+            words.append(f"{row['name']} {row['status']} ({row['limits']}{stretch}{other})")
     return "; ".join(words)
 
 
@@ -186,28 +213,30 @@ def crossings(arguments):
     config = "review/crossings.toml"
     if CROSSINGS_DIR.exists():
         shutil.rmtree(CROSSINGS_DIR)
-    CROSSINGS_DIR.mkdir(parents=True)
-    state = tree_state()
+    tree = CROSSINGS_DIR / "tree"
+    state = snapshot(tree, arguments.commit)
     jobs = [(bench, corner) for bench in CROSSING_BENCHES for corner in CROSSING_CORNERS]
     if arguments.function:
         jobs.append(("function", "ff_hot_low"))
 
     runs = []
     for bench, corner in jobs:
-        out = Path("build", "crossings", "runs", f"{bench}.{corner}")
-        run = simulate(ROOT, config, bench, corner, out, TRIM_SAMPLES if bench == "trim" else None)
+        out = CROSSINGS_DIR / "runs" / f"{bench}.{corner}"
+        run = simulate(tree, config, bench, corner, out, TRIM_SAMPLES if bench == "trim" else None)
         (CROSSINGS_DIR / f"{bench}.{corner}.txt").write_text(f"$ {run.command}\n{run.output}")
         runs.append(run)
 
-    rows = spec_rows(config)
+    rows = spec_rows(config, tree)
     lines = [line for run in runs for line in crossing_lines(run, rows)]
     missed = [line for line in lines if re.search(r"\b(missed|not measured)\b|NOT RUN", line[4])]
     broken = [run for run in runs if run.fault]
     text = ["# Crossings", "",
             f"Tree: {state}.",
-            f"Command: `make crossings` (review/run.py crossings), configuration {config}, one `signoff sim` at a time.",
+            f"Command: `python3 review/run.py {' '.join(sys.argv[1:])}`, configuration {config}, one `signoff sim` at a time"
+            " in a copy of the tree under build/crossings/tree/.",
             f"Trim ran with {TRIM_SAMPLES} fixed-seed samples, the least that signoff accepts.",
-            "The function bench at ff_hot_low " + ("ran." if arguments.function else "was left out (FUNCTION=no)."), "",
+            "The function bench at ff_hot_low " + ("ran." if arguments.function else "was left out (FUNCTION=no)."),
+            "`--corner` replaces a row's own corners, so rows written for tt alone are judged here too and say so.", "",
             table(["Bench", "Corner", "Figure", "Value", "Row verdict"], lines), ""]
     text += ["## Missed rows and failed runs", ""]
     text += [f"- {line[0]} at {line[1]}, {line[2]} = {line[3]}: {line[4]}" for line in missed] or ["None."]
@@ -257,16 +286,15 @@ VARIANTS = [
 ]
 
 
-def make_copy(variant):
+def make_copy(variant, tree):
     folder = REVIEW_DIR / variant.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    subprocess.run(["rsync", "-a", "--exclude=/build", "--exclude=/.venv", "--exclude=/.git", "--exclude=__pycache__",
-                    "--exclude=/.pytest_cache", f"{ROOT}/", f"{folder}/"], check=True)
+    subprocess.run(["rsync", "-a", f"{tree}/", f"{folder}/"], check=True)
     notes = []
     for patch in variant.patches:
-        result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(ROOT / "review" / f"{patch}.patch")],
+        result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(tree / "review" / f"{patch}.patch")],
                                 cwd=folder, capture_output=True, text=True)
         output = (result.stdout + result.stderr).strip()
         if result.returncode:
@@ -275,9 +303,8 @@ def make_copy(variant):
     return folder, "", notes
 
 
-def run_variant(variant):
-    state = tree_state()
-    folder, fault, notes = make_copy(variant)
+def run_variant(variant, tree, state):
+    folder, fault, notes = make_copy(variant, tree)
     runs = []
     for job in variant.jobs:
         for corner in job.corners:
@@ -285,7 +312,8 @@ def run_variant(variant):
                 runs.append(Run(job.bench, corner, f"signoff sim {job.config} {job.bench} --corner {corner}", fault=fault))
                 continue
             out = Path("runs", f"{job.bench}.{corner}")
-            runs.append(simulate(folder, job.config, job.bench, corner, out, job.samples))
+            # The patches change schematics, which a drawn cell's extraction would hide
+            runs.append(simulate(folder, job.config, job.bench, corner, out, job.samples, schematic=True))
     record = {"name": variant.name, "tree": state, "patches": variant.patches, "notes": notes,
               "runs": [dataclasses.asdict(run) for run in runs]}
     (folder / "results.json").write_text(json.dumps(record, indent=1))
@@ -428,8 +456,8 @@ def bias_table(records):
                       for name in ("vref_code0_v", "vref_code13_v", "vref_code31_v", "iref_code0_ma", "iref_code13_ma",
                                    "iref_code31_ma", "qref_code0_rel", "rx_code0_rel", "rx_code31_rel")]
             lines.append([source, corner] + [number(value) for value in values])
-    return table(["Source", "Corner", "IREF code 0 (V)", "code 13 (V)", "code 31 (V)", "Source current code 0 (mA)",
-                  "code 13 (mA)", "code 31 (mA)", "QREF code 0 / 13", "RX current code 0 / 13", "code 31 / 13"], lines)
+    return table(["Source", "Corner", "IREF pin, code 0 (V)", "code 13 (V)", "code 31 (V)", "Delivered, code 0 (mA)",
+                  "code 13 (mA)", "code 31 (mA)", "QREF, code 0 / 13", "RX current, code 0 / 13", "code 31 / 13"], lines)
 
 
 def spread_table(records):
@@ -451,12 +479,14 @@ def spread_table(records):
 def review_summary(records, names):
     failed = [(name, run) for name in names if records.get(name) for run in records[name]["runs"] if run.fault]
     absent = [name for name in names if not records.get(name)]
-    trees = sorted({record["tree"] for record in records.values() if record})
     text = ["# Design review runs", "",
-            f"Tree: {'; '.join(trees) or 'no run'}.",
-            "Command: `make review` (review/run.py review). Each variant is a copy of the tree under build/review/NAME/,"
-            " patched with review/NAME.patch files in order, and simulated with `signoff sim ... --corner C -j 1`."
-            " The unpatched figures come from the copies named baseline and thermal_baseline.", ""]
+            f"Command: `python3 review/run.py {' '.join(sys.argv[1:])}`. Each variant is a copy of the tree under build/review/NAME/,"
+            " patched with the review/*.patch files below in order, and simulated on the schematic with"
+            " `signoff sim ... --corner C -j 1 --schematic`."
+            " The unpatched figures come from the copies named baseline and thermal_baseline.", "",
+            table(["Variant", "Patches", "Tree"],
+                  [[name, ", ".join(records[name]["patches"]) or "none", records[name]["tree"]] if records.get(name)
+                   else [name, "", "not run"] for name in names]), ""]
     notes = [note for record in records.values() if record for note in record["notes"]]
     if notes:
         text += ["Patch notes:", ""] + [f"- {note}" for note in notes] + [""]
@@ -501,9 +531,10 @@ def review(arguments):
     if unknown := [name for name in arguments.variants if name not in known]:
         print(f"review/run.py: no variant {', '.join(unknown)}; there are {', '.join(known)}", file=sys.stderr)
         return 2
-    REVIEW_DIR.mkdir(parents=True, exist_ok=True)
+    tree = REVIEW_DIR / "tree"
+    state = snapshot(tree, arguments.commit)
     for name in arguments.variants or known:
-        run_variant(known[name])
+        run_variant(known[name], tree, state)
     records = {name: load_record(name) for name in known}
     trouble = review_summary(records, list(known))
     print(f"build/review/summary.md written; {len(trouble)} runs failed or missing")
@@ -515,7 +546,9 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     crossing = commands.add_parser("crossings", help="the shortest benches at the crossing corners")
     crossing.add_argument("--no-function", dest="function", action="store_false", help="leave out function at ff_hot_low")
+    crossing.add_argument("--commit", help="run on this commit as committed, not on the working tree")
     variants = commands.add_parser("review", help="the design review's variants")
+    variants.add_argument("--commit", help="run on this commit as committed, not on the working tree")
     variants.add_argument("variants", nargs="*", help="only these variants (the summary reads the others' last results)")
     arguments = parser.parse_args()
     return crossings(arguments) if arguments.command == "crossings" else review(arguments)
