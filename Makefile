@@ -46,8 +46,12 @@ COMMIT ?=
 crossings:
 	$(PYTHON) review/run.py crossings $(if $(filter no,$(FUNCTION)),--no-function) $(if $(COMMIT),--commit $(COMMIT))
 
+# The variant patches edit the schematic of the design review's closure,
+# commit c64824e, before the core was drawn, and apply to that commit only.
+REVIEW_COMMIT ?= c64824e
+
 review:
-	$(PYTHON) review/run.py review $(if $(COMMIT),--commit $(COMMIT))
+	$(PYTHON) review/run.py review --commit $(REVIEW_COMMIT)
 
 clean:
 	rm -rf build

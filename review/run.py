@@ -136,8 +136,8 @@ def snapshot(folder, commit=None):
         full = subprocess.run(["git", "rev-parse", "--short", commit], cwd=ROOT, capture_output=True, text=True).stdout.strip()
         state = f"commit {full} as committed (git archive), with review/ from the working tree"
 
-    # A drawn core's GDS is never committed, so the copy draws its own
-    if (folder / "layout" / "giadu_core.py").is_file():
+    # A drawn core's GDS is never committed, so a copy whose benches read it draws its own
+    if "build/layout/" in (folder / "signoff" / "giadu.toml").read_text():
         subprocess.run(["make", "-s", "layout"], cwd=folder, check=True)
     return state
 
