@@ -89,3 +89,25 @@ The `.noise` contributions of the receive path at ss_hot, as shares of the outpu
 | LE | 0.9% |
 
 RX1 sets the figure, and LA's loss at Q = 15 is next. A seventh emitter on RX1 lowered the schematic figure by 0.07 dB, but costs 1.2 mW of the 1.4 mW left under the receive power limit, so it was not taken.
+
+## Trim range at the slow corners
+
+With the input mirror, code 0 raises the receive stage current by only 35% at ss_hot and 45% at ss_cold (55% at tt), because at code 0 VREF rises and XMPOUT is left with about 0.1 V of VDS (bias_block). The 8-sample trim runs of the CI run at commit 75db3a7 are all inside +-1.2% after trim, but at ss_cold the untrimmed mean is -10.7% with a sigma of 4.3%, so code 0 (about -25% reach) does not cover the mean less 4 sigma (-28%), and at ss_hot it reaches about -21% against -23%. Three attempts, each a `signoff sim` of bias_block on a copy:
+
+- XMPOUT at 2000 um instead of 1000 um: code 0 at ss_hot stayed at +30% (both with the bench's earlier source at 198 uA, whose compliance does not bind at a 0.6 V pin).
+- XRLEV at 3 um instead of 2 um: every current rose by about 4%, and code 0 at ss_hot fell to +27%.
+- A 6.25% DAC unit (four diode units instead of five): code 0 at ss_hot rose to +45%, but QREF fell 8% at code 13 and the DAC headroom at ff_cold to 0.31 V against the 0.3 V row, with less left once IREF is raised to restore the nominal current.
+
+None was taken, and the shortfall stands in signoff/pending as trim_range.
+
+## Layout
+
+Each of these failed in a trial run of signoff's drc or lvs on the script's output, or in the extracted capacitance, and was mended in layout/giadu_core.py.
+
+- RFILT at l = 0.512 um put the rppd PCell off the 5 nm grid (the Offgrid rules on 11 layers). The schematic now has 0.51 um.
+- The pass switches' poly and Metal1 gate bars ended flush with their outer 0.13 um fingers, so the end contacts stuck out (Cnt.g, Cnt.h, M1.c). The bars run 0.1 um past the outer fingers.
+- The 20 um fingers of the input mirror's PMOS row left its south edge more than 20 um from the nearest well tie (LU.a). A second row of ties sits under the gate bar.
+- A Metal3 to Metal5 stack joining RX2's tap to the emitter plane overlapped the base stack, and LVS found RX2's base shorted to VSS. The stack moved above the base stack.
+- Three wide E1 leads under RX1's collector strap coupled 7.7 fF from E1 to M. One 1 um lead and a lower emitter plane bring it to 3.3 fF.
+- Narrowing the collector stacks below Metal5 took node A from 33.4 to 29.5 fF and M from 28.9 to 25.7 fF.
+- Two via stacks overlapped on the VSS bus (V3 and V4 width and space). The script places one stack per spot.
