@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, and then a second time by reading the plan and the specification. The table keeps each finding, how the design answers it, and the run or test that covers it. Figures are from ``signoff run signoff/giadu.toml`` by ``.ci/run`` on 2026-12-23, on the schematic at the four corners, unless the row says otherwise. Where a covering run has not been made, the row says so.
+The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, then a second time by reading the plan and the specification, and once more when the core was to be drawn (RV and PR findings). The table keeps each finding, how the design answers it, and the run or test that covers it.
+
+Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "lead run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target.
 
 .. list-table::
    :header-rows: 1
@@ -15,60 +17,191 @@ The plan was reviewed before any design work, by reviewers who had only the requ
    * - DR-1
      - An off stage's Cbc bridges two shared nodes beside the on stage's Cmu, so the reverse gain reaches about -17 dB.
      - high
-     - Each node is tuned per mode with its on and off stages. Stages run at 1 mA per emitter with half the emitters, so the bridging Cbc is halved, and RX2, TX1 and TX2 have base taps.
-     - sp_rx and sp_tx at four corners: off_gain_db -34.5 to -37.5 dB, k_min 1.25 to 4.08. The run with the off stages replaced by their parts to ground has not been made.
+     - Each node is tuned per mode with its on and off stages. Stages run at 1 mA per emitter, so the bridging Cbc is halved, and RX2, TX1 and TX2 have base taps.
+     - sp_rx and sp_tx: off_gain_db -34.8 to -38.0 dB, k_min 1.57 to 4.27. Review run with the off stages replaced by their capacitances to ground (1.70 fF Cbc, 2.39 fF Cbe, 1.12 fF Ccs per emitter at tt): the bridging costs 1.7 to 2.1 dB of receive gain, about 6 dB of receive isolation and round trip, and 13 to 17 dB of transmit isolation and round trip. The transmit input match is tuned with the bridge in place and falls to 6.1 dB of return loss at ff_cold without it.
    * - DR-2
      - The trim range was lopsided, so a sample far low ended at the end code.
      - high
      - Units mirrored from QREF at 5% of its current, code 13 nominal (see SR-1). The search returns the nearer bracketing code and fails on a target beyond either end.
-     - test_trim.py (nearer code both sides, target beyond code 0 and code 31 fail). trim at four corners, 8 samples each: trimmed -1.39% to +1.41%, untrimmed -3.7% to +18.1%, codes 12 to 19. bias_block at tt (``signoff sim``): code 0 +58%, code 31 -35%. The 300-seed target is not built.
+     - test_trim.py (nearer code both sides, target beyond code 0 and code 31 fail). trim at four corners, 8 samples each: trimmed -1.17% to +1.05%, untrimmed -18.3% to +16.5%, codes 3 to 19. The range against mismatch is in RV-3. The production trim target is not built.
    * - DR-3
      - The pass switch sat inside the VBE mirror and starved the transmit stages.
      - high
      - Replica sg13_lv_pmos in QREF's base path. Pass switches and replica are 2 um a served emitter (20 : 32 : 4 um), all L = 0.13 um.
-     - bias_block at tt (``signoff sim``): every stage 0.996 to 0.997 of QREF's current per emitter. power by ``signoff sim`` at three corners: transmit to receive supply ratio 1.549 at tt, 1.523 at ss_hot, 1.582 at ff_cold, within 2.1%. Those runs were made with RX2's base resistor at 12 ohm, before the change to 15 ohm.
+     - bias_block (schematic bias cell with its stage loads): every stage 0.983 to 1.032 of QREF's current per emitter, and transmit to receive stage current 1.583 to 1.589 over the four corners, within 1.1% of 16/10. The power bench's supply ratio (1.470 at tt) holds the bias block's own 3 mA, so it is not that ratio. On the closed schematic, where the supply held 1.25 mA of bias, the review run gave a supply ratio of 1.545 at tt and 1.510 to 1.608 (sigma 0.037) over 8 mismatch samples, and the crossings 1.531 to 1.559.
    * - DR-4
      - Node A cannot give RX1 its noise match and TX2 its load.
      - medium
-     - RX1 has 6 emitters and a 60 pH emitter coil, and node A is tuned for noise and TX2's load together. A base tap on RX1 did not help and was left out.
-     - noise_rx: 3.22 dB at tt, 4.37 dB at ss_hot. sp_rx s11_db -12.4 dB at tt, -14.4 dB at ss_hot. RX1's NFmin and Ropt are not printed by the bench.
+     - RX1 has 6 emitters and an emitter coil, and node A is tuned for noise and TX2's load together.
+     - noise_rx: 3.39 dB at tt, 4.39 dB at ss_hot. sp_rx s11_db -8.26 dB at tt, -8.09 dB at ss_hot. Review run, RX1 alone as a two-port at node A (ngspice ``sp`` with noise): NFmin 1.10 dB, Ropt 148 ohm, Xopt 149 ohm at tt, and NFmin 1.46 dB, Ropt 137 ohm at ss_hot.
    * - DR-5
      - The corner gain loss was under-budgeted.
      - medium
-     - Typical gains of 22.4 dB receive and 19.1 dB transmit.
-     - sp_rx and sp_tx: 18.5 and 14.4 dB at ss_hot. Each stage's gm and fT are not printed.
+     - Typical gains of 22.2 dB receive and 16.7 dB transmit.
+     - sp_rx and sp_tx: 18.4 and 12.3 dB at ss_hot. Review run, gm at tt and ss_hot: RX1 165 and 137 mS, RX2 113 and 92 mS, TX1 112 and 91 mS, TX2 336 and 275 mS. fT from the operating point's capacitances falls by a factor of 0.76 from tt to ss_hot. Its absolute value (413 GHz at tt) reads high against 316 GHz from |h21| of one device, so only the ratio is used.
    * - DR-6
      - Self-heating was in no budget.
      - medium
      - Self-heating stays on in every run. The function bench holds each state 64 ns. A trim step lasts 40 ns and counts only when two readings 20 ns apart agree within 0.2%.
-     - function: settle_ns 7.7 to 9.1 ns at four corners. trim at four corners. The same runs with selft = 0 have not been made.
+     - function: settle_ns 8.4 to 9.8 ns at four corners. Review run with selft = 0 on every npn13G2: function at tt gains 0.12 dB in receive and 0.15 dB in transmit and settles 0.03 ns sooner, the same at ss_cold. Trim at tt, mean of 2 samples: untrimmed error 3.62% to 3.20%, the same code.
    * - DR-7
      - Break before make held on one edge only.
      - medium
      - Clamps from DIR and its inverse, pass gates from NANDs of DIR and a delayed copy.
-     - bias_block: gap_rise_ns and gap_fall_ns 0.71 to 1.26 ns at four corners, against 0.5 ns. function: overlap_ns 0 at four corners, burst_db 2.0 to 3.6 dB.
+     - bias_block (schematic bias cell): gap_rise_ns and gap_fall_ns 0.71 to 1.26 ns at four corners, against 0.5 ns. function: overlap_ns 0 at four corners, burst_db 3.5 to 4.7 dB.
    * - DR-8
      - The settling figure could pass an oscillation or a dead path.
      - medium
      - Two records, each starting in one mode. The final gain must match the gain before the first edge within 0.5 dB and the last two windows agree within 0.1 dB. spur_dbc is bounded at -25 dBc.
-     - test_settle.py: a 12 ns settle, a steady 23.7 GHz line (read by spur_dbc), a path that never turns on, a truncated record. function: spur_dbc -36.5 to -48.9 dBc.
+     - test_settle.py: a 12 ns settle, a steady 23.7 GHz line (read by spur_dbc), a path that never turns on, a truncated record. function: spur_dbc -43.1 to -47.9 dBc.
    * - DR-9
      - The off stages were lossy at a base path of 12 kohm per emitter.
      - medium
      - RB times the emitter count is 32 kohm in every base path.
-     - The comparison with only the off stages' RB at 100 kohm has not been made.
+     - Review run with only the off stages' RB at 100 kohm: receive gain rises 0.014 dB at tt and 0.015 dB at ss_hot, transmit gain 0.074 and 0.066 dB. The off-stage loss through RB is negligible.
    * - DR-10
      - TX2's peak VCE goes past the model's fitted range at ff_cold.
      - medium
      - The bound is a DC base current of TX2 that stays positive at every drive level.
-     - p1db_tx: tx2_ib_min_ua 5.1 uA at ff_cold, 52 uA at ss_hot. tx2_vce_peak_v 1.81 to 2.58 V, so the ff_cold output P1dB relies on the model beyond its fitted range. The datasheet is not written yet.
+     - p1db_tx: tx2_ib_min_ua 2.0 uA at ff_cold, 46 uA at ss_hot. tx2_vce_peak_v 1.95 to 2.46 V, so the ff_cold output P1dB relies on the model beyond its fitted range. The datasheet is not written yet.
    * - SR-1
      - A DAC mirrored from VREF copies QREF's current, not IREF, which halves the downward range and closes a loop.
      - high
-     - Units mirrored from QREF's replica at 5% of its current, code 13 nominal, so QREF spans +58% to -35% of nominal. The loop is shown stable and starting.
-     - bias_block at four corners: bias_startup 6.8 to 20.8 ns. Broken-loop AC at code 31 (outside CI): phase margin 106 to 120 degrees, gain margin 14.7 dB or more.
+     - Units mirrored from QREF's replica at 5% of its current, code 13 nominal, so QREF spans +55% to -34% of nominal at tt. The loop is shown stable and starting.
+     - bias_block (schematic bias cell): bias_startup 7.8 to 9.1 ns at four corners, step_ringing_pct 0.5 to 1.2%. Broken-loop AC at code 31 (outside CI, at the first cut's 0.82 mA scaling, not rerun): phase margin 106 to 120 degrees.
    * - SR-2
      - The gain, isolation and K budgets contradict, and K needs \|S12 S21\| near -10 dB.
      - high
      - Rows rx_loop_gain and tx_loop_gain bound \|S12 S21\| at -10 dB over 1 to 60 GHz at every corner.
-     - sp_rx and sp_tx: -13.5 and -15.4 dB at tt, -10.5 and -11.5 dB at ff_cold. The first cut gave -9.93 dB in receive at ff_cold, and RX2's base resistor went from 12 to 15 ohm.
+     - sp_rx and sp_tx: -14.2 and -19.3 dB at tt, -12.2 and -16.5 dB at ff_cold.
+   * - RV-1
+     - The receive gain peaked at 21.75 to 23.0 GHz and the transmit gain at 22.25 to 23.75 GHz on the schematic, and the drawn core's capacitance pulls every peak lower. The first extraction with the schematic's coils put them at 20.5 to 21.5 GHz and 21.75 to 23.0 GHz (lead run).
+     - high
+     - Re-centred on the extracted core by the coils, from 296, 170, 329 and 60 pH to LA 254, LM 135, LB 351 and LE 69 pH, with RX2's series resistor back at 22 ohm. sp_rx and sp_tx print the gain peak and its 3 dB band.
+     - sp_rx and sp_tx (peak_ghz, band_low_ghz, band_high_ghz): receive peak 22.25 to 23.5 GHz and transmit peak 23.0 to 24.0 GHz over the four corners, 3 dB bands 21.2 to 26.1 GHz and 21.6 to 26.6 GHz at tt. test_sparam.py: a second-order band-pass of known centre and Q in both modes, and a band that runs past the sweep fails.
+   * - RV-2
+     - Receive NF had 0.13 dB left at ss_hot on the schematic, with the input already at its noise optimum.
+     - high
+     - TX2's tap moved ahead of its series resistor, so the off TX2 no longer hangs a lossy branch on M (4.32 to 4.06 dB at ss_hot on the schematic). On the extracted core RX2's series resistor went back from 44 to 22 ohm, which the round trip there allows. A seventh RX1 emitter gave 0.07 dB and was not taken, because of the receive power.
+     - noise_rx: 4.39 dB at ss_hot on the extracted core, 0.11 dB inside the specification's 4.5 dB and short of the 4.3 dB extraction budget. The contributions at ss_hot are in the design notes (RX1 54%, RX2 17%, LA 16% of the macro's output noise). RX1's NFmin and Ropt are under DR-4.
+   * - RV-3
+     - The trim's upward range shrank at the slow corners, and the IREF pin sat at 0.99 V at the ss corners, with 0.15 V left to a 1.14 V supply.
+     - high
+     - The cause is the reference's compliance. In the review run, an ideal source gave code 0 at +54% at ss_hot, where the pin has to reach 1.14 V, against +33% with the bench's 50 mV source, and a plain 200 um / 0.5 um PMOS mirror delivered 1.08 to 1.45 mA of 1.65 mA over the codes at ss_hot. The input is now a receiving mirror: IREF (190 uA) enters an NMOS diode, and an 8.33:1 PMOS copy with a level-shifted input feeds VREF. Its 1.58 mA counts in the receive current and power.
+     - bias_block, now driven by a plain PMOS mirror: the pin sits at 0.52 to 0.63 V over the corners, the same at codes 0, 13 and 31, and the source delivers 187 to 190 uA. Code 0 raises the stage current by 35% at ss_hot, 45% at ss_cold and 55% at tt, because the internal copy now sees the small VDS at code 0. trim, 8 samples: the lowest sample (-18.3% at ss_cold) ends at code 3, and code 0 reaches about -25% at ss_cold and -21% at ss_hot, against a mean less 4 sigma of -28% and -23%. The range does not cover 4 sigma at the ss corners, which is open in signoff/pending (trim_range). A 6.25% unit (four diode units) lifted code 0 to +45% at ss_hot but left 0.31 V of DAC headroom at ff_cold against the 0.3 V row (lead run on the schematic bias cell) and was not taken.
+   * - RV-7
+     - The planted fault edited the core's schematic, which stops reaching the benches once the core is extracted.
+     - medium
+     - tests/faults/la_to_ground.patch returns LA to VSS in giadu_coils, a part that stays schematic beside the extracted core. The layout fault tests/faults/rx1_base_via4_missing.patch leaves out the Via4 under RX1's coupling cap, with ``build = "make layout"``.
+     - faults in giadu.toml: the fault run's decks hold ``XLA A VSS coil l=254p`` and sp_tx gives -18.3 dB at tt, so tx_gain fails. faults in giadu_core.toml: LVS fails on the split RX1 base.
+   * - RV-8
+     - IREF's value was written in three places.
+     - low
+     - benches/reference.inc holds it once. drive.inc, bias_block.sp and core_current.sp include it, and benches/trim.py reads it.
+     - test_trim.py: the reader's known answers, and a missing, garbled or misnamed line fails.
+   * - PR-1
+     - Inner-net probes stop resolving once the core is extracted, because the decks reached giadu_core through giadu.
+     - high
+     - The decks place giadu_core and giadu_coils side by side, so signoff renames xcore.xtx2.base to xcore.xtx2_base. bias_block stays on the schematic bias cell, with 3 fF wire loads on IREF, BRX and BTX as elements of its deck.
+     - function and p1db_tx at four corners on the extracted core (figures above and in the README).
+   * - PR-2
+     - The receive round trip had 0.5 dB left, and a quarter of a femtofarad of direct M-B coupling would use it up.
+     - high
+     - Before drawing, TX1's series resistor went to 25 ohm with a 75 fF tap and RX2's to 44 ohm, with TX2's tap moved (RV-2). Raising RX2's resistor alone to 30 ohm cost 0.16 dB of NF at ss_hot and was not taken. Only grounded Metal3 emitter planes lie between base rails and collector straps, with no shield of its own.
+     - Review run baseline on the closed schematic: -12.27 dB in receive and -15.10 dB in transmit at ff_cold, and 0.3 fF from M to B moves receive to -11.88 dB. Whole-core extraction: no direct M-B capacitance (the nearest M and B metal is 14 um apart), RX2's base to B 0.11 fF, TX1's base to B 0.20 fF. On the extracted core: -12.18 dB in receive at ff_cold, and -11.81 dB with 0.3 fF added from M to B (lead run).
+   * - PR-3
+     - Route inductance that capacitance-only extraction can't see.
+     - medium
+     - Each coil-tap pin sits on its node bar and E1 at RX1's emitter plane. The routes from pin to nearest branch are 1.6 to 8.5 um, and the external coil is stated as the node's value less that route (README). The bars are 27 to 34 um long, so the far branches (TX2 on A, TX1 and TX2's caps on M and B) sit 10 to 18 pH down the bars, which no figure includes.
+     - Review run on the closed schematic with LE at 100 pH and LM at 210 pH: receive gain -2.1 dB at ss_hot and -2.8 dB at ff_cold, NF +0.24 dB at ss_hot, S22 -7.27 dB at ff_cold. The same on the extracted core with the re-centred coils (lead run): receive gain 18.4 to 14.8 dB and NF 4.39 to 4.78 dB at ss_hot, past the 4.5 dB limit, and the peak at 19.5 GHz. An external coil set some tens of pH off fails the noise row.
+
+RV-4 to RV-6 (the compression bench) come with the datasheet, and PR-4 and PR-5 with the model.
+
+Crossings
+---------
+
+Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges, with ``make crossings COMMIT=65e66a0`` (review/crossings.toml, one ``signoff sim`` at a time, on the extracted core with the schematic coils, the same design as the CI run). Slow and cold is ss_cold, which CI runs. Trim ran with 2 fixed-seed samples, the fewest that ``signoff sim`` accepts. The function bench ran at ff_hot_low only.
+
+- ff_hot_low: ff, hbt, res and cap bcs, 85 C, 1.14 V (fast and hot at low supply)
+- ss_passive_bcs: ss, hbt wcs, res and cap bcs, 27 C, 1.2 V (passives against transistors)
+- ff_passive_wcs: ff, hbt bcs, res and cap wcs, 27 C, 1.2 V
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit)
+     - ff_hot_low
+     - ss_passive_bcs
+     - ff_passive_wcs
+   * - Receive S21 (>= 12 dB)
+     - 24.0 dB
+     - 20.3 dB
+     - 24.1 dB
+   * - Transmit S21 (>= 10 dB)
+     - 18.5 dB
+     - 14.0 dB
+     - 19.1 dB
+   * - Receive NF (<= 4.5 dB)
+     - 3.65 dB
+     - 4.08 dB
+     - 2.84 dB
+   * - Receive S11, S22 (<= -7 dB)
+     - -8.05, -12.9 dB
+     - -7.39, -12.2 dB
+     - -9.95, -8.48 dB
+   * - Transmit input return loss (>= 7 dB)
+     - 9.86 dB
+     - 11.7 dB
+     - 8.66 dB
+   * - Off-direction gain, receive and transmit (<= -20 dB)
+     - -37.0, -36.4 dB
+     - -35.4, -34.8 dB
+     - -38.7, -37.9 dB
+   * - Least K, receive and transmit (> 1)
+     - 1.70, 1.88
+     - 2.08, 2.78
+     - 2.04, 2.52
+   * - \|S12 S21\|, receive and transmit (<= -10 dB)
+     - -13.0, -17.4 dB
+     - -15.0, -20.5 dB
+     - -13.9, -18.4 dB
+   * - Transmit output P1dB (>= 0 dBm)
+     - 3.56 dBm
+     - 1.57 dBm
+     - 5.40 dBm
+   * - Receive and transmit power (<= 17 and 25 mW, a tt row)
+     - 15.4, 22.6 mW
+     - 14.7, 21.3 mW
+     - 16.6, 24.5 mW
+   * - Trimmed receive current (+-5%)
+     - -0.21 to -0.04%
+     - +0.07 to +0.48%
+     - +0.26 to +0.31%
+   * - DAC headroom (>= 0.3 V), schematic bias cell
+     - 0.306 V
+     - 0.391 V
+     - 0.327 V
+   * - Break before make (>= 0.5 ns), schematic bias cell
+     - 0.71 ns
+     - 0.82 ns
+     - 0.99 ns
+   * - Start-up (<= 50 ns), schematic bias cell
+     - 7.6 ns
+     - 7.3 ns
+     - 9.7 ns
+   * - Whole-macro gain, receive and transmit (>= 12 and 10 dB)
+     - 23.8, 18.5 dB
+     - not run
+     - not run
+   * - Direction change (<= 50 ns, stretch), spurs (<= -25 dBc)
+     - 7.8 ns, -42.6 dBc
+     - not run
+     - not run
+
+Every binding row and every row of the project's own holds at the three crossings. The stretch row on NF at tt (3.5 dB) was judged at the crossings too, since ``--corner`` replaces a row's corners, and reads 3.65 dB at ff_hot_low and 4.08 dB at ss_passive_bcs. The thinnest margins are receive S11 at ss_passive_bcs (0.39 dB) and the DAC headroom at ff_hot_low (6 mV). The same target on the closed schematic before drawing (``make crossings COMMIT=c64824e``) also met every binding row, with receive S11 at -7.41 dB and the NF stretch row at 3.60 dB at ss_passive_bcs.
+
+Mismatch
+--------
+
+The trim row runs 8 fixed-seed samples at each corner (figures in RV-3 and DR-2). On the closed schematic, 8 samples at tt (``make review``) gave a DAC unit of 3.6 to 6.6% of QREF (mean 5.4%, sigma 0.96 points) and a trim step of 2.3 to 3.7% of the supply current (sigma 0.44 points), so one unit's spread is about a fifth of the unit. The search still lands every sample within +-1.2% of its target.
