@@ -204,4 +204,4 @@ Every binding row and every row of the project's own holds at the three crossing
 Mismatch
 --------
 
-The trim row runs 8 fixed-seed samples at each corner (figures in RV-3 and DR-2). On the closed schematic, 8 samples at tt (``make review``) gave a DAC unit of 3.6 to 6.6% of QREF (mean 5.4%, sigma 0.96 points) and a trim step of 2.3 to 3.7% of the supply current (sigma 0.44 points), so one unit's spread is about a fifth of the unit. The search still lands every sample within +-1.2% of its target.
+The trim row runs 8 fixed-seed samples at each corner (figures in RV-3 and DR-2). On the closed schematic, 8 samples at tt (``make review``) gave a DAC unit of 3.6 to 6.6% of QREF (mean 5.4%, sigma 0.96 points) and a mean trim step of 2.3 to 3.7% of the code-13 receive stage current (code 0 less code 31, over 31 codes, sigma 0.44 points), so one unit's spread is about a fifth of the unit. The search still lands every sample within +-1.2% of its target.

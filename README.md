@@ -77,7 +77,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 20 minutes 7 seconds on 2026-12-23 (commit 75db3a7), nearly all of it `signoff run signoff/giadu.toml`, whose function bench costs about 18 CPU minutes a corner on the extracted core. Another simulation job shared the machine during that run.
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 20 minutes 7 seconds (commit 75db3a7) and 20 minutes 5 seconds (commit 5fc2e46) on 2026-12-23, with the same figures, nearly all of it `signoff run signoff/giadu.toml`, whose function bench costs about 18 CPU minutes a corner on the extracted core. A single-threaded simulation outside CI shared the machine during both runs.
 
 ## Ports
 
