@@ -111,3 +111,9 @@ Each of these failed in a trial run of signoff's drc or lvs on the script's outp
 - Three wide E1 leads under RX1's collector strap coupled 7.7 fF from E1 to M. One 1 um lead and a lower emitter plane bring it to 3.3 fF.
 - Narrowing the collector stacks below Metal5 took node A from 33.4 to 29.5 fF and M from 28.9 to 25.7 fF.
 - Two via stacks overlapped on the VSS bus (V3 and V4 width and space). The script places one stack per spot.
+
+## Runs outside CI
+
+- A first `make crossings` ran on the live tree while the core's layout key was being added, so power and trim simulated the extracted core and the sp benches the schematic. Both targets now copy one tree (a commit by `COMMIT=`, or the working tree) and run every bench there, and a copy whose benches read a drawn core draws its own.
+- The VBIC device probes leave out the overlap capacitances cbeo and cbco, so an off stage's Cbc read 1.11 fF per emitter from the probes against 1.70 fF with the model card's overlap values. The DR-1 variant adds them.
+- With a single noise point, `setplot noise2` is an ngspice error that voids the run, so the contribution deck writes the noise1 plot.
