@@ -819,35 +819,14 @@ class BiasDrawing:
 
     # PMOS MIRROR
     def draw_mirror(self):
-        fingers = 2 * len(self.MIRROR_PAIRS) + 2
+        strip, bar_y, fingers = self.finger_row("pmos", self.MIRROR_X, self.MIRROR_Y, self.MIRROR_FINGER_W, 0.5,
+                                                self.MIRROR_PAIRS, gate_below=True)
         x0, y0 = self.MIRROR_X, self.MIRROR_Y
-        self.mos("pmos", x0, y0, self.MIRROR_FINGER_W * fingers, 0.5, fingers)
         pitch = 0.88
         top = y0 + self.MIRROR_FINGER_W
 
-        def strip(i):
-            return x0 + 0.15 + pitch * i
-
-        def finger(j):
-            return x0 + 0.34 + pitch * j
-
-        # gate bar under the active fingers
-        bar_y = y0 - 0.44
-        rect(self.cell, "GatPoly", finger(1), y0 - 0.7, finger(fingers - 2) + 0.5, y0 - 0.18)
-        for j in range(1, fingers - 1):
-            self.square("Cont", finger(j) + 0.25, bar_y, 0.16)
-        rect(self.cell, "M1", finger(1), bar_y - 0.18, finger(fingers - 2) + 0.5, bar_y + 0.18)
-
-        # end dummies tied to VDD
-        for j in (0, fingers - 1):
-            rect(self.cell, "GatPoly", finger(j), top + 0.1, finger(j) + 0.5, top + 0.7)
-            self.square("Cont", finger(j) + 0.25, top + 0.45, 0.16)
-            rect(self.cell, "M1", strip(j) - 0.08, top + 0.27, strip(j + 1) + 0.08, top + 0.63)
-
         # sources to the rail, drains by device
-        for i in range(fingers + 1):
-            if i % 2 == 1 or i in (0, fingers):
-                rect(self.cell, "M1", strip(i) - 0.08, top, strip(i) + 0.08, self.VDD_RAIL[0] + 0.1)
+        self.sources(strip, fingers, top, self.VDD_RAIL[0] + 0.1)
         for pair, device in enumerate(self.MIRROR_PAIRS):
             i = 2 + 2 * pair
             if device == "1":
@@ -863,7 +842,7 @@ class BiasDrawing:
             self.ntap(strip(i) - 0.5, self.TAP_ROW_Y)
         return bar_y
 
-    # INPUT MIRROR
+    # FINGER ROWS
     def finger_row(self, kind, x0, y0, finger_w, l, pairs, gate_below):
         """Finger pairs that share a drain, with a gate bar on one side and shorted dummies at the ends."""
         fingers = 2 * len(pairs) + 2
@@ -897,6 +876,7 @@ class BiasDrawing:
             if i % 2 == 1 or i in (0, fingers):
                 rect(self.cell, "M1", strip(i) - 0.08, y0, strip(i) + 0.08, y1)
 
+    # INPUT MIRROR
     def draw_input_mirror(self):
         # NMOS pair on the pin, sources to the south rail
         x0, y0 = self.INPUT_N_AT

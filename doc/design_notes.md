@@ -70,11 +70,11 @@ The first cut used the reference node itself as the IREF pin, at 0.93 V at tt an
 
 ## Extraction pulled the bands down and the noise figure up
 
-The first extraction, with the schematic's coils, put the receive gain peak at 20.5 to 21.5 GHz and the transmit peak at 21.75 to 23 GHz. Noise figure rose to 4.51 dB at ss_hot, receive S11 to -6.3 dB at ff_cold, and transmit gain fell to 10.6 dB at ss_hot (sp_rx, sp_tx and noise_rx on the extracted core). The networks were re-centred by a coordinate search over the four coils on the extracted core, scoring the least margin against the extracted budgets over the four corners (a scratch script in build/, not committed). The extracted round trips had 4 dB to spare, so RX2's series resistor went back to 22 ohm, which bought about 0.15 dB of noise figure at ss_hot. The coils are now LA 254 pH, LM 135 pH, LB 351 pH and LE 69 pH. The receive peak sits at 22.25 to 23.5 GHz and the transmit peak at 23 to 24 GHz.
+The first extraction, with the schematic's coils, put the receive gain peak at 20.5 to 21.5 GHz and the transmit peak at 21.75 to 23 GHz. Noise figure rose to 4.51 dB at ss_hot, receive S11 to -6.3 dB at ff_cold, and transmit gain fell to 10.6 dB at ss_hot (`signoff sim` of sp_rx, sp_tx and noise_rx on the extracted core at commit 2fc00dd). The networks were re-centred by a coordinate search over the four coils on the extracted core, scoring the least margin against the extracted budgets over the four corners (a scratch script in build/, not committed). The extracted round trips had 4 dB to spare, so RX2's series resistor went back to 22 ohm, which bought about 0.15 dB of noise figure at ss_hot. The coils are now LA 254 pH, LM 135 pH, LB 351 pH and LE 69 pH. The receive peak sits at 22.25 to 23.5 GHz and the transmit peak at 23 to 24 GHz.
 
 ## Noise at ss_hot on the extracted core
 
-The `.noise` contributions of the receive path at ss_hot, as shares of the output noise less the source's (a copy of noise_rx that prints every device, on the extracted core with the re-centred coils):
+The `.noise` contributions of the receive path at ss_hot, as shares of the output noise less the source's (`signoff sim` of a copy of noise_rx that prints every device, on the extracted core of commit fccac34, the design of the CI run):
 
 | Source | Share |
 |---|---|
