@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim
 
-.PHONY: all benches test check signoff layout plots clean
+.PHONY: all benches test check signoff layout model trim records plots clean
 
 all: benches
 
@@ -21,14 +21,38 @@ benches:
 layout:
 	$(PYTHON_EXE) layout/giadu_core.py build/layout/giadu_core.gds
 
-# Layout plot for the documents, committed
+# Verilog-A model, compiled for ngspice
+MODEL_OSDI := build/model/giadu.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/giadu.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Outside CI: production trim over the four corners
+TRIM_SAMPLES ?= 100
+TRIM_JOBS ?= $(shell nproc)
+
+trim: layout
+	$(PYTHON) -m giadu.production --samples $(TRIM_SAMPLES) --jobs $(TRIM_JOBS) --out build/trim
+
+# Outside CI: the model's long records, from a model bench run at tt
+records: model layout
+	$(PYTHON) -m giadu.records --out build/records
+
+# Datasheet plots and Touchstone files, committed, from the CI run's output
+# (build/signoff/giadu), the trim run and the model records
+RUN ?= build/signoff/giadu
+
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/giadu_core.gds doc/giadu_core_layout.png
+	$(PYTHON) -m giadu.plots --run $(RUN) --trim build/trim --records build/records --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \

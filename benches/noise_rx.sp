@@ -1,4 +1,4 @@
-Giadu receive noise figure at 24 GHz
+Giadu receive noise figure, 18 to 30 GHz
 .include drive.inc
 Vdir dirsrc 0 0
 
@@ -12,7 +12,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-noise v(trx) vns lin 1 24e9 24e9
+* 24 GHz is a sweep point, read without interpolation
+noise v(trx) vns lin 49 18e9 30e9
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc

@@ -14,16 +14,22 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(ant) v(a) v(xcore.xrx1.base) v(e1) v(xcore.btx) v(xcore.xtx2.base)
 let level = 0
+
+* RESISTOR VALUES
+* TX2's DC base current flows only through its base resistor, which the post
+* script finds in the simulated netlist and reads here at the corner.
+op
+show n : r_dc > resistors.txt
+
 foreach pin -40 -20 -15 -10 -5
   alterparam pin_dbm = $pin
   reset
   tran 0.5p 3n 0 0.5p
   let tx2_vce = v(a)
-  * TX2's DC base current flows only through its 2.67 kohm RB
-  let tx2_ib = (v(xcore.btx) - v(xcore.xtx2.base))/2669
+  let tx2_rb_v = v(xcore.btx) - v(xcore.xtx2.base)
   let rx1_vbe = v(xcore.xrx1.base) - v(e1)
   let level = level + 1
-  wrdata p1db_{$&level}.txt v(src) v(ant) tx2_vce tx2_ib rx1_vbe
+  wrdata p1db_{$&level}.txt v(src) v(ant) tx2_vce tx2_rb_v rx1_vbe
 end
 .endc
 .end

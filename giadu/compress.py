@@ -1,11 +1,14 @@
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from giadu.netlist import device_value, read_show, resistor_between
 from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
 
 # DECK CONVENTION
@@ -21,19 +24,26 @@ from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli,
 #     set num_threads=1
 #     set wr_singlescale
 #     set wr_vecnames
+#     op
+#     show n : r_dc > resistors.txt
 #     tran 0.5p 3n 0 0.5p
-#     wrdata p1db_1.txt v(src) v(ant) tx2_vce tx2_ib rx1_vbe
+#     wrdata p1db_1.txt v(src) v(ant) tx2_vce tx2_rb_v rx1_vbe
 #     alterparam pin_dbm=-19
 #     reset
 #     tran 0.5p 3n 0 0.5p
-#     wrdata p1db_2.txt v(src) v(ant) tx2_vce tx2_ib rx1_vbe
+#     wrdata p1db_2.txt v(src) v(ant) tx2_vce tx2_rb_v rx1_vbe
 #     ...
 #     .endc
 #
 # The available input power is read from the fundamental of v(src), so the
 # levels are not passed on. The last three columns are optional vectors made
-# with let: TX2's collector-emitter voltage, the current into TX2's base (in A)
-# and RX1's base-emitter voltage.
+# with let: TX2's collector-emitter voltage, the drop across TX2's base resistor
+# from its bias line to its base, and RX1's base-emitter voltage.
+#
+# The base current is that drop over the resistor's DC value, which the
+# simulator gives for the resistor of the simulated netlist (resistors.txt, from
+# show). The resistor is found by its two nets (--rb), so the figure follows the
+# cell or its extraction and no value is copied from it.
 
 TONE_HZ = 24e9
 SOURCE_OHMS = 50.0
@@ -51,11 +61,17 @@ RAW_SAMPLES_PER_PERIOD = 16       # largest raw step is a period over this
 LEVEL_COLUMNS = ("v(src)", "v(ant)")
 # The base current swings through its capacitances over each period, so its
 # figure is the mean over the analysed periods (the DC part), least over levels.
-WAVEFORM_FIGURES = {             # column: figure, extreme, scale
-    "tx2_vce": ("tx2_vce_peak_v", "max", 1.0),
-    "tx2_ib": ("tx2_ib_min_ua", "mean", 1e6),
-    "rx1_vbe": ("rx1_vbe_peak_v", "max", 1.0),
-}
+WAVEFORM_FIGURES = [             # column, figure, reading, scale
+    ("tx2_vce", "tx2_vce_peak_v", "max", 1.0),
+    ("tx2_rb_v", "tx2_ib_min_ua", "mean", 1e6),
+    ("rx1_vbe", "rx1_vbe_peak_v", "max", 1.0),
+    ("rx1_vbe", "rx1_vbe_least_v", "min", 1.0),
+]
+WAVEFORM_COLUMNS = {column for column, *_ in WAVEFORM_FIGURES}
+CURRENT_COLUMN = "tx2_rb_v"       # read as a voltage, reported as a current
+RESISTORS_FILE = "resistors.txt"
+CORE_CELL = "giadu_core"
+CORE_INSTANCE = "xcore"
 
 
 @dataclass
@@ -194,11 +210,11 @@ def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S):
     if names[0] != "time":
         raise MeasurementError(f"{path}: first column is {names[0]}, expected time")
     columns = names[1:]
-    unknown = [name for name in columns if name not in LEVEL_COLUMNS and name not in WAVEFORM_FIGURES]
+    unknown = [name for name in columns if name not in LEVEL_COLUMNS and name not in WAVEFORM_COLUMNS]
     if unknown or len(set(columns)) != len(columns) or not all(name in columns for name in LEVEL_COLUMNS):
         raise MeasurementError(
             f"{path}: columns {' '.join(columns)}, expected {' '.join(LEVEL_COLUMNS)} "
-            f"and any of {' '.join(WAVEFORM_FIGURES)}")
+            f"and any of {' '.join(sorted(WAVEFORM_COLUMNS))}")
 
     time = data[:, 0]
     if abs(time[-1] - stop) > 1e-6 * stop:
@@ -210,31 +226,54 @@ def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S):
             "input_dbm": available_dbm(source_tone(time, traces["v(src)"], frequency, periods)),
             "output_dbm": load_dbm(fundamental(time, traces["v(ant)"], frequency, periods)),
         }
-        for name, (_, extreme, _) in WAVEFORM_FIGURES.items():
+        for name, figure, reading, _ in WAVEFORM_FIGURES:
             if name not in traces:
                 continue
-            if extreme == "mean":
-                level[name] = np.mean(uniform_record(time, traces[name], frequency, periods)[1])
+            if reading == "mean":
+                level[figure] = np.mean(uniform_record(time, traces[name], frequency, periods)[1])
             else:
-                level[name] = span_values(time, traces[name], frequency, periods)
+                level[figure] = span_values(time, traces[name], frequency, periods)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
     return level
 
 
-def level_figures(levels):
+def level_figures(levels, rb_ohms=None):
+    """The output P1dB and the waveform figures, each the worst over the levels.
+
+    rb_ohms converts the base resistor's drop to a current, and is needed only
+    when the levels hold that column."""
     point = compression_point([level["input_dbm"] for level in levels], [level["output_dbm"] for level in levels])
     result = {"op1db_dbm": point.output_dbm}
 
-    for name, (figure, extreme, scale) in WAVEFORM_FIGURES.items():
-        present = [name in level for level in levels]
+    for name, figure, reading, scale in WAVEFORM_FIGURES:
+        present = [figure in level for level in levels]
         if not any(present):
             continue
         if not all(present):
             raise MeasurementError(f"{name} is in some level files and not in others")
-        pick = np.max if extreme == "max" else np.min
-        result[figure] = scale * float(pick([pick(level[name]) for level in levels]))
+        if name == CURRENT_COLUMN:
+            if rb_ohms is None or not rb_ohms > 0:
+                raise MeasurementError(f"{name} needs the base resistor's value (--rb)")
+            scale = scale / rb_ohms
+        pick = np.max if reading == "max" else np.min
+        result[figure] = scale * float(pick([pick(level[figure]) for level in levels]))
     return point, result
+
+
+def base_resistor(folder, netlist, ends):
+    """DC value of the resistor between the two nets, from the simulated netlist and the simulator's listing."""
+    if not netlist:
+        raise MeasurementError("no netlist given and SIGNOFF_NETLIST is not set")
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: cannot read ({error.strerror})") from None
+    resistor = resistor_between(text, CORE_CELL, CORE_INSTANCE, *ends)
+    value = device_value(read_show(folder / RESISTORS_FILE, "r_dc"), resistor.path)
+    if not value > 0:
+        raise MeasurementError(f"{resistor.path}: r_dc of {value} ohm")
+    return resistor.path, value
 
 
 def main(argv=None):
@@ -243,6 +282,8 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=TONE_HZ, help="tone frequency in Hz")
     parser.add_argument("--periods", type=int, default=PERIODS, help="periods analysed at the end of a record")
     parser.add_argument("--stop", type=float, default=STOP_S, help="transient stop time in s")
+    parser.add_argument("--rb", nargs=2, metavar="NET", help="nets at the ends of TX2's base resistor, as probed")
+    parser.add_argument("--netlist", help="simulated netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
@@ -253,7 +294,11 @@ def main(argv=None):
         for k, level in enumerate(levels, start=1):
             print(f"level {k}: input {level['input_dbm']:.3f} dBm, output {level['output_dbm']:.3f} dBm",
                   file=sys.stderr)
-        point, result = level_figures(levels)
+        rb_ohms = None
+        if args.rb:
+            device, rb_ohms = base_resistor(folder, args.netlist or os.environ.get("SIGNOFF_NETLIST"), args.rb)
+            print(f"base resistor {device}: {rb_ohms:.1f} ohm", file=sys.stderr)
+        point, result = level_figures(levels, rb_ohms)
         print(f"small-signal gain {point.gain_db:.3f} dB, input P1dB {point.input_dbm:.3f} dBm", file=sys.stderr)
         return format_figures(result)
 

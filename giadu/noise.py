@@ -19,13 +19,14 @@ from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli,
 #     set num_threads=1
 #     set wr_singlescale
 #     set wr_vecnames
-#     noise v(trx) vns lin 1 24e9 24e9
+#     noise v(trx) vns lin 49 18e9 30e9
 #     setplot noise1
 #     wrdata noise.txt inoise_spectrum onoise_spectrum
 #     .endc
 #
 # inoise_spectrum is the output noise referred to the EMF of vns in V/sqrt(Hz),
 # so F = 1 + inoise^2 / (4 k T0 Rs). The deck must not set sqrnoise.
+# The figure is read at the sweep point on 24 GHz, without interpolation.
 
 T0 = 290.0
 SOURCE_OHMS = 50.0
@@ -44,18 +45,24 @@ def noise_factor(input_noise, source_ohms=SOURCE_OHMS):
     return factor
 
 
-def read_noise(path, frequency=REPORT_HZ):
+def read_noise_sweep(path):
+    """Frequencies and input noise densities of every point of the sweep."""
     names, data = read_wrdata(path)
     if names != NOISE_COLUMNS:
         raise MeasurementError(f"{path}: columns {' '.join(names)}, expected {' '.join(NOISE_COLUMNS)}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: frequency does not rise")
+    if np.any(data[:, 1:] <= 0):
+        raise MeasurementError(f"{path}: noise densities must be positive")
+    return data[:, 0], data[:, 1]
 
-    hits = np.flatnonzero(np.isclose(data[:, 0], frequency, rtol=1e-7, atol=0))
+
+def read_noise(path, frequency=REPORT_HZ):
+    frequencies, input_noise = read_noise_sweep(path)
+    hits = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-7, atol=0))
     if hits.size != 1:
         raise MeasurementError(f"{path}: no single point at {frequency / 1e9:g} GHz")
-    _, input_noise, output_noise = data[hits[0]]
-    if input_noise <= 0 or output_noise <= 0:
-        raise MeasurementError(f"{path}: noise densities must be positive")
-    return input_noise
+    return input_noise[hits[0]]
 
 
 def nf_db(input_noise, source_ohms=SOURCE_OHMS):

@@ -27,7 +27,8 @@ from giadu.wrdata import MeasurementError, run_folder
 #     wrdata function_b.txt v(dir) v(ant) v(trx) v(rxb) v(txb)
 #     .endc
 #
-# rxb and txb are the base voltages of one receive and one transmit stage.
+# rxb and txb are the base voltages of one receive and one transmit stage
+# (RX1 and TX2, whose emitter is at VSS, so txb is its base-emitter voltage).
 # ngspice's timepoints are not uniform, so every analysis resamples the record.
 # The post line gives the sources' EMF amplitudes, and takes VDD and the
 # temperature from signoff's environment:
@@ -320,6 +321,15 @@ def overlap_times(record, states, drive, temperature):
     return overlaps
 
 
+def base_range(record, state, signal, period):
+    """Least and greatest raw value of a base voltage over a state's final windows."""
+    span = (record.time >= state.windows[-FINAL_WINDOWS]) & (record.time <= state.windows[-1] + period)
+    if not np.any(span):
+        raise MeasurementError(f"{record.name}: no timepoints in the final windows of the {state.mode} state")
+    values = getattr(record, signal)[span]
+    return float(np.min(values)), float(np.max(values))
+
+
 def spur_dbc(record, state, drive):
     length = SPUR_WINDOWS * drive.period
     count = int(round(length / SAMPLE_S))
@@ -372,19 +382,23 @@ def analyse_record(record, start_mode, drive, temperature, vdd=None):
     for state in states:
         finals[state.mode] = state.final_db()
     spurs = [spur_dbc(record, state, drive) for state in states]
-    return finals, edges, max(spurs)
+
+    # The off transmit stage's base in receive, for the safe operating area
+    off_base = [base_range(record, state, "txb", drive.period) for state in states if state.mode == "rx"]
+    return finals, edges, max(spurs), off_base
 
 
 def analyse(records, drive, temperature, vdd=None):
     """Figures of the function bench from record A (receive start) and record B (transmit start)."""
     gains = {"rx": [], "tx": []}
-    edges, spurs = [], []
+    edges, spurs, off_base = [], [], []
     for record, start_mode in records:
-        finals, record_edges, spur = analyse_record(record, start_mode, drive, temperature, vdd)
+        finals, record_edges, spur, record_base = analyse_record(record, start_mode, drive, temperature, vdd)
         for mode in gains:
             gains[mode].append(finals[mode])
         edges += record_edges
         spurs.append(spur)
+        off_base += record_base
 
     figures = {
         "rx_gain_db": min(gains["rx"]),
@@ -399,6 +413,8 @@ def analyse(records, drive, temperature, vdd=None):
         figures[f"settle_{mode}_ns"] = max(edge.settle for edge in into) * 1e9
         figures[f"burst_{mode}_db"] = max(edge.burst_db for edge in into)
         figures[f"overlap_{mode}_ns"] = max(edge.overlap for edge in into) * 1e9
+    figures["txb_rx_least_v"] = min(least for least, _ in off_base)
+    figures["txb_rx_peak_v"] = max(greatest for _, greatest in off_base)
 
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 import skrf
@@ -180,10 +181,41 @@ def figures(network, mode, band=False):
     return result
 
 
+# TOUCHSTONE
+
+MODE_NAMES = {"rx": "receive mode (DIR low)", "tx": "transmit mode (DIR high)"}
+
+
+def touchstone(network, comments=()):
+    """Touchstone text of the network inside the band, at 50 ohm, with comment lines."""
+    if not np.allclose(network.z0, Z0, rtol=0, atol=1e-9):
+        raise MeasurementError(f"the network is not referred to {Z0:g} ohm")
+    inside = in_band(network)
+    band = skrf.Network(frequency=skrf.Frequency.from_f(network.f[inside], unit="Hz"), s=network.s[inside],
+                        z0=Z0, name="giadu")
+    band.comments = "\n".join(f" {line}" for line in comments)
+    return band.write_touchstone(return_string=True, skrf_comment=False)
+
+
+def write_touchstone(path, network, comments=()):
+    text = touchstone(network, comments)
+    try:
+        Path(path).write_text(text)
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot write the Touchstone file ({error.strerror})") from None
+
+
+def touchstone_name(name):
+    if not name or Path(name).name != name or name.endswith(".s2p"):
+        raise MeasurementError(f"'{name}' is not a plain file name without its .s2p suffix")
+    return f"{name}.s2p"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="giadu.sparam", description="S-parameter figures of an sp bench run")
     parser.add_argument("--mode", choices=("rx", "tx"), required=True)
     parser.add_argument("--band", action="store_true", help="also the gain peak and its 3 dB band")
+    parser.add_argument("--touchstone", metavar="NAME", help="also write NAME.s2p, 1 to 60 GHz, in the run folder")
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
@@ -191,10 +223,9 @@ def main(argv=None):
         folder = run_folder(args.folder)
         network = reduce_sweeps([read_sweep(folder / name) for name in SWEEP_FILES])
         text = format_figures(figures(network, args.mode, args.band))
-        try:
-            network.write_touchstone(str(folder / f"sp_{args.mode}"))
-        except OSError as error:
-            raise MeasurementError(f"cannot write the Touchstone file ({error})") from None
+        if args.touchstone is not None:
+            comments = [f"Giadu {MODE_NAMES[args.mode]}, port 1 ANT, port 2 TRX"]
+            write_touchstone(folder / touchstone_name(args.touchstone), network, comments)
         return text
 
     return run_cli("giadu.sparam", measure)

@@ -144,22 +144,61 @@ def test_cli_cubic(tmp_path, levels):
     assert parse_figures(result.stdout) == {"op1db_dbm": pytest.approx(cubic_op1db(), abs=0.1)}
 
 
+RB_OHMS = 2668.91                  # xcore.x198 in netlist_show.txt
+RB_NETS = ["--rb", "xcore.btx", "xcore.xtx2.base"]
+
+
 def waveforms(level, time):
     swing = 10 ** (level / 20)
     return {"tx2_vce": 1 + swing * np.sin(OMEGA * time),
-            "tx2_ib": 20e-6 - 5e-6 * swing + 1e-4 * swing * np.sin(OMEGA * time),
+            "tx2_rb_v": RB_OHMS * (20e-6 - 5e-6 * swing + 1e-4 * swing * np.sin(OMEGA * time)),
             "rx1_vbe": 0.8 + 0.1 * swing * np.cos(OMEGA * time)}
+
+
+def with_resistors(folder):
+    shutil.copy(CASES / "netlist_show.txt", folder / "resistors.txt")
+    return [*RB_NETS, "--netlist", CASES / "netlist_extracted.sp", folder]
 
 
 @pytest.mark.parametrize("levels", [LEVELS, LEVELS[::-1]])
 def test_cli_waveform_figures(tmp_path, levels):
-    result = run_module("giadu.compress", write_levels(tmp_path, levels, extra=waveforms))
+    write_levels(tmp_path, levels, extra=waveforms)
+    result = run_module("giadu.compress", *with_resistors(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     swing = 10 ** (-10 / 20)
     assert figures["tx2_vce_peak_v"] == pytest.approx(1 + swing, abs=1e-3)
     assert figures["tx2_ib_min_ua"] == pytest.approx(20 - 5 * swing, abs=1e-2)
     assert figures["rx1_vbe_peak_v"] == pytest.approx(0.8 + 0.1 * swing, abs=1e-3)
+    assert figures["rx1_vbe_least_v"] == pytest.approx(0.8 - 0.1 * swing, abs=1e-3)
+
+
+def test_cli_base_resistor_of_other_stage(tmp_path):
+    # TX1's resistor (2710.52 ohm) must not stand in for TX2's
+    write_levels(tmp_path, LEVELS, extra=waveforms)
+    arguments = with_resistors(tmp_path)
+    arguments[2] = "xcore.xtx1.base"
+    result = run_module("giadu.compress", *arguments)
+    assert result.returncode == 0, result.stderr
+    swing = 10 ** (-10 / 20)
+    expected = (20 - 5 * swing) * RB_OHMS / 2710.52
+    assert parse_figures(result.stdout)["tx2_ib_min_ua"] == pytest.approx(expected, abs=1e-2)
+
+
+def test_cli_base_current_without_resistor_fails(tmp_path):
+    write_levels(tmp_path, LEVELS, extra=waveforms)
+    result = run_module("giadu.compress", tmp_path)
+    assert_failed(result)
+    assert "--rb" in result.stderr
+
+
+def test_cli_missing_resistor_listing_fails(tmp_path):
+    write_levels(tmp_path, LEVELS, extra=waveforms)
+    arguments = with_resistors(tmp_path)
+    (tmp_path / "resistors.txt").unlink()
+    result = run_module("giadu.compress", *arguments)
+    assert_failed(result)
+    assert "resistors.txt" in result.stderr
 
 
 def test_cli_expansion_fails(tmp_path):

@@ -76,3 +76,26 @@ def test_missing_file_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert_failed(run_module("giadu.noise", tmp_path / "absent"))
+
+
+# SWEEP
+
+def write_sweep(path, frequencies, densities):
+    lines = ["frequency inoise_spectrum onoise_spectrum"]
+    lines += [f"{f:.8e} {d:.8e} {6 * d:.8e}" for f, d in zip(frequencies, densities)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_reads_its_24_ghz_point(tmp_path):
+    write_sweep(tmp_path / "noise.txt", [23.75e9, 24e9, 24.25e9], [2e-9, 1e-9, 3e-9])
+    result = run_module("giadu.noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["nf_db"] == pytest.approx(
+        10 * math.log10(1 + 1e-18 / (4 * Boltzmann * 290 * 50)), abs=1e-4)
+
+
+def test_sweep_not_rising_fails(tmp_path):
+    write_sweep(tmp_path / "noise.txt", [24.25e9, 24e9, 23.75e9], [2e-9, 1e-9, 3e-9])
+    result = run_module("giadu.noise", tmp_path)
+    assert_failed(result)
+    assert "does not rise" in result.stderr

@@ -338,3 +338,27 @@ def test_coarse_record_fails():
     coarse = Record(record.name, *(getattr(record, field)[keep] for field in ("time", "dir", "ant", "trx", "rxb", "txb")))
     with pytest.raises(MeasurementError, match="too coarse"):
         figures_of([(coarse, "rx"), pair()[1]])
+
+
+# OFF TRANSMIT BASE IN RECEIVE
+
+def test_off_base_known_range(clean):
+    assert clean["txb_rx_least_v"] == pytest.approx(-0.002, abs=1e-4)
+    assert clean["txb_rx_peak_v"] == pytest.approx(0.002, abs=1e-4)
+
+
+def lift_final_receive(record, start, amount):
+    """Add amount to txb over the last 6 ns of the receive state that ends at start + HOLD."""
+    span = (record.time >= start + HOLD - 6e-9) & (record.time < start + HOLD - 0.5e-9)
+    record.txb[span] += amount
+
+
+@pytest.mark.parametrize("lifted", [0, 1])
+def test_off_base_worse_record_either_order(lifted):
+    records = pair()
+    starts = [2 * HOLD, HOLD]                     # last receive state of record A, the receive state of B
+    lift_final_receive(records[lifted][0], starts[lifted], 0.3)
+    lift_final_receive(records[1 - lifted][0], starts[1 - lifted], -0.1)
+    figures = figures_of(records)
+    assert figures["txb_rx_peak_v"] == pytest.approx(0.302, abs=1e-3)
+    assert figures["txb_rx_least_v"] == pytest.approx(-0.102, abs=1e-3)

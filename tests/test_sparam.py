@@ -8,7 +8,7 @@ import skrf
 
 from conftest import CASES, assert_failed, parse_figures, run_module, run_ngspice
 from giadu.sparam import (SWEEP_FILES, MeasurementError, at_frequency, figures, passband, read_sweep,
-                          reduce_sweeps, stability)
+                          reduce_sweeps, stability, touchstone, write_touchstone)
 
 NETWORKS = {
     "pad6": "X1 ant trx pad6",
@@ -89,7 +89,7 @@ def test_cli_figures(runs):
     assert tx["gain_db"] == pytest.approx(db(1 / 12), abs=1e-3)
     assert tx["off_gain_db"] == pytest.approx(db(5 / 3), abs=1e-3)
     assert tx["input_rl_db"] == pytest.approx(-db(1 / 6), abs=1e-3)
-    assert (runs["active"] / "sp_tx.s2p").is_file()
+    assert not list(runs["active"].glob("*.s2p"))
 
 
 def test_cli_reads_signoff_dir(runs, monkeypatch):
@@ -100,6 +100,52 @@ def test_cli_reads_signoff_dir(runs, monkeypatch):
 
     monkeypatch.delenv("SIGNOFF_DIR")
     assert_failed(run_module("giadu.sparam", "--mode", "rx"))
+
+
+# TOUCHSTONE
+
+def test_touchstone_of_a_run(runs, tmp_path):
+    for name in SWEEP_FILES:
+        shutil.copy(runs["tpad"] / name, tmp_path)
+    result = run_module("giadu.sparam", "--mode", "rx", "--touchstone", "giadu_rx", tmp_path)
+    assert result.returncode == 0, result.stderr
+    written = skrf.Network(str(tmp_path / "giadu_rx.s2p"))
+    assert written.f[0] == pytest.approx(1e9) and written.f[-1] == pytest.approx(60e9)
+    assert "receive mode" in written.comments and "port 1 ANT" in written.comments
+    np.testing.assert_allclose(written.s, network_of(runs["tpad"]).s, rtol=1e-12, atol=1e-15)
+
+
+def test_touchstone_round_trip(tmp_path):
+    # Ra = 30 at ANT, Rb = 10 at TRX, Rc = 200 shunt, as the tpad network
+    s11, s22, s21 = 17 / 82, 6 / 41, 25 / 41
+    pad = network([0.5, 1, 24, 60, 61], [[[s11, s21], [s21, s22]]] * 5)
+    write_touchstone(tmp_path / "pad.s2p", pad, ["resistive T attenuator"])
+    text = (tmp_path / "pad.s2p").read_text()
+    assert text.startswith("! resistive T attenuator\n")
+    assert "# Hz S RI R 50.0" in text
+
+    read = skrf.Network(str(tmp_path / "pad.s2p"))
+    np.testing.assert_allclose(read.f, [1e9, 24e9, 60e9])
+    np.testing.assert_allclose(read.z0, 50)
+    np.testing.assert_allclose(read.s[:, 0, 0], s11, rtol=1e-12)
+    np.testing.assert_allclose(read.s[:, 1, 1], s22, rtol=1e-12)
+    np.testing.assert_allclose(read.s[:, 1, 0], s21, rtol=1e-12)
+
+
+def test_touchstone_other_reference_fails():
+    pad = network([1, 24, 60], [STABLE] * 3)
+    pad.z0 = 75
+    with pytest.raises(MeasurementError, match="50 ohm"):
+        touchstone(pad)
+
+
+@pytest.mark.parametrize("name", ["", "sub/giadu_rx", "giadu_rx.s2p"])
+def test_touchstone_name_refused(runs, tmp_path, name):
+    for file in SWEEP_FILES:
+        shutil.copy(runs["tpad"] / file, tmp_path)
+    result = run_module("giadu.sparam", "--mode", "rx", "--touchstone", name, tmp_path)
+    assert_failed(result)
+    assert not list(tmp_path.rglob("*.s2p"))
 
 
 # STABILITY

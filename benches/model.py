@@ -1,0 +1,268 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from giadu import model  # noqa: E402
+from giadu.compress import level_figures, read_level  # noqa: E402
+from giadu.noise import nf_db, read_noise  # noqa: E402
+from giadu.sparam import at_frequency, db, read_sweep, reduce_sweeps  # noqa: E402
+from giadu.spice import Ngspice, SimulationError  # noqa: E402
+from giadu.wrdata import MeasurementError  # noqa: E402
+from trim import IREF_OHMS, PIN_OHMS, check_cells, reference_current, top_blocks  # noqa: E402
+
+TOP = ROOT / "cells" / "giadu.sp"
+OSDI = ROOT / "build" / "model" / "giadu.osdi"
+MODEL_NAME = "giadu_fit"
+PARAMS_FILE = "params.inc"
+
+SWEEP = "ac lin 237 1e9 60e9"       # 24 GHz is a sweep point, as in the sp benches
+NOISE = "noise v(trx) vpant lin 1 24e9 24e9"
+LEVELS_DBM = (-40, -20, -15, -10, -5)
+TONE_HZ = 24e9
+COMPRESSION = "tran 0.5p 3n 0 0.5p"
+EDGE_AT_S = 1e-9
+EDGE_S = 100e-12
+STEP = "tran 0.1n 61n 0 0.1n"
+BITS = 5
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+
+def sources(vdd):
+    code = model.REPORT_CODE
+    bits = " ".join(f"b{bit}={code >> bit & 1}" for bit in reversed(range(BITS)))
+    lines = ["* SUPPLY AND REFERENCE",
+             f"Vvdd vdd 0 {vdd:g}",
+             f"Vrefsup refsup 0 {vdd:g}",
+             f"Iref refsup iref {reference_current():g}",
+             f"Riref refsup iref {IREF_OHMS:g}",
+             "",
+             "* DIRECTION AND TRIM",
+             f".param dir0=0 dir1=0 {bits}",
+             f"Vdir dirsrc 0 PWL(0 {{dir0}} {EDGE_AT_S:g} {{dir0}} {EDGE_AT_S + EDGE_S:g} {{dir1}})",
+             f"Rdir dirsrc dir {PIN_OHMS:g}"]
+    for bit in reversed(range(BITS)):
+        lines += [f"Vtrim{bit} trim{bit}src 0 {{b{bit}*{vdd:g}}}",
+                  f"Rtrim{bit} trim{bit}src trim{bit} {PIN_OHMS:g}"]
+
+    # The port resistors are noiseless, so .noise sees the macro alone (the
+    # noise reduction adds the source at 290 K). The TRX source node is named
+    # src, as the compression reduction reads v(src).
+    lines += ["",
+              "* PORTS",
+              ".param e1=0 e2=0 tone=0 pin_dbm=-40",
+              "Vpant srcant 0 dc 0 ac {e1}",
+              "Rpant srcant ant 50 noisy=0",
+              f"Vptrx src 0 dc 0 ac {{e2}} sin(0 {{tone*sqrt(8*50*1e-3*10**(pin_dbm/10))}} {TONE_HZ:g})",
+              "Rptrx src trx 50 noisy=0",
+              ""]
+    return lines
+
+
+PINS = "ant trx dir trim4 trim3 trim2 trim1 trim0 iref vdd 0"
+
+
+def transistor_deck(folder, header, netlist, vdd):
+    blocks = top_blocks(TOP)
+    check_cells(blocks, netlist)
+    lines = ["* giadu model bench, transistors",
+             f".include {header}",
+             f".include {netlist}",
+             "",
+             *(line for block in blocks for line in block),
+             "",
+             *sources(vdd),
+             f"Xdut {PINS} giadu",
+             "",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             ".endc",
+             ".end"]
+    deck = folder / "transistors.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def model_deck(folder, vdd, osdi=OSDI):
+    lines = ["* giadu model bench, Verilog-A model",
+             f".include {PARAMS_FILE}",
+             "",
+             *sources(vdd),
+             f"Ndut {PINS} {MODEL_NAME}",
+             "",
+             ".control",
+             f"pre_osdi {osdi}",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             ".endc",
+             ".end"]
+    deck = folder / "model.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# SIMULATIONS
+
+OP_FAILURE = re.compile(r"transient op|stepping failed", re.IGNORECASE)
+
+
+def set_code(code):
+    return [f"alterparam b{bit}={code >> bit & 1}" for bit in range(BITS)]
+
+
+def simulate(spice, prefix, vdd, points=model.CURRENT_POINTS):
+    """Every run of the bench on one circuit; files are named prefix_*."""
+    spice.run("save v(ant) v(trx) v(src) v(dir) v(iref) i(vpant) i(vptrx) i(vvdd)")
+    simulate_sweeps(spice, prefix, vdd)
+    currents = simulate_currents(spice, prefix, vdd, points)
+    simulate_compression(spice, prefix, vdd)
+    simulate_step(spice, prefix, vdd)
+    return currents
+
+
+def run(spice, *commands):
+    return spice.run(*commands, "destroy all")
+
+
+def simulate_sweeps(spice, prefix, vdd):
+    for mode, dir_v in (("rx", 0.0), ("tx", vdd)):
+        direction = [f"alterparam dir0={dir_v:g}", f"alterparam dir1={dir_v:g}"]
+        for port, (e1, e2) in (("ant", (1, 0)), ("trx", (0, 1))):
+            run(spice, *direction, f"alterparam e1={e1}", f"alterparam e2={e2}", "alterparam tone=0", "reset",
+                SWEEP, f"wrdata {prefix}_{mode}_sp_{port}.txt v(ant) i(vpant) v(trx) i(vptrx)")
+
+    run(spice, "alterparam dir0=0", "alterparam dir1=0", "alterparam e1=1", "alterparam e2=0", "reset", NOISE,
+        "setplot noise1", f"wrdata {prefix}_noise.txt inoise_spectrum onoise_spectrum")
+
+
+def simulate_currents(spice, prefix, vdd, points=model.CURRENT_POINTS):
+    readings = []
+    for mode, code in points:
+        dir_v = 0.0 if mode == "rx" else vdd
+        output = run(spice, f"alterparam dir0={dir_v:g}", f"alterparam dir1={dir_v:g}", "alterparam e1=0",
+                     "alterparam e2=0", "alterparam tone=0", *set_code(code), "reset", "op",
+                     "let giadu_isup = -i(vvdd)", "let giadu_viref = v(iref)",
+                     f"echo giadu_op {mode} {code} $&giadu_isup $&giadu_viref")
+        failed = [line for line in output if OP_FAILURE.search(line)]
+        if failed:
+            raise SimulationError(f"{prefix}: the operating point at {mode} code {code} did not converge "
+                                  f"directly ({failed[0].strip()})")
+        readings += output
+    run(spice, *set_code(model.REPORT_CODE), "reset")
+    return model.parse_currents(readings, points)
+
+
+def simulate_compression(spice, prefix, vdd):
+    for k, level in enumerate(LEVELS_DBM, start=1):
+        run(spice, f"alterparam dir0={vdd:g}", f"alterparam dir1={vdd:g}", "alterparam e1=0", "alterparam e2=0",
+            "alterparam tone=1", f"alterparam pin_dbm={level}", "reset", COMPRESSION,
+            f"wrdata {prefix}_p1db_{k}.txt v(src) v(ant)")
+
+
+def simulate_step(spice, prefix, vdd):
+    run(spice, "alterparam dir0=0", f"alterparam dir1={vdd:g}", "alterparam e1=0", "alterparam e2=0",
+        "alterparam tone=0", "reset", STEP, f"wrdata {prefix}_step.txt i(vvdd) v(ant) v(trx) v(dir)")
+
+
+def session(deck, prefix, vdd):
+    """All runs on one deck in one ngspice process, whose output is kept beside the deck."""
+    spice = None
+    try:
+        with Ngspice(deck) as spice:
+            return simulate(spice, prefix, vdd)
+    finally:
+        if spice is not None:
+            (deck.parent / f"{prefix}.log").write_text("\n".join(spice.log) + "\n")
+
+
+def reduce(folder, prefix, currents):
+    networks = {}
+    result = {}
+    for mode in model.MODES:
+        sweeps = [read_sweep(folder / f"{prefix}_{mode}_sp_{port}.txt") for port in model.PORT_NAMES]
+        networks[mode] = reduce_sweeps(sweeps)
+        report = at_frequency(networks[mode])
+        result[f"{mode}_gain_db"] = db(report[model.FORWARD[mode]])
+        result[f"{mode}_s11_db"] = db(report[0, 0])
+        result[f"{mode}_s22_db"] = db(report[1, 1])
+    input_noise = read_noise(folder / f"{prefix}_noise.txt")
+    result["nf_db"] = nf_db(input_noise)
+    levels = [read_level(folder / f"{prefix}_p1db_{k}.txt") for k in range(1, len(LEVELS_DBM) + 1)]
+    result["op1db_dbm"] = level_figures(levels)[1]["op1db_dbm"]
+    result["rx_current_ma"] = currents[("rx", model.REPORT_CODE)][0] * 1e3
+    step = model.read_step(folder / f"{prefix}_step.txt")
+    result["lag_ns"] = model.lag_time(*step, EDGE_AT_S) * 1e9
+    return result, networks, input_noise, levels, step
+
+
+# BENCH
+
+def run_bench(folder, header, netlist, vdd, osdi=OSDI):
+    if not osdi.is_file():
+        raise BenchError(f"{osdi}: no compiled model, run 'make model'")
+    for path in (header, netlist, TOP):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    deck = transistor_deck(folder, header, netlist, vdd)
+    currents = session(deck, "transistors", vdd)
+    transistors, networks, input_noise, levels, step = reduce(folder, "transistors", currents)
+
+    params, _ = model.fit_parameters(networks, input_noise, currents, levels, step, vdd, reference_current(),
+                                     IREF_OHMS, EDGE_AT_S, EDGE_S)
+    model.write_params(folder / PARAMS_FILE, params, MODEL_NAME)
+
+    deck = model_deck(folder, vdd, osdi)
+    currents = session(deck, "model", vdd)
+    fitted, *_ = reduce(folder, "model", currents)
+    return fitted, transistors
+
+
+def report(fitted, transistors):
+    lines = [f"rx_gain_error_db = {abs(fitted['rx_gain_db'] - transistors['rx_gain_db']):.4f}"]
+    lines += [f"{name} = {value:.4f}" for name, value in fitted.items()]
+    lines += [f"transistor_{name} = {value:.4f}" for name, value in transistors.items()]
+    for name in ("tx_gain_db", "rx_s11_db", "rx_s22_db", "tx_s11_db", "tx_s22_db", "nf_db", "op1db_dbm", "lag_ns"):
+        stem, unit = name.rsplit("_", 1)
+        lines.append(f"{stem}_error_{unit} = {abs(fitted[name] - transistors[name]):.4f}")
+    current = 100 * abs(fitted["rx_current_ma"] / transistors["rx_current_ma"] - 1)
+    lines.append(f"rx_current_error_pct = {current:.4f}")
+    return "\n".join(lines)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def main():
+    try:
+        fitted, transistors = run_bench(Path(environment("SIGNOFF_DIR")).resolve(),
+                                        Path(environment("SIGNOFF_HEADER")).resolve(),
+                                        Path(environment("SIGNOFF_NETLIST")).resolve(),
+                                        float(environment("SIGNOFF_VDD")))
+        text = report(fitted, transistors)
+    except (BenchError, SimulationError, MeasurementError, ValueError) as error:
+        print(f"benches/model.py: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

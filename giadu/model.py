@@ -1,0 +1,482 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.constants import Boltzmann
+from scipy.optimize import brentq, least_squares
+
+from giadu.compress import compression_point
+from giadu.noise import SOURCE_OHMS, T0, noise_factor
+from giadu.sparam import REPORT_HZ, at_frequency
+from giadu.wrdata import MeasurementError, read_wrdata
+
+Z0 = 50.0
+PORT_BAND_HZ = (20e9, 28e9)       # port admittances are fitted here
+FORWARD_BAND_HZ = (12e9, 40e9)    # the band-pass to the forward Y here
+SHAPE_BAND_HZ = (18e9, 30e9)      # and then to the forward S here
+MODES = ("rx", "tx")
+PORT_NAMES = ("ant", "trx")
+
+# Port indices of each mode's input and output
+FORWARD = {"rx": (1, 0), "tx": (0, 1)}   # (row, column) of the forward Y
+REVERSE = {"rx": (0, 1), "tx": (1, 0)}
+INPUT = {"rx": 0, "tx": 1}
+
+# Currents that the supply fit needs, as (mode, code)
+CURRENT_POINTS = (("rx", 0), ("rx", 13), ("rx", 31), ("tx", 13))
+REPORT_CODE = 13
+IREF_VN = 0.05                    # V, slope of the IREF pin's diode-like load
+
+# A step reading: the level before the edge is the mean over BEFORE_S ending at
+# the edge, the final level the mean over FINAL_S at the end of the record, and
+# the record is settled when the mean SETTLE_LAG_S earlier is within
+# SETTLE_SHARE of the step.
+BEFORE_S = 0.5e-9
+FINAL_S = 2e-9
+SETTLE_LAG_S = 10e-9
+SETTLE_SHARE = 0.02
+LEAST_STEP_SHARE = 0.05           # of the final level
+
+
+@dataclass
+class Admittance:
+    g: float
+    c: float
+    gamma: float                  # 1/L
+
+    def __call__(self, frequency):
+        w = 2 * np.pi * np.asarray(frequency, float)
+        return self.g + 1j * w * self.c + self.gamma / (1j * w)
+
+
+@dataclass
+class BandPass:
+    gain: float                   # signed, at f0
+    f0: float
+    q: float
+
+    def __call__(self, frequency):
+        return self.gain * band_pass(frequency, self.f0, self.q)
+
+
+# RESPONSES
+
+def band_pass(frequency, f0, q):
+    """Second-order band-pass of a parallel resonator, unity at f0."""
+    ratio = np.asarray(frequency, float) / f0
+    return 1 / (1 + 1j * q * (ratio - 1 / ratio))
+
+
+def rotation(frequency, f0, phi):
+    """Factor that the quadrature tap gives the forward transfer, cos(phi) - j sin(phi) f0 / f, so exp(-j phi) at f0."""
+    return math.cos(phi) - 1j * math.sin(phi) * f0 / np.asarray(frequency, float)
+
+
+def phase_for(angle, frequency, f0):
+    """The phi whose rotation at the frequency has the given angle."""
+    return math.atan2(-math.sin(angle) * frequency / f0, math.cos(angle))
+
+
+def y_to_s(y, z0=Z0):
+    y = np.asarray(y, complex)
+    unit = np.eye(2)
+    return (unit - z0 * y) @ np.linalg.inv(unit + z0 * y)
+
+
+def describing_gain(amplitude):
+    """Fundamental gain of x -> tanh(x) for a sine of the given peak amplitude, 1 for small signals."""
+    if amplitude < 1e-6:
+        return 1.0
+    phase = (np.arange(512) + 0.5) * 2 * np.pi / 512
+    fundamental = 2 * np.mean(np.tanh(amplitude * np.sin(phase)) * np.sin(phase))
+    return float(fundamental / amplitude)
+
+
+# FITS
+
+def band_mask(frequency, band):
+    frequency = np.asarray(frequency, float)
+    mask = (frequency >= band[0] * (1 - 1e-7)) & (frequency <= band[1] * (1 + 1e-7))
+    if np.count_nonzero(mask) < 5:
+        raise MeasurementError(f"fewer than 5 sweep points from {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+    return mask
+
+
+def fit_admittance(frequency, y, band=PORT_BAND_HZ, anchor=REPORT_HZ):
+    """Parallel G, C and 1/L to ground, exact at the anchor frequency, none of them negative.
+
+    G is the real part at the anchor. C and gamma give the anchor's susceptance
+    B0 exactly (w0 C - gamma / w0 = B0), and the one freedom left, gamma, is
+    fitted to the susceptance over the band by least squares."""
+    mask = band_mask(frequency, band)
+    f = np.asarray(frequency, float)[mask]
+    y = np.asarray(y, complex)[mask]
+    if not np.all(np.isfinite(y)):
+        raise MeasurementError("a port admittance is not finite")
+    hits = np.flatnonzero(np.isclose(f, anchor, rtol=1e-7, atol=0))
+    if hits.size != 1:
+        raise MeasurementError(f"no single sweep point at {anchor / 1e9:g} GHz")
+    y0 = y[hits[0]]
+    if y0.real < 0:
+        raise MeasurementError(f"the port conductance at {anchor / 1e9:g} GHz is negative ({y0.real:.3g} S)")
+
+    # With C = (B0 + gamma / w0) / w0 the susceptance is b + gamma a
+    w0 = 2 * np.pi * anchor
+    w = 2 * np.pi * f
+    a = w / w0 ** 2 - 1 / w
+    b = w * y0.imag / w0
+    gamma = float(np.dot(a, y.imag - b) / np.dot(a, a))
+    gamma = max(gamma, 0.0, -y0.imag * w0)
+    return Admittance(float(y0.real), (y0.imag + gamma / w0) / w0, gamma)
+
+
+def fit_band_pass(frequency, y, band=FORWARD_BAND_HZ):
+    """Gain, centre and Q of a band-pass fitted to |y| in dB; the sign of the gain follows the phase at its peak."""
+    mask = band_mask(frequency, band)
+    f = np.asarray(frequency, float)[mask]
+    y = np.asarray(y, complex)[mask]
+    if not np.all(np.isfinite(y)) or np.any(y == 0):
+        raise MeasurementError("the forward transfer is zero or not finite")
+    level = 20 * np.log10(np.abs(y))
+    peak = int(np.argmax(level))
+
+    def residual(x):
+        gain, f0, q = math.exp(x[0]), x[1] * 1e9, x[2]
+        return 20 * np.log10(gain * np.abs(band_pass(f, f0, q))) - level
+
+    start = (math.log(abs(y[peak])), f[peak] / 1e9, 2.0)
+    result = least_squares(residual, start, bounds=([-np.inf, f[0] / 2e9, 0.2], [np.inf, f[-1] * 2 / 1e9, 50]))
+    if not result.success:
+        raise MeasurementError(f"the band-pass fit failed ({result.message})")
+    gain, f0, q = math.exp(result.x[0]), result.x[1] * 1e9, float(result.x[2])
+
+    sign = 1.0 if (y[peak] * np.conj(band_pass(f[peak], f0, q))).real >= 0 else -1.0
+    return BandPass(sign * gain, f0, q)
+
+
+def model_y(params, mode, frequency):
+    """Y matrix of the model in one mode at the given frequencies, shape (n, 2, 2)."""
+    frequency = np.atleast_1d(np.asarray(frequency, float))
+    w = 2 * np.pi * frequency
+    y = np.zeros((frequency.size, 2, 2), complex)
+    for k, port in enumerate(PORT_NAMES):
+        y[:, k, k] = Admittance(params[f"g_{port}_{mode}"], params[f"c_{port}_{mode}"],
+                                params[f"gamma_{port}_{mode}"])(frequency)
+    f0 = params[f"f0_{mode}"]
+    y[(slice(None), *FORWARD[mode])] = (params[f"gm_{mode}"] * band_pass(frequency, f0, params[f"q_{mode}"])
+                                        * rotation(frequency, f0, params[f"phi_{mode}"]))
+    y[(slice(None), *REVERSE[mode])] = params[f"gr_{mode}"] + 1j * w * params[f"cr_{mode}"]
+    return y
+
+
+def forward_gain(params, mode, frequency=REPORT_HZ):
+    s = y_to_s(model_y(params, mode, frequency)[0])
+    return abs(s[FORWARD[mode]])
+
+
+def fit_mode(network, mode, frequency=REPORT_HZ):
+    """Port admittances, forward band-pass and reverse transfer of one mode from its two-port sweep.
+
+    The forward gain is then scaled so that the model's forward S at the report
+    frequency has exactly the transistors' magnitude."""
+    if mode not in MODES:
+        raise MeasurementError(f"unknown mode {mode}")
+    f = network.f
+    y = network.y
+    report = at_frequency(network, frequency)
+    forward = abs(report[FORWARD[mode]])
+    reverse = abs(report[REVERSE[mode]])
+    if not forward > reverse:
+        raise MeasurementError(f"{mode}: forward |S| {forward:.3g} against reverse {reverse:.3g} at "
+                               f"{frequency / 1e9:g} GHz, not an amplifier in this direction (ports swapped?)")
+
+    params = {}
+    for k, port in enumerate(PORT_NAMES):
+        admittance = fit_admittance(f, y[:, k, k])
+        params.update({f"g_{port}_{mode}": admittance.g, f"c_{port}_{mode}": admittance.c,
+                       f"gamma_{port}_{mode}": admittance.gamma})
+
+    hit = int(np.flatnonzero(np.isclose(f, frequency, rtol=1e-7, atol=0))[0])
+    w = 2 * np.pi * frequency
+    reverse_y = y[(hit, *REVERSE[mode])]
+    params.update({f"gr_{mode}": float(reverse_y.real), f"cr_{mode}": float(reverse_y.imag / w)})
+
+    # The phase of the forward Y at the report frequency is kept exactly, since
+    # it sets S11 and S22 through the round trip.
+    angle = float(np.angle(y[(hit, *FORWARD[mode])]))
+
+    def transfer(gain, f0, q):
+        phi = phase_for(angle - float(np.angle(band_pass(frequency, f0, q))), frequency, f0)
+        return {f"gm_{mode}": gain, f"f0_{mode}": f0, f"q_{mode}": q, f"phi_{mode}": phi}
+
+    response = fit_band_pass(f, y[(slice(None), *FORWARD[mode])])
+    params.update(transfer(abs(response.gain), response.f0, response.q))
+
+    # The short-circuit transfer peaks more sharply than the gain between 50 ohm
+    # ports, so the band-pass is refitted to the forward S with the ports in place.
+    shape = band_mask(f, SHAPE_BAND_HZ)
+    target = 20 * np.log10(np.maximum(np.abs(network.s[(shape, *FORWARD[mode])]), 1e-12))
+
+    def misfit(x):
+        trial = dict(params, **transfer(math.exp(x[0]), x[1] * 1e9, x[2]))
+        s = np.array([y_to_s(matrix) for matrix in model_y(trial, mode, f[shape])])
+        return 20 * np.log10(np.maximum(np.abs(s[(slice(None), *FORWARD[mode])]), 1e-12)) - target
+
+    lower, upper = [-np.inf, SHAPE_BAND_HZ[0] / 2e9, 0.2], [np.inf, SHAPE_BAND_HZ[1] * 2 / 1e9, 50.0]
+    start = np.clip([math.log(params[f"gm_{mode}"]), params[f"f0_{mode}"] / 1e9, params[f"q_{mode}"]],
+                    np.array(lower) + 1e-6, np.array(upper) - 1e-6)
+    result = least_squares(misfit, start, bounds=(lower, upper))
+    if not result.success:
+        raise MeasurementError(f"{mode}: the band-pass fit to the forward S failed ({result.message})")
+    params.update(transfer(math.exp(result.x[0]), result.x[1] * 1e9, float(result.x[2])))
+
+    def error(log_scale):
+        trial = dict(params)
+        trial[f"gm_{mode}"] = params[f"gm_{mode}"] * math.exp(log_scale)
+        return math.log(forward_gain(trial, mode, frequency) / forward)
+
+    try:
+        log_scale = brentq(error, -3.0, 3.0, xtol=1e-9)
+    except ValueError:
+        raise MeasurementError(f"{mode}: no gain scale within a factor of 20 matches the forward S") from None
+    params[f"gm_{mode}"] *= math.exp(log_scale)
+    return params
+
+
+def input_noise_current(input_noise, source_ohms=SOURCE_OHMS):
+    """Shunt noise current at the input, in A^2/Hz, that gives the noise factor of an input-referred density.
+
+    A shunt current at the input node meets the same transfer as the source's own
+    noise, so F = 1 + in2 Rs / (4 k T0), whatever the input admittance."""
+    factor = noise_factor(input_noise, source_ohms)
+    return (factor - 1) * 4 * Boltzmann * T0 / source_ohms
+
+
+def model_output_dbm(params, input_dbm, limit, frequency=REPORT_HZ):
+    """Transmit output power of the model at each available input power, with the tanh's describing function.
+
+    The two ports are solved with the forward transfer scaled by the describing
+    function at the resonator's amplitude, until that amplitude stops moving."""
+    y = model_y(params, "tx", frequency)[0]
+    response = (band_pass(frequency, params["f0_tx"], params["q_tx"])
+                * rotation(frequency, params["f0_tx"], params["phi_tx"]))
+    output = []
+    for level in np.asarray(input_dbm, float):
+        emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (level / 10))
+        scale = 1.0
+        for _ in range(200):
+            matrix = y + np.eye(2) / Z0
+            matrix[0, 1] = y[0, 1] * scale
+            voltage = np.linalg.solve(matrix, [0, emf / Z0])
+            updated = describing_gain(abs(voltage[1] * response) / limit)
+            if abs(updated - scale) < 1e-10:
+                break
+            scale = 0.5 * (scale + updated)
+        else:
+            raise MeasurementError(f"the describing function does not settle at {level:.1f} dBm")
+        output.append(10 * math.log10(abs(voltage[0]) ** 2 / (2 * Z0) / 1e-3))
+    return np.array(output)
+
+
+def fit_limit(params, input_dbm, output_p1db_dbm, frequency=REPORT_HZ):
+    """Resonator voltage limit of the transmit tanh that gives the model the transistors' output P1dB.
+
+    The model's levels are reduced by the same interpolation as the transient's."""
+    input_dbm = np.asarray(input_dbm, float)
+
+    def error(log_limit):
+        output = model_output_dbm(params, input_dbm, math.exp(log_limit), frequency)
+        try:
+            return compression_point(input_dbm, output).output_dbm - output_p1db_dbm
+        except MeasurementError:
+            return 50.0                 # no compression within the levels: the limit is too high
+
+    low, high = math.log(1e-4), math.log(1e2)
+    if not error(low) < 0 < error(high):
+        raise MeasurementError(f"no tanh limit from 0.1 mV to 100 V gives an output P1dB of {output_p1db_dbm:.2f} dBm")
+    limit = brentq(error, low, high, xtol=1e-9)
+
+    # The misfit jumps where the compression leaves the highest level, and brentq stops there too
+    if abs(error(limit)) > 1e-3:
+        raise MeasurementError(f"no tanh limit gives an output P1dB of {output_p1db_dbm:.2f} dBm "
+                               f"within the drive levels")
+    return math.exp(limit)
+
+
+def fit_supply(readings, reference):
+    """i0, k and a of I = i0 + k QREF, QREF = IREF / (1 + a code), from the receive currents at three codes.
+
+    readings maps code to supply current and reference maps code to the IREF
+    pin's current, both in A."""
+    codes = sorted(readings)
+    if len(codes) != 3:
+        raise MeasurementError(f"the supply fit needs three codes, got {codes}")
+    current = np.array([readings[code] for code in codes])
+    iref = np.array([reference[code] for code in codes])
+    if np.any(current <= 0) or np.any(iref <= 0):
+        raise MeasurementError("a supply or reference current is not positive")
+    code = np.array(codes, float)
+
+    def reference_charge(a):
+        return iref / (1 + a * code)
+
+    def bend(log_a):
+        # Misfit of the middle code on the line through the end codes
+        q = reference_charge(math.exp(log_a))
+        return current[0] + (current[2] - current[0]) * (q[1] - q[0]) / (q[2] - q[0]) - current[1]
+
+    grid = np.linspace(math.log(1e-4), math.log(1e2), 241)
+    values = [bend(x) for x in grid]
+    for left, right, low, high in zip(grid, grid[1:], values, values[1:]):
+        if low * high <= 0:
+            a = math.exp(brentq(bend, left, right, xtol=1e-12))
+            q = reference_charge(a)
+            k = (current[0] - current[2]) / (q[0] - q[2])
+            i0 = current[0] - k * q[0]
+            if k > 0:
+                return float(i0), float(k), float(a)
+    raise MeasurementError("no law I = i0 + k IREF / (1 + a code) with a, k > 0 fits the supply currents "
+                           + ", ".join(f"{c}: {i * 1e3:.4f} mA" for c, i in zip(codes, current)))
+
+
+def lag_time(time, values, edge):
+    """Time from the edge until the record first passes 1 - 1/e of its step, as a first-order lag does at its time constant.
+
+    The level before the edge is the mean over BEFORE_S, the final level the mean
+    over the last FINAL_S, and the record must have settled by then."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 10:
+        raise MeasurementError("a step record needs matching time and value vectors")
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(values)):
+        raise MeasurementError("the step record is garbled")
+    end = time[-1]
+    if time[0] > edge - BEFORE_S or end - edge < SETTLE_LAG_S + FINAL_S:
+        raise MeasurementError(f"a step record from {time[0] * 1e9:.2f} to {end * 1e9:.2f} ns is too short "
+                               f"around an edge at {edge * 1e9:.2f} ns")
+
+    def mean(start, stop):
+        grid = np.linspace(start, stop, 101)
+        return float(np.mean(np.interp(grid, time, values)))
+
+    before = mean(edge - BEFORE_S, edge)
+    final = mean(end - FINAL_S, end)
+    earlier = mean(end - SETTLE_LAG_S - FINAL_S, end - SETTLE_LAG_S)
+    step = final - before
+    if abs(step) < LEAST_STEP_SHARE * max(abs(final), abs(before)):
+        raise MeasurementError(f"the step from {before:.4g} to {final:.4g} is too small to time")
+    if abs(earlier - final) > SETTLE_SHARE * abs(step):
+        raise MeasurementError(f"the step has not settled: {earlier:.5g} {SETTLE_LAG_S * 1e9:.0f} ns before "
+                               f"the end against {final:.5g}")
+
+    after = time >= edge
+    t_after = np.concatenate(([edge], time[after]))
+    progress = (np.interp(t_after, time, values) - before) / step
+    level = 1 - math.exp(-1)
+    crossed = np.flatnonzero(progress >= level)
+    if crossed.size == 0 or crossed[0] == 0:
+        raise MeasurementError("the step record does not cross its 1 - 1/e level after the edge")
+    k = crossed[0]
+    share = (level - progress[k - 1]) / (progress[k] - progress[k - 1])
+    return float(t_after[k - 1] + share * (t_after[k] - t_after[k - 1]) - edge)
+
+
+# READINGS
+
+CURRENT_LINE = re.compile(r"^giadu_op\s+(rx|tx)\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def parse_currents(lines, points=CURRENT_POINTS):
+    """Supply current and IREF pin voltage of each (mode, code) from the bench's echo lines.
+
+    A line reads 'giadu_op MODE CODE SUPPLY_A IREF_V'; every point must be there exactly once."""
+    found = {}
+    for line in lines:
+        match = CURRENT_LINE.match(line.strip())
+        if match is None:
+            if line.strip().startswith("giadu_op"):
+                raise MeasurementError(f"garbled current reading '{line.strip()}'")
+            continue
+        key = (match.group(1), int(match.group(2)))
+        try:
+            supply, pin = float(match.group(3)), float(match.group(4))
+        except ValueError:
+            raise MeasurementError(f"garbled current reading '{line.strip()}'") from None
+        if not (math.isfinite(supply) and math.isfinite(pin)) or supply <= 0:
+            raise MeasurementError(f"current reading '{line.strip()}' is not a positive finite current")
+        if key in found:
+            raise MeasurementError(f"two readings for {key[0]} code {key[1]}")
+        found[key] = (supply, pin)
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise MeasurementError("no current reading for " + ", ".join(f"{m} code {c}" for m, c in missing))
+    return found
+
+
+def read_step(path):
+    """Time and supply current (positive into VDD) of the DIR step record."""
+    names, data = read_wrdata(path)
+    if names[:2] != ["time", "i(vvdd)"]:
+        raise MeasurementError(f"{path}: columns {' '.join(names)}, expected time i(vvdd) first")
+    return data[:, 0], -data[:, 1]
+
+
+# ALL PARAMETERS
+
+def fit_parameters(networks, input_noise, currents, levels, step, vdd, iref, iref_ohms, edge, edge_s):
+    """Every model parameter from the transistors' readings.
+
+    networks maps mode to its skrf two-port, levels are giadu.compress level
+    dicts, step is (time, supply current) of the DIR step, currents come from
+    parse_currents, and the IREF pin's current is iref + (vdd - V(IREF)) / iref_ohms."""
+    params = {}
+    for mode in MODES:
+        params.update(fit_mode(networks[mode], mode))
+
+    # Noise: the transmit input is given the receive noise current, since only receive is measured
+    params["in2_rx"] = input_noise_current(input_noise)
+    params["in2_tx"] = params["in2_rx"]
+
+    # Compression: only transmit is measured; receive gets the same output current limit
+    input_dbm = [level["input_dbm"] for level in levels]
+    point = compression_point(input_dbm, [level["output_dbm"] for level in levels])
+    params["vlim_tx"] = fit_limit(params, input_dbm, point.output_dbm)
+    params["vlim_rx"] = params["vlim_tx"] * abs(params["gm_tx"] / params["gm_rx"])
+
+    # Supply
+    pin_current = {key: iref + (vdd - pin) / iref_ohms for key, (_, pin) in currents.items()}
+    receive = {code: supply for (mode, code), (supply, _) in currents.items() if mode == "rx"}
+    i0, k, a = fit_supply(receive, {code: pin_current[("rx", code)] for code in receive})
+    ratio = currents[("tx", REPORT_CODE)][0] / currents[("rx", REPORT_CODE)][0]
+    params.update(i0_rx=i0, k_rx=k, i0_tx=ratio * i0, k_tx=ratio * k, a_code=a)
+    pin_v = currents[("rx", REPORT_CODE)][1]
+    reference = pin_current[("rx", REPORT_CODE)]
+    params["vn_ref"] = IREF_VN
+    params["is_ref"] = reference / math.expm1(pin_v / IREF_VN)
+
+    # Direction: the selector turns at the middle of DIR's edge
+    lag = lag_time(*step, edge)
+    params["tau_dir"] = lag - edge_s / 2
+    if not params["tau_dir"] > 0:
+        raise MeasurementError(f"a supply step of {lag * 1e9:.3f} ns is shorter than the DIR edge")
+    return params, {"op1db_dbm": point.output_dbm, "lag_ns": lag * 1e9}
+
+
+def write_params(path, params, name="giadu_fit"):
+    lines = [f".model {name} giadu"]
+    lines += [f"+ {key}={value:.9e}" for key, value in sorted(params.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_params(path):
+    params = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            params[match.group(1)] = float(match.group(2))
+    if not params:
+        raise MeasurementError(f"{path}: no model parameters")
+    return params

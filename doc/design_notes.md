@@ -100,6 +100,14 @@ With the input mirror, code 0 raises the receive stage current by only 35% at ss
 
 None was taken, and the shortfall stands in signoff/pending as trim_range.
 
+## TX2 base current divided by a copied value
+
+p1db_tx divided the drop across TX2's base resistor by 2669 ohm, the tt value of the cell's rppd, so an edit of the cell or another corner would have left the current wrong without any error (the resistor is 2945 ohm at ss_hot and 2406 ohm at ff_cold). The deck now lists every kit resistor's DC value at its operating point (`show n : r_dc`), and compress.py finds TX2's base resistor in the simulated netlist by its two nets, schematic or extracted, and divides by that value. The figure at tt is unchanged (18.77 uA, p1db_tx at tt on the working tree), because the old constant was the tt value.
+
+## A production trim sample failed on a solver warning
+
+In the production trim run (`make trim`, 100 samples a corner, started 2026-12-23 11:58 UTC) sample 75 at ff_cold failed in its first step. ngspice printed "singular matrix: check node xdut.xcore.xtx1_feed" while finding the initial operating point and then completed the transient, but the search's ngspice wrapper treats that message as a failure. The sample is counted and listed as failed in the datasheet. Rerunning the sample's own deck in batch mode with an `op` showed the warning at the first Newton iteration, after which ngspice's dynamic gmin stepping converged. The node is TX1's feed, which reaches DC only through its 25 ohm series rppd, whose kit model also warned that its internal voltages passed vmax. The wrapper was not relaxed, and the start-up of that operating point has not been changed.
+
 ## Layout
 
 Each of these failed in a trial run of signoff's drc or lvs on the script's output, or in the extracted capacitance, and was mended in layout/giadu_core.py.
@@ -117,3 +125,4 @@ Each of these failed in a trial run of signoff's drc or lvs on the script's outp
 - A first `make crossings` ran on the live tree while the core's layout key was being added, so power and trim simulated the extracted core and the sp benches the schematic. Both targets now copy one tree (a commit by `COMMIT=`, or the working tree) and run every bench there, and a copy whose benches read a drawn core draws its own.
 - The VBIC device probes leave out the overlap capacitances cbeo and cbco, so an off stage's Cbc read 1.11 fF per emitter from the probes against 1.70 fF with the model card's overlap values. The DR-1 variant adds them.
 - With a single noise point, `setplot noise2` is an ngspice error that voids the run, so the contribution deck writes the noise1 plot.
+- RV-4, the compression window: with review/rv4_window.patch applied to a copy of the working tree, `signoff sim signoff/giadu.toml p1db_tx --corner ss_hot,ff_cold` ran -40, -10 and -5 dBm for 3 ns and again for 15 ns, and compress.py read both sets with `--levels 3` (and `--stop 15e-9` for the long one). The output at -10 and -5 dBm moved by at most 0.03 dB between the two, and the three-level output P1dB by +0.006 dB at ss_hot (1.995 to 2.002 dBm) and +0.014 dB at ff_cold (4.123 to 4.136 dBm). TX2's peak VCE moved by 3 mV and the least RX1 VBE by under 1 mV. The 3 ns window is settled to well inside the margin, so the CI bench stays at 3 ns.
