@@ -11,7 +11,7 @@ from giadu import model  # noqa: E402
 from giadu.compress import level_figures, read_level  # noqa: E402
 from giadu.noise import nf_db, read_noise  # noqa: E402
 from giadu.sparam import at_frequency, db, read_sweep, reduce_sweeps  # noqa: E402
-from giadu.spice import Ngspice, SimulationError  # noqa: E402
+from giadu.spice import OPERATING_POINT, Ngspice, SimulationError  # noqa: E402
 from giadu.wrdata import MeasurementError  # noqa: E402
 from trim import IREF_OHMS, PIN_OHMS, check_cells, reference_current, top_blocks  # noqa: E402
 
@@ -77,6 +77,7 @@ def transistor_deck(folder, header, netlist, vdd):
     lines = ["* giadu model bench, transistors",
              f".include {header}",
              f".include {netlist}",
+             OPERATING_POINT,
              "",
              *(line for block in blocks for line in block),
              "",

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from giadu.spice import Ngspice, SimulationError  # noqa: E402
+from giadu.spice import OPERATING_POINT, Ngspice, SimulationError  # noqa: E402
 from giadu.trim import (BITS, NOMINAL_CODE, SWITCH_S, TARGET_A, TrimError, error_pct,  # noqa: E402
                         read_current, search, settled_current)
 
@@ -89,6 +89,7 @@ def write_deck(folder, header, netlist, vdd, top=TOP):
     lines = ["* giadu receive current trim search",
              f".include {header}",
              f".include {netlist}",
+             OPERATING_POINT,
              "",
              *(line for block in blocks for line in block),
              "",

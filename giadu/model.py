@@ -14,6 +14,10 @@ from giadu.wrdata import MeasurementError, read_wrdata
 
 Z0 = 50.0
 PORT_BAND_HZ = (20e9, 28e9)       # port admittances are fitted here
+# A port node without capacitance stalls the model's transient when DIR
+# changes (timestep too small in the direction record), so every port keeps
+# at least this much, well under a pad's.
+PORT_C_MIN = 10e-15
 FORWARD_BAND_HZ = (12e9, 40e9)    # the band-pass to the forward Y here
 SHAPE_BAND_HZ = (18e9, 30e9)      # and then to the forward S here
 MODES = ("rx", "tx")
@@ -104,8 +108,8 @@ def band_mask(frequency, band):
     return mask
 
 
-def fit_admittance(frequency, y, band=PORT_BAND_HZ, anchor=REPORT_HZ):
-    """Parallel G, C and 1/L to ground, exact at the anchor frequency, none of them negative.
+def fit_admittance(frequency, y, band=PORT_BAND_HZ, anchor=REPORT_HZ, c_min=PORT_C_MIN):
+    """Parallel G, C and 1/L to ground, exact at the anchor frequency, with C of at least c_min.
 
     G is the real part at the anchor. C and gamma give the anchor's susceptance
     B0 exactly (w0 C - gamma / w0 = B0), and the one freedom left, gamma, is
@@ -128,7 +132,7 @@ def fit_admittance(frequency, y, band=PORT_BAND_HZ, anchor=REPORT_HZ):
     a = w / w0 ** 2 - 1 / w
     b = w * y0.imag / w0
     gamma = float(np.dot(a, y.imag - b) / np.dot(a, a))
-    gamma = max(gamma, 0.0, -y0.imag * w0)
+    gamma = max(gamma, 0.0, (c_min * w0 - y0.imag) * w0)
     return Admittance(float(y0.real), (y0.imag + gamma / w0) / w0, gamma)
 
 

@@ -9,6 +9,13 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 QUESTION = re.compile(r"y/n\s*\?\s*$")
 
 
+# The direct Newton start of an operating point can meet a singular matrix on
+# the extracted core (TX1's feed, a base node) at some mismatch samples before
+# gmin stepping converges, and the search treats that warning as a failure. The
+# decks of the command benches therefore go to gmin stepping at once.
+OPERATING_POINT = ".options noopiter"
+
+
 class SimulationError(Exception):
     pass
 

@@ -89,10 +89,17 @@ def test_admittance_fit_gives_back_g_c_and_l():
 
 
 def test_admittance_fit_of_a_resistive_pad():
-    fitted = model.fit_admittance(FREQUENCY, np.full(FREQUENCY.size, 1 / 75 + 0j))
+    fitted = model.fit_admittance(FREQUENCY, np.full(FREQUENCY.size, 1 / 75 + 0j), c_min=0)
     assert fitted.g == pytest.approx(1 / 75)
     assert fitted.c == pytest.approx(0, abs=1e-18)
     assert fitted.gamma == pytest.approx(0, abs=1e3)
+
+
+def test_admittance_fit_keeps_the_least_capacitance():
+    # The floor is met by a resonating inductor, so 24 GHz stays exact
+    fitted = model.fit_admittance(FREQUENCY, np.full(FREQUENCY.size, 1 / 75 + 0j))
+    assert fitted.c == pytest.approx(model.PORT_C_MIN, rel=1e-9)
+    assert fitted(24e9) == pytest.approx(1 / 75 + 0j, abs=1e-12)
 
 
 def test_admittance_fit_never_goes_negative():
