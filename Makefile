@@ -5,14 +5,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim
+BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim model
 
 .PHONY: all benches test check signoff layout model trim records plots clean
 
 all: benches
 
 # Every bench once at the typical corner, with its printed figures
-benches:
+benches: layout model
 	@set -e; for bench in $(BENCHES); do \
 		signoff sim signoff/giadu.toml $$bench --corner tt; \
 	done

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, then a second time by reading the plan and the specification, and once more when the core was to be drawn (RV and PR findings). The table keeps each finding, how the design answers it, and the run or test that covers it.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "lead run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target.
+Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - Rows rx_loop_gain and tx_loop_gain bound \|S12 S21\| at -10 dB over 1 to 60 GHz at every corner.
      - sp_rx and sp_tx: -14.2 and -19.3 dB at tt, -12.2 and -16.5 dB at ff_cold.
    * - RV-1
-     - The receive gain peaked at 21.75 to 23.0 GHz and the transmit gain at 22.25 to 23.75 GHz on the schematic, and the drawn core's capacitance pulls every peak lower. The first extraction with the schematic's coils put them at 20.5 to 21.5 GHz and 21.75 to 23.0 GHz (lead run).
+     - The receive gain peaked at 21.75 to 23.0 GHz and the transmit gain at 22.25 to 23.75 GHz on the schematic, and the drawn core's capacitance pulls every peak lower. The first extraction with the schematic's coils put them at 20.5 to 21.5 GHz and 21.75 to 23.0 GHz (single-change run).
      - high
      - Re-centred on the extracted core by the coils, from 296, 170, 329 and 60 pH to LA 254, LM 135, LB 351 and LE 69 pH, with RX2's series resistor back at 22 ohm. sp_rx and sp_tx print the gain peak and its 3 dB band.
      - sp_rx and sp_tx (peak_ghz, band_low_ghz, band_high_ghz): receive peak 22.25 to 23.5 GHz and transmit peak 23.0 to 24.0 GHz over the four corners, 3 dB bands 21.2 to 26.1 GHz and 21.6 to 26.6 GHz at tt. test_sparam.py: a second-order band-pass of known centre and Q in both modes, and a band that runs past the sweep fails.
@@ -88,7 +88,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - The trim's upward range shrank at the slow corners, and the IREF pin sat at 0.99 V at the ss corners, with 0.15 V left to a 1.14 V supply.
      - high
      - The cause is the reference's compliance. In the review run, an ideal source gave code 0 at +54% at ss_hot, where the pin has to reach 1.14 V, against +33% with the bench's 50 mV source, and a plain 200 um / 0.5 um PMOS mirror delivered 1.08 to 1.45 mA of 1.65 mA over the codes at ss_hot. The input is now a receiving mirror: IREF (190 uA) enters an NMOS diode, and an 8.33:1 PMOS copy with a level-shifted input feeds VREF. Its 1.58 mA counts in the receive current and power.
-     - bias_block, now driven by a plain PMOS mirror: the pin sits at 0.52 to 0.63 V over the corners, the same at codes 0, 13 and 31, and the source delivers 187 to 190 uA. Code 0 raises the stage current by 35% at ss_hot, 45% at ss_cold and 55% at tt, because the internal copy now sees the small VDS at code 0. trim, 8 samples: the lowest sample (-18.3% at ss_cold) ends at code 3, and code 0 reaches about -25% at ss_cold and -21% at ss_hot, against a mean less 4 sigma of -28% and -23%. The range does not cover 4 sigma at the ss corners, which is open in signoff/pending (trim_range). A 6.25% unit (four diode units) lifted code 0 to +45% at ss_hot but left 0.31 V of DAC headroom at ff_cold against the 0.3 V row (lead run on the schematic bias cell) and was not taken.
+     - bias_block, now driven by a plain PMOS mirror: the pin sits at 0.52 to 0.63 V over the corners, the same at codes 0, 13 and 31, and the source delivers 187 to 190 uA. Code 0 raises the stage current by 35% at ss_hot, 45% at ss_cold and 55% at tt, because the internal copy now sees the small VDS at code 0. trim, 8 samples: the lowest sample (-18.3% at ss_cold) ends at code 3, and code 0 reaches about -25% at ss_cold and -21% at ss_hot, against a mean less 4 sigma of -28% and -23%. The range does not cover 4 sigma at the ss corners, which is open in signoff/pending (trim_range). A 6.25% unit (four diode units) lifted code 0 to +45% at ss_hot but left 0.31 V of DAC headroom at ff_cold against the 0.3 V row (single-change run on the schematic bias cell) and was not taken.
    * - RV-7
      - The planted fault edited the core's schematic, which stops reaching the benches once the core is extracted.
      - medium
@@ -99,6 +99,21 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - low
      - benches/reference.inc holds it once. drive.inc, bias_block.sp and core_current.sp include it, and benches/trim.py reads it.
      - test_trim.py: the reader's known answers, and a missing, garbled or misnamed line fails.
+   * - RV-4
+     - p1db_tx reads the last 1 ns of each 3 ns transient, which starts about 1.3 time constants of TX2's base network (2.67 kohm with about 0.6 pF) into the run, before the bias shift under drive has settled.
+     - medium
+     - None needed. The CI bench stays at 3 ns, as the specification names it.
+     - Single-change run outside CI with review/rv4_window.patch on a copy of the tree of commit 3114759 (-40, -10 and -5 dBm for 3 ns and for 15 ns, compress.py with ``--levels 3``, ss_hot and ff_cold on the extracted core): the output at the two highest levels moves by at most 0.03 dB, and the three-level P1dB by +0.006 dB at ss_hot (1.995 to 2.002 dBm) and +0.014 dB at ff_cold (4.123 to 4.136 dBm). The design notes give the commands.
+   * - RV-5
+     - p1db_tx divided the drop across TX2's base resistor by 2669 ohm copied from the cell, so an edit of the cell would corrupt tx2_ib_min_ua silently. The value is also the tt one (2945 ohm at ss_hot, 2406 ohm at ff_cold).
+     - medium
+     - The deck lists every kit resistor's DC value at its operating point (``show n : r_dc``), and compress.py finds TX2's base resistor in the simulated netlist by its two nets, schematic or extracted, and divides by that value.
+     - test_netlist.py (the resistor found in a hierarchical and a flat netlist with its ends in either order, none or two fail, a garbled listing fails) and test_compress.py (TX1's resistor does not stand in for TX2's, a missing listing fails). p1db_tx: tx2_ib_min_ua 18.77 uA at tt, as before, and 2.20 uA at ff_cold, the least.
+   * - RV-6
+     - p1db_tx printed the off RX1's forward VBE peak but not its reverse peak, nor the off TX2's VBE in receive.
+     - low
+     - p1db_tx prints rx1_vbe_least_v, and the function bench's post prints the off TX2's base range over the final windows of each receive state (txb_rx_least_v, txb_rx_peak_v). They are figures of the datasheet's safe operating table, not rows.
+     - p1db_tx: off RX1 VBE from -0.62 V (ss_hot) to -0.84 V (ff_cold) at its least, and its greatest 0.87 V at ff_cold. function: the off TX2's VBE within +-5 mV in receive with -40 dBm tones. test_compress.py and test_settle.py (known ranges, the worse record in either order).
    * - PR-1
      - Inner-net probes stop resolving once the core is extracted, because the decks reached giadu_core through giadu.
      - high
@@ -108,14 +123,23 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - The receive round trip had 0.5 dB left, and a quarter of a femtofarad of direct M-B coupling would use it up.
      - high
      - Before drawing, TX1's series resistor went to 25 ohm with a 75 fF tap and RX2's to 44 ohm, with TX2's tap moved (RV-2). Raising RX2's resistor alone to 30 ohm cost 0.16 dB of NF at ss_hot and was not taken. Only grounded Metal3 emitter planes lie between base rails and collector straps, with no shield of its own.
-     - Review run baseline on the closed schematic: -12.27 dB in receive and -15.10 dB in transmit at ff_cold, and 0.3 fF from M to B moves receive to -11.88 dB. Whole-core extraction: no direct M-B capacitance (the nearest M and B metal is 14 um apart), RX2's base to B 0.11 fF, TX1's base to B 0.20 fF. On the extracted core: -12.18 dB in receive at ff_cold, and -11.81 dB with 0.3 fF added from M to B (lead run).
+     - Review run baseline on the closed schematic: -12.27 dB in receive and -15.10 dB in transmit at ff_cold, and 0.3 fF from M to B moves receive to -11.88 dB. Whole-core extraction: no direct M-B capacitance (the nearest M and B metal is 14 um apart), RX2's base to B 0.11 fF, TX1's base to B 0.20 fF. On the extracted core: -12.18 dB in receive at ff_cold, and -11.81 dB with 0.3 fF added from M to B (single-change run).
    * - PR-3
      - Route inductance that capacitance-only extraction can't see.
      - medium
      - Each coil-tap pin sits on its node bar and E1 at RX1's emitter plane. The routes from pin to nearest branch are 1.6 to 8.5 um, and the external coil is stated as the node's value less that route (README). The bars are 27 to 34 um long, so the far branches (TX2 on A, TX1 and TX2's caps on M and B) sit 10 to 18 pH down the bars, which no figure includes.
-     - Review run on the closed schematic with LE at 100 pH and LM at 210 pH: receive gain -2.1 dB at ss_hot and -2.8 dB at ff_cold, NF +0.24 dB at ss_hot, S22 -7.27 dB at ff_cold. The same on the extracted core with the re-centred coils (lead run): receive gain 18.4 to 14.8 dB and NF 4.39 to 4.78 dB at ss_hot, past the 4.5 dB limit, and the peak at 19.5 GHz. An external coil set some tens of pH off fails the noise row.
+     - Review run on the closed schematic with LE at 100 pH and LM at 210 pH: receive gain -2.1 dB at ss_hot and -2.8 dB at ff_cold, NF +0.24 dB at ss_hot, S22 -7.27 dB at ff_cold. The same on the extracted core with the re-centred coils (single-change run): receive gain 18.4 to 14.8 dB and NF 4.39 to 4.78 dB at ss_hot, past the 4.5 dB limit, and the peak at 19.5 GHz. An external coil set some tens of pH off fails the noise row.
+   * - PR-4
+     - The model bench had no run for compression or the direction lag, so the tanh limit and the DIR lag stayed constants.
+     - medium
+     - The model bench also runs the five 3 ns compression transients and one DIR step without tones (supply current at 0.1 ns steps), fits the tanh limit to the transistors' OP1dB through the same reduction, and takes the lag from the supply current's step. It prints both sets of figures.
+     - model at the four corners: OP1dB MODELP1RANGE, lag MODELLAGRANGE. ``signoff sim signoff/giadu.toml model --corner ss_hot`` during design: model 2.020 dBm and 8.469 ns against the transistors' 1.995 dBm and 8.473 ns.
+   * - PR-5
+     - The model refits from whatever netlist it is given, so a circuit slip moves the transistors and the model together and rx_gain_error_db stays small.
+     - high
+     - Rows of the project's own on the model's absolute figures: model_gain (model.rx_gain_db at least 12 dB), model_op1db (model.op1db_dbm at least 0 dBm) and model_nf (model.nf_db at most 4.5 dB). The planted fault tests/faults/le_decade.patch writes LE as 690 pH in giadu_coils.
+     - faults in giadu.toml: FAULTTEXT
 
-RV-4 to RV-6 (the compression bench) come with the datasheet, and PR-4 and PR-5 with the model.
 
 Crossings
 ---------

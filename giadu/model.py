@@ -13,13 +13,13 @@ from giadu.sparam import REPORT_HZ, at_frequency
 from giadu.wrdata import MeasurementError, read_wrdata
 
 Z0 = 50.0
-PORT_BAND_HZ = (20e9, 28e9)       # port admittances are fitted here
+PORT_BAND_HZ = (22e9, 26e9)       # port admittances are fitted here
 # A port node without capacitance stalls the model's transient when DIR
 # changes (timestep too small in the direction record), so every port keeps
 # at least this much, well under a pad's.
 PORT_C_MIN = 10e-15
 FORWARD_BAND_HZ = (12e9, 40e9)    # the band-pass to the forward Y here
-SHAPE_BAND_HZ = (18e9, 30e9)      # and then to the forward S here
+SHAPE_BAND_HZ = (21e9, 27e9)      # and then to the forward S here
 MODES = ("rx", "tx")
 PORT_NAMES = ("ant", "trx")
 

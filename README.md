@@ -15,11 +15,11 @@ Giadu is a 24 GHz bi-directional amplifier hard macro on IHP SG13G2 for the time
 
 Every collector sits on a shared node and takes its supply through that node's coil. Every base is coupled through its own cap_cmim and biased through its own rppd from its direction's bias line. The four coils (LA, LM, LB and the emitter coil LE) are lumped models with Q = 15 at 24 GHz, kept outside the core.
 
-The core is drawn by one klayout.db script and signed off with DRC, LVS and extraction. Every bench of the whole macro simulates the extracted core with the coils beside it. The Verilog-A model, the production trim target and the datasheet are still to come, and signoff/pending lists them.
+The core is drawn by one klayout.db script and signed off with DRC, LVS and extraction. Every bench of the whole macro simulates the extracted core with the coils beside it. A Verilog-A model of the whole macro takes its parameters from transistor runs at each corner, and `make trim` runs the production trim over the four corners. The [datasheet](doc/datasheet.md) gives the macro's use, its figures over the corners, the safe operating area, the trim spread and the model.
 
 ## Results
 
-The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `.ci/run` on 2026-12-23 at commit 75db3a7. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
+The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `.ci/run` on 2026-12-23 at commit CIRUN. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
 
 | Figure | Specification | Worst | Margin | Corner | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -41,9 +41,9 @@ The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold
 | Receive power | <= 17 mW | 15.6 mW | 1.4 mW | tt | extracted | power |
 | Transmit power | <= 25 mW | 22.8 mW | 2.2 mW | tt | extracted | power |
 | Direction change to within 1 dB (stretch) | <= 50 ns | 9.8 ns | 40 ns | ss_cold | extracted | function |
-| Model against transistors, receive S21 | <= 1 dB | not built | | | | model |
+| Model against transistors, receive S21 | <= 1 dB | MODELRX dB | MODELRXMARGIN dB | every corner | model and extracted | model |
 
-The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (9.1 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-43.1 dBc at ff_cold) and |S12 S21| at -10 dB or less over 1 to 60 GHz (-12.2 dB in receive at ff_cold), extracted. The transmit P1dB at ff_cold (5.4 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.46 V there. TX2's DC base current stays positive at every drive level, 2.0 uA at least (ff_cold).
+The model agrees with the transistors exactly at 24 GHz on every S-parameter and the NF by construction of its fit, and within MODELP1 dB on the output P1dB, and its own rows bound its absolute figures (receive gain 18.35 dB, output P1dB 2.02 dBm and NF 4.39 dB at ss_hot, against 12 dB, 0 dBm and 4.5 dB). Away from 24 GHz it follows the band only roughly (the datasheet, Verilog-A model). The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (9.1 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-43.1 dBc at ff_cold) and |S12 S21| at -10 dB or less over 1 to 60 GHz (-12.2 dB in receive at ff_cold), extracted. The transmit P1dB at ff_cold (5.4 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.46 V there. TX2's DC base current stays positive at every drive level, 2.0 uA at least (ff_cold).
 
 The receive gain peaks at 22.25 to 23.5 GHz and the transmit gain at 23.0 to 24.0 GHz over the four corners, with 3 dB bands of 21.2 to 26.1 GHz in receive and 21.6 to 26.6 GHz in transmit at tt (sp_rx and sp_tx, same run).
 
@@ -66,9 +66,17 @@ Along the bars the far branches sit up to 17.5 pH (TX2's second row on A), 12.9 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro) and giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above giadu_core.toml ended SIGNOFF PASS and giadu.toml SIGNOFF OPEN, with only the model's row open.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro) and giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both configurations ended SIGNOFF_VERDICT.
 
-Two targets run outside CI and record their results under build/: `make crossings` runs the short benches at the crossings of the specification's ranges (review/crossings.toml), and `make review` runs the design review's variants, each a patch to a copy of the schematic that the review closed. doc/design_review.rst holds their figures.
+These targets run outside CI and record their results under build/:
+
+- `make trim` runs the production trim search at the four corners with 100 fixed mismatch seeds each (build/trim/report.md, recorded in the datasheet).
+- `make records` runs the model bench at tt and the model's long records (build/records).
+- `make plots` draws the datasheet's plots and writes the Touchstone files of both modes at tt from a CI run's output (`RUN=`, build/signoff/giadu by default), the trim run and the records.
+- `make crossings` runs the short benches at the crossings of the specification's ranges (review/crossings.toml).
+- `make review` runs the design review's variants, each a patch to a copy of the schematic that the review closed.
+
+doc/design_review.rst holds the figures of the last two.
 
 ## Set-up
 
@@ -101,9 +109,10 @@ The coils are the subcircuit giadu_coils in cells/giadu.sp, which the benches pl
 |---|---|
 | cells/ | one subcircuit a file: rx_stage1, rx_stage2, tx_stage1, tx_stage2, bias, giadu_core, coil, giadu |
 | layout/ | the klayout.db script of giadu_core and its plot |
-| benches/ | the ngspice decks and the trim search command |
-| giadu/ | Python measurement code: S-parameters, noise figure, compression, settling, trim search |
+| benches/ | the ngspice decks and the trim and model commands |
+| giadu/ | Python measurement code: S-parameters, noise figure, compression, settling, trim search, production trim, model fit and records, plots |
+| model/ | giadu.va, the Verilog-A model |
 | signoff/ | the two configurations, the locked limits copy, pending |
 | review/ | the crossings configuration, the review's variant patches and their driver, outside CI |
 | tests/ | pytest, with cases/ and faults/ |
-| doc/ | design_review.rst, design_notes.md, the layout plot |
+| doc/ | datasheet.md with its plots and the Touchstone files at tt, design_review.rst, design_notes.md |

@@ -106,7 +106,19 @@ p1db_tx divided the drop across TX2's base resistor by 2669 ohm, the tt value of
 
 ## A production trim sample failed on a solver warning
 
-In the production trim run (`make trim`, 100 samples a corner, started 2026-12-23 11:58 UTC) sample 75 at ff_cold failed in its first step. ngspice printed "singular matrix: check node xdut.xcore.xtx1_feed" while finding the initial operating point and then completed the transient, but the search's ngspice wrapper treats that message as a failure. The sample is counted and listed as failed in the datasheet. Rerunning the sample's own deck in batch mode with an `op` showed the warning at the first Newton iteration, after which ngspice's dynamic gmin stepping converged. The node is TX1's feed, which reaches DC only through its 25 ohm series rppd, whose kit model also warned that its internal voltages passed vmax. The wrapper was not relaxed, and the start-up of that operating point has not been changed.
+In the production trim run (`make trim`, 100 samples a corner, started 2026-12-23 11:58 UTC) sample 75 at ff_cold failed in its first step. ngspice printed "singular matrix: check node xdut.xcore.xtx1_feed" while finding the initial operating point and then completed the transient, but the search's ngspice wrapper treats that message as a failure. The sample is counted and listed as failed in the datasheet. Rerunning the sample's own deck in batch mode with an `op` showed the warning at the first Newton iteration, after which ngspice's dynamic gmin stepping converged. The node is TX1's feed, which reaches DC only through its 25 ohm series rppd, whose kit model also warned that its internal voltages passed vmax. The wrapper was not relaxed. Instead the decks of both command benches now start every operating point with gmin stepping (`.options noopiter`), with which the sample's own deck gives no warning and the same current to 1e-9. The whole run at commit a5e36fb had no failed sample of 400.
+
+## Model ports missed the match at 24 GHz
+
+The first fit of the Verilog-A model took each port's conductance as a weighted mean over 20 to 28 GHz, so its receive S11 at 24 GHz read -12.8 dB against the transistors' -8.3 dB (model bench at tt). Each port's G, C and 1/L now reproduce the transistors' admittance at 24 GHz exactly, with the one freedom left fitted over 22 to 26 GHz. With the forward phase and the reverse admittance also exact there, every S-parameter at 24 GHz agrees (model bench at the four corners in the CI run of 3114759).
+
+## Model transient stalled without port capacitance
+
+With the exact port fit, three of the four port admittances came out as a conductance and an inductance alone. The model's direction record then stopped 1.7 ns after a DIR edge with "timestep too small" on one of OpenVAF's implicit equations (`make records`). Every port now keeps at least 10 fF, and its inductance is raised to keep 24 GHz exact. The record runs through all six edges.
+
+## Model band shape
+
+Fitting the forward band-pass to the gain from 18 to 30 GHz put the model's receive peak at 24.7 GHz against the transistors' 23.0 GHz, and its S21 was up to 3.9 dB off between 21 and 27 GHz. Fitted from 21 to 27 GHz, the error there is 0.8 dB in receive and 1.1 dB in transmit (the fit code applied to the transistor sweeps of the model bench at tt in the CI run of 3114759, without a simulation of the model). The model is a description of the band around 24 GHz, and the datasheet says so.
 
 ## Layout
 
