@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, then a second time by reading the plan and the specification, and once more when the core was to be drawn (RV and PR findings). The table keeps each finding, how the design answers it, and the run or test that covers it.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target.
+Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5).
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - The trim range was lopsided, so a sample far low ended at the end code.
      - high
      - Units mirrored from QREF at 5% of its current, code 13 nominal (see SR-1). The search returns the nearer bracketing code and fails on a target beyond either end.
-     - test_trim.py (nearer code both sides, target beyond code 0 and code 31 fail). trim at four corners, 8 samples each: trimmed -1.17% to +1.05%, untrimmed -18.3% to +16.5%, codes 3 to 19. The range against mismatch is in RV-3. The production trim target is not built.
+     - test_trim.py (nearer code both sides, target beyond code 0 and code 31 fail). trim at four corners, 8 samples each: trimmed -1.17% to +1.05%, untrimmed -18.3% to +16.5%, codes 3 to 19. The range against mismatch is in RV-3. ``make trim`` at commit a5e36fb, 100 fixed seeds at each corner on the extracted core: all 400 searches inside -1.31% to +1.23%, untrimmed -19.2% to +30.3%, codes 2 to 25, none failed or at an end code (datasheet, Production trim).
    * - DR-3
      - The pass switch sat inside the VBE mirror and starved the transmit stages.
      - high
@@ -133,12 +133,12 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - The model bench had no run for compression or the direction lag, so the tanh limit and the DIR lag stayed constants.
      - medium
      - The model bench also runs the five 3 ns compression transients and one DIR step without tones (supply current at 0.1 ns steps), fits the tanh limit to the transistors' OP1dB through the same reduction, and takes the lag from the supply current's step. It prints both sets of figures.
-     - model at the four corners: OP1dB MODELP1RANGE, lag MODELLAGRANGE. ``signoff sim signoff/giadu.toml model --corner ss_hot`` during design: model 2.020 dBm and 8.469 ns against the transistors' 1.995 dBm and 8.473 ns.
+     - model at the four corners: the model's OP1dB 2.02 to 5.37 dBm within 0.030 dB of the transistors', and its lag 8.47 to 10.75 ns within 0.069 ns, both worst at ss_cold. ``signoff sim signoff/giadu.toml model --corner ss_hot`` during design: model 2.020 dBm and 8.469 ns against the transistors' 1.995 dBm and 8.473 ns.
    * - PR-5
      - The model refits from whatever netlist it is given, so a circuit slip moves the transistors and the model together and rx_gain_error_db stays small.
      - high
      - Rows of the project's own on the model's absolute figures: model_gain (model.rx_gain_db at least 12 dB), model_op1db (model.op1db_dbm at least 0 dBm) and model_nf (model.nf_db at most 4.5 dB). The planted fault tests/faults/le_decade.patch writes LE as 690 pH in giadu_coils.
-     - faults in giadu.toml: FAULTTEXT
+     - faults in giadu.toml: with LE at 690 pH the model's receive gain falls to 11.26 dB at tt, 10.13 dB at ss_cold and 9.06 dB at ss_hot (12.98 dB at ff_cold), so model_gain fails. The model's NF rises to 8.85 dB at ss_hot. In the run of commit 3114759 the fault run at ss_hot stopped on a solver warning and the fault was not counted as caught, which the design notes record.
 
 
 Crossings

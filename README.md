@@ -19,7 +19,7 @@ The core is drawn by one klayout.db script and signed off with DRC, LVS and extr
 
 ## Results
 
-The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `.ci/run` on 2026-12-23 at commit CIRUN. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
+The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `.ci/run` on 2026-12-23 at commit 5dd68ca. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
 
 | Figure | Specification | Worst | Margin | Corner | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -38,12 +38,13 @@ The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold
 | Least K, 1 to 60 GHz, receive | > 1 | 1.57 | 0.57 | ff_cold | extracted | sp_rx |
 | Least K, 1 to 60 GHz, transmit | > 1 | 1.59 | 0.59 | ff_cold | extracted | sp_tx |
 | Receive supply current after trim, 8 mismatch samples a corner | target +-5% | -1.17% (untrimmed -18.3% to +16.5%) | 3.8% | ss_cold | extracted | trim |
+| The same, 100 samples a corner, outside CI | target +-5% | -1.31% (untrimmed -19.2% to +30.3%) | 3.7% | ff_cold | extracted | make trim at a5e36fb |
 | Receive power | <= 17 mW | 15.6 mW | 1.4 mW | tt | extracted | power |
 | Transmit power | <= 25 mW | 22.8 mW | 2.2 mW | tt | extracted | power |
 | Direction change to within 1 dB (stretch) | <= 50 ns | 9.8 ns | 40 ns | ss_cold | extracted | function |
-| Model against transistors, receive S21 | <= 1 dB | MODELRX dB | MODELRXMARGIN dB | every corner | model and extracted | model |
+| Model against transistors, receive S21 | <= 1 dB | 0.0000 dB | 1.0 dB | every corner | model against extracted | model |
 
-The model agrees with the transistors exactly at 24 GHz on every S-parameter and the NF by construction of its fit, and within MODELP1 dB on the output P1dB, and its own rows bound its absolute figures (receive gain 18.35 dB, output P1dB 2.02 dBm and NF 4.39 dB at ss_hot, against 12 dB, 0 dBm and 4.5 dB). Away from 24 GHz it follows the band only roughly (the datasheet, Verilog-A model). The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (9.1 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-43.1 dBc at ff_cold) and |S12 S21| at -10 dB or less over 1 to 60 GHz (-12.2 dB in receive at ff_cold), extracted. The transmit P1dB at ff_cold (5.4 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.46 V there. TX2's DC base current stays positive at every drive level, 2.0 uA at least (ff_cold).
+The model agrees with the transistors exactly at 24 GHz on every S-parameter and the NF by construction of its fit, and within 0.03 dB on the output P1dB, and its own rows bound its absolute figures (receive gain 18.35 dB, output P1dB 2.02 dBm and NF 4.39 dB at ss_hot, against 12 dB, 0 dBm and 4.5 dB). Away from 24 GHz it follows the band only roughly (the datasheet, Verilog-A model). The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (9.1 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-43.1 dBc at ff_cold) and |S12 S21| at -10 dB or less over 1 to 60 GHz (-12.2 dB in receive at ff_cold), extracted. The transmit P1dB at ff_cold (5.4 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.46 V there. TX2's DC base current stays positive at every drive level, 2.2 uA at least (ff_cold). The datasheet has the safe operating table.
 
 The receive gain peaks at 22.25 to 23.5 GHz and the transmit gain at 23.0 to 24.0 GHz over the four corners, with 3 dB bands of 21.2 to 26.1 GHz in receive and 21.6 to 26.6 GHz in transmit at tt (sp_rx and sp_tx, same run).
 
@@ -66,7 +67,7 @@ Along the bars the far branches sit up to 17.5 pH (TX2's second row on A), 12.9 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro) and giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both configurations ended SIGNOFF_VERDICT.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro) and giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both configurations ended SIGNOFF PASS, and signoff/pending held only trim_range, the project's own row on the trim range's margin at the slow corners, with its three attempts.
 
 These targets run outside CI and record their results under build/:
 
@@ -85,7 +86,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 20 minutes 7 seconds (commit 75db3a7) and 20 minutes 5 seconds (commit 5fc2e46) on 2026-12-23, with the same figures, nearly all of it `signoff run signoff/giadu.toml`, whose function bench costs about 18 CPU minutes a corner on the extracted core. A single-threaded simulation outside CI shared the machine during both runs.
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 21 minutes 53 seconds and 106 CPU minutes (commit 5dd68ca, 2026-12-23), nearly all of it `signoff run signoff/giadu.toml`, whose function bench costs about 18 CPU minutes a corner on the extracted core and whose model bench about 2.5. The run before it (commit 3114759) took 23 minutes 39 seconds with `make records` sharing the machine, and failed on the model fault (design notes).
 
 ## Ports
 

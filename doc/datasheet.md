@@ -13,7 +13,7 @@ Giadu is a 24 GHz bi-directional amplifier hard macro on IHP SG13G2 for the time
           pass switches, clamps and break-before-make drivers --> every base
 ```
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `.ci/run` in a clean clone on 2026-12-23 at commit CIRUN (the CI run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `.ci/run` in a clean clone on 2026-12-23 at commit 5dd68ca (the CI run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
 
 ## Pins
 
@@ -97,6 +97,8 @@ The transmit output reflection is not a limit of the specification. The transmit
 
 ![S-parameters](giadu_sparameters.png)
 
+The S-parameters of both modes at tt, 1 to 60 GHz, are in [giadu_rx_tt.s2p](giadu_rx_tt.s2p) and [giadu_tx_tt.s2p](giadu_tx_tt.s2p), with port 1 at ANT in both. `make plots` copies them from the sp_rx and sp_tx runs of the CI run, which write them through giadu.sparam.
+
 ![noise figure](giadu_noise.png)
 
 ![transmit compression](giadu_compression.png)
@@ -155,14 +157,14 @@ Agreement with the transistors at 24 GHz, from the model bench in the CI run:
 
 | Figure | Largest difference over the four corners |
 |---|---|
-| Receive S21 (the specification's 1 dB row) | MODELRX dB |
+| Receive S21 (the specification's 1 dB row) | 0.0000 dB |
 | Transmit S21, S11 and S22 of both modes | 0.0000 dB |
 | Receive NF | 0.0000 dB |
-| Transmit output P1dB | MODELP1 dB |
+| Transmit output P1dB | 0.030 dB (ss_cold) |
 | Receive supply current, code 13 | 0.0000% |
-| Direction lag | MODELLAG ns |
+| Direction lag | 0.069 ns (ss_cold) |
 
-The S-parameters and the noise agree exactly at 24 GHz by construction of the fit, so these rows measure how faithfully the compiled model reproduces its parameters. Away from 24 GHz the model is a description of the band only. At tt its receive S21 is within MODELBAND of the transistors from 21 to 27 GHz, and its NF is flat at the 24 GHz value, while the transistors' NF rises to 4.3 dB at 22 GHz and 9.6 dB at 18 GHz. The model has no receive compression (receive uses the transmit limit), no transmit noise, and its transmit current follows the receive law scaled at code 13.
+The S-parameters and the noise agree exactly at 24 GHz by construction of the fit, so these rows measure how faithfully the compiled model reproduces its parameters. Away from 24 GHz the model is a description of the band only. At tt its S21 is within 0.8 dB of the transistors' in receive and 1.1 dB in transmit from 21 to 27 GHz, and off by 3.5 dB or more below 20 GHz. The port reflections agree only near 24 GHz: receive S11 within 2.3 dB from 21 to 27 GHz, and the other three by several dB where one of the two has a sharp minimum. Its NF is flat at the 24 GHz value, while the transistors' NF is 3.2 to 3.8 dB from 23 to 30 GHz and rises to 4.3 dB at 22 GHz and 9.6 dB at 18 GHz (model records at tt against the model bench's transistor sweeps at tt and noise_rx, commit 5dd68ca). The model has no receive compression (receive uses the transmit limit), no transmit noise, and its transmit current follows the receive law scaled at code 13.
 
 The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (18.35 dB at ss_hot), output P1dB at least 0 dBm (2.02 dBm at ss_hot) and NF at most 4.5 dB (4.39 dB at ss_hot). A slipped decimal in LE (690 pH) is the planted circuit fault that the receive gain row catches.
 
