@@ -164,7 +164,7 @@ Agreement with the transistors at 24 GHz, from the model bench in the CI run:
 | Receive supply current, code 13 | 0.0000% |
 | Direction lag | 0.069 ns (ss_cold) |
 
-The S-parameters and the noise agree exactly at 24 GHz by construction of the fit, so these rows measure how faithfully the compiled model reproduces its parameters. Away from 24 GHz the model is a description of the band only. At tt its S21 is within 0.8 dB of the transistors' in receive and 1.1 dB in transmit from 21 to 27 GHz, and off by 3.5 dB or more below 20 GHz. The port reflections agree only near 24 GHz: receive S11 within 2.3 dB from 21 to 27 GHz, and the other three by several dB where one of the two has a sharp minimum. Its NF is flat at the 24 GHz value, while the transistors' NF is 3.2 to 3.8 dB from 23 to 30 GHz and rises to 4.3 dB at 22 GHz and 9.6 dB at 18 GHz (model records at tt against the model bench's transistor sweeps at tt and noise_rx, commit 5dd68ca). The model has no receive compression (receive uses the transmit limit), no transmit noise, and its transmit current follows the receive law scaled at code 13.
+The S-parameters and the noise agree exactly at 24 GHz by construction of the fit, so these rows measure how faithfully the compiled model reproduces its parameters. Away from 24 GHz the model is a description of the band only. At tt its S21 is within 0.8 dB of the transistors' in receive and 1.1 dB in transmit from 21 to 27 GHz, and off by 3.5 dB or more below 20 GHz. The port reflections agree only near 24 GHz: receive S11 within 2.3 dB from 21 to 27 GHz, and the other three by several dB where one of the two has a sharp minimum. Its NF is flat at the 24 GHz value, while the transistors' NF is 3.2 to 3.8 dB from 23 to 30 GHz and rises to 4.3 dB at 22 GHz and 9.6 dB at 18 GHz (model records at tt against the model bench's transistor sweeps at tt and noise_rx, commit 5dd68ca). Three parts of the model are not fitted to a run of their own: receive compression has the transmit path's output current limit, the transmit input noise takes the receive noise current, and the transmit supply current follows the receive law scaled at code 13.
 
 The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (18.35 dB at ss_hot), output P1dB at least 0 dBm (2.02 dBm at ss_hot) and NF at most 4.5 dB (4.39 dB at ss_hot). A slipped decimal in LE (690 pH) is the planted circuit fault that the receive gain row catches.
 
