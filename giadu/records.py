@@ -30,7 +30,7 @@ F_TRX_HZ = 24.25e9
 EMF_V = 6.32e-3
 DIRECTION_STEP_S = 1e-12
 PRINT_S = 0.05e-9
-ENVELOPE_S = 1e-9                 # four tone beats at 250 MHz
+ENVELOPE_S = 1e-9                 # a quarter of the two tones' 4 ns beat
 
 
 def load_bench():

@@ -106,7 +106,7 @@ p1db_tx divided the drop across TX2's base resistor by 2669 ohm, the tt value of
 
 ## A production trim sample failed on a solver warning
 
-In the production trim run (`make trim`, 100 samples a corner, started 2026-12-23 11:58 UTC) sample 75 at ff_cold failed in its first step. ngspice printed "singular matrix: check node xdut.xcore.xtx1_feed" while finding the initial operating point and then completed the transient, but the search's ngspice wrapper treats that message as a failure. The sample is counted and listed as failed in the datasheet. Rerunning the sample's own deck in batch mode with an `op` showed the warning at the first Newton iteration, after which ngspice's dynamic gmin stepping converged. The node is TX1's feed, which reaches DC only through its 25 ohm series rppd, whose kit model also warned that its internal voltages passed vmax. The wrapper was not relaxed. Instead the decks of both command benches now start every operating point with gmin stepping (`.options noopiter`), with which the sample's own deck gives no warning and the same current to 1e-9. The whole run at commit a5e36fb had no failed sample of 400.
+In the production trim run (`make trim`, 100 samples a corner, started 2026-12-23 11:58 UTC) sample 75 at ff_cold failed in its first step. ngspice printed "singular matrix: check node xdut.xcore.xtx1_feed" while finding the initial operating point and then completed the transient, but the search's ngspice wrapper treats that message as a failure. The sample is counted and listed as failed in the datasheet. Rerunning the sample's own deck in batch mode with an `op` showed the warning at the first Newton iteration, after which ngspice's dynamic gmin stepping converged. The node is TX1's feed, which reaches DC only through its 25 ohm series rppd, whose kit model also warned that its internal voltages passed vmax. The wrapper was not relaxed. Instead the decks of both command benches now start every operating point with gmin stepping (`.options noopiter`), with which the sample's own deck gives no warning and the same current to 1e-9. The same warning, at a base node of the extracted core, stopped the model bench in the le_decade fault run at ss_hot in the CI run of 3114759, so signoff did not count that fault as caught. With the change, the fault fails model_gain at three corners in the CI run of 5dd68ca, and the whole trim run at commit a5e36fb had no failed sample of 400.
 
 ## Model ports missed the match at 24 GHz
 
