@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim model
 
-.PHONY: all benches test check signoff layout model trim records plots clean
+.PHONY: all benches test check signoff layout model trim records long-function plots clean
 
 all: benches
 
@@ -40,6 +40,11 @@ trim: layout
 # Outside CI: the model's long records, from a model bench run at tt
 records: model layout
 	$(PYTHON) -m giadu.records --out build/records
+
+# Outside CI: the function bench's two records held 200 ns after the edge at
+# tt and ss_cold, which set the bench's hold (build/long-function)
+long-function: layout
+	signoff sim review/long_function.toml function_long --corner tt,ss_cold --out build/long-function
 
 # Datasheet plots and Touchstone files, committed, from the CI run's output
 # (build/signoff/giadu), the trim run and the model records

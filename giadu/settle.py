@@ -11,29 +11,29 @@ from giadu.wrdata import MeasurementError, run_folder
 
 # DECK CONVENTION
 # ANT is driven by a 24.00 GHz source and TRX by a 24.25 GHz source, each
-# through 50 ohm. DIR is toggled twice, and every state is held 64 ns or more.
-# Record A starts in receive (receive, transmit, receive) and record B in
-# transmit, so that each mode has a steady state before its first edge:
+# through 50 ohm. Each record toggles DIR once: record A starts in receive and
+# record B in transmit, so each edge leaves a mode that has held since the
+# operating point. The first state lasts 20 ns or more and the state after the
+# edge 30 ns or more (the hold that the long record sets). The two records are
+# separate runs of the same deck with another DIR level:
 #
 #     .control
 #     set num_threads=1
 #     set wr_singlescale
 #     set wr_vecnames
-#     tran 1p 192n 0 2p
-#     wrdata function_a.txt v(dir) v(ant) v(trx) v(rxb) v(txb)
-#     alterparam dir0=1
-#     reset
-#     tran 1p 192n 0 2p
-#     wrdata function_b.txt v(dir) v(ant) v(trx) v(rxb) v(txb)
+#     save v(dir) v(ant) v(trx) v(xcore.xrx1.base) v(xcore.xtx2.base)
+#     tran 1p 50n 0 2p
+#     wrdata function_a.txt v(dir) v(ant) v(trx) v(xcore.xrx1.base) v(xcore.xtx2.base)
 #     .endc
 #
-# rxb and txb are the base voltages of one receive and one transmit stage
-# (RX1 and TX2, whose emitter is at VSS, so txb is its base-emitter voltage).
+# The last two columns are the base voltages of one receive and one transmit
+# stage (RX1 and TX2, whose emitter is at VSS, so txb is its base-emitter
+# voltage), under whatever names the simulated core gives them.
 # ngspice's timepoints are not uniform, so every analysis resamples the record.
-# The post line gives the sources' EMF amplitudes, and takes VDD and the
-# temperature from signoff's environment:
+# The sources' EMF amplitudes are given, and VDD and the temperature come from
+# signoff's environment:
 #
-#     python3 -m giadu.settle --e-ant 0.01 --e-trx 0.01
+#     python3 -m giadu.settle --e-ant 6.32e-3 --e-trx 6.32e-3
 
 RECORDS = {"function_a.txt": "rx", "function_b.txt": "tx"}
 COLUMNS = ("time", "v(dir)", "v(ant)", "v(trx)")
@@ -42,7 +42,7 @@ SIGNALS = ("dir", "ant", "trx", "rxb", "txb")
 # Gain is read over one common period of the two tones (4 ns), in windows
 # stepped by 1 ns from each DIR edge and timed at their centres. A state's
 # final gain is the mean of its last four windows, and each mode's figure is
-# the worse of its last states in the two records.
+# the worse of its two states, one in each record.
 F_ANT_HZ = 24.00e9
 F_TRX_HZ = 24.25e9
 LONGEST_WINDOW_S = 20e-9
@@ -50,7 +50,8 @@ LONGEST_WINDOW_S = 20e-9
 WINDOW_STEP_S = 1e-9
 SAMPLE_S = 0.5e-12
 FINAL_WINDOWS = 4
-MIN_HOLD_S = 60e-9
+MIN_FIRST_S = 20e-9               # the spur window and the tones' start
+MIN_HOLD_S = 30e-9                # after an edge, from the long record
 RAW_STEPS_PER_PERIOD = 20         # largest raw step is the shorter tone period over this
 DIR_RAIL_SHARE = 0.1              # DIR must come within this share of VDD of each rail
 
@@ -213,20 +214,20 @@ def dir_edges(record, vdd):
 
 def split_states(record, start_mode, vdd, drive):
     edges = dir_edges(record, vdd)
-    if len(edges) != 2:
-        raise MeasurementError(f"{record.name}: {len(edges)} DIR edges, expected 2")
-    first_rises = start_mode == "rx"
-    if edges[0][1] != first_rises or edges[1][1] == first_rises:
-        raise MeasurementError(f"{record.name}: DIR must start {'low' if first_rises else 'high'} "
-                               f"(record of the {start_mode} start) and toggle twice")
+    if len(edges) != 1:
+        raise MeasurementError(f"{record.name}: {len(edges)} DIR edges, expected 1")
+    if edges[0][1] != (start_mode == "rx"):
+        raise MeasurementError(f"{record.name}: DIR must start {'low' if start_mode == 'rx' else 'high'} "
+                               f"(record of the {start_mode} start) and toggle once")
 
     other = "tx" if start_mode == "rx" else "rx"
-    bounds = [record.time[0], edges[0][0], edges[1][0], record.time[-1]]
+    edge = edges[0][0]
     states = []
-    for mode, start, stop in zip((start_mode, other, start_mode), bounds[:-1], bounds[1:]):
-        if stop - start < MIN_HOLD_S:
+    for mode, start, stop, least in ((start_mode, record.time[0], edge, MIN_FIRST_S),
+                                     (other, edge, record.time[-1], MIN_HOLD_S)):
+        if stop - start < least:
             raise MeasurementError(f"{record.name}: a {mode} state holds {(stop - start) * 1e9:.1f} ns, "
-                                   f"less than {MIN_HOLD_S * 1e9:.0f} ns (truncated record?)")
+                                   f"less than {least * 1e9:.0f} ns (truncated record?)")
         states.append(window_gains(record, mode, start, stop, drive))
     return states
 
@@ -250,18 +251,23 @@ def check_steady(record, states):
         if not np.all(np.isfinite(last)) or abs(last[1] - last[0]) > LAST_WINDOWS_DB:
             raise MeasurementError(f"{record.name}: the {state.mode} state ending at {state.stop * 1e9:.1f} ns is not "
                                    f"steady (last two windows {last[0]:.2f} and {last[1]:.2f} dB)")
-    before, after = states[0].final_db(), states[2].final_db()
+
+
+def check_agreement(first, after_edge):
+    """A mode's gain after an edge must agree with the same mode held since the operating point."""
+    (first_name, first_state), (after_name, after_state) = first, after_edge
+    before, after = first_state.final_db(), after_state.final_db()
     if abs(after - before) > START_AGREEMENT_DB:
-        raise MeasurementError(f"{record.name}: final {states[0].mode} gain {after:.2f} dB does not agree with "
-                               f"{before:.2f} dB before the first edge")
+        raise MeasurementError(f"{after_name}: final {after_state.mode} gain {after:.2f} dB does not agree with "
+                               f"{before:.2f} dB held from the start of {first_name}")
 
 
 # EDGE FIGURES
 
-def settle_time(edge_time, state, period):
+def settle_time(edge_time, state, period, band_db=SETTLE_BAND_DB):
     gains = state.gain_db[state.mode]
     offsets = state.windows + period / 2 - edge_time
-    outside = np.flatnonzero(np.abs(gains - state.final_db()) > SETTLE_BAND_DB)
+    outside = np.flatnonzero(np.abs(gains - state.final_db()) > band_db)
     if outside.size == 0:
         return offsets[0]
     last = outside[-1]
@@ -269,8 +275,8 @@ def settle_time(edge_time, state, period):
         raise MeasurementError(f"the {state.mode} gain never settles after the edge at {edge_time * 1e9:.1f} ns")
 
     # interpolate the band crossing between the last window outside and the next
-    here = abs(gains[last] - state.final_db()) - SETTLE_BAND_DB
-    there = abs(gains[last + 1] - state.final_db()) - SETTLE_BAND_DB
+    here = abs(gains[last] - state.final_db()) - band_db
+    there = abs(gains[last + 1] - state.final_db()) - band_db
     return offsets[last] + (offsets[last + 1] - offsets[last]) * here / (here - there)
 
 
@@ -279,6 +285,16 @@ def peak(record, start, stop):
     if not np.any(inside):
         raise MeasurementError(f"{record.name}: no timepoints between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     return max(np.max(np.abs(record.ant[inside])), np.max(np.abs(record.trx[inside])))
+
+
+def drift_db(state, hold, period):
+    """Final gain as a record cut at hold after the edge would read it, less the state's own final gain."""
+    ends = state.windows + period - state.start
+    kept = np.flatnonzero(ends <= hold + 1e-12)
+    if kept.size < FINAL_WINDOWS:
+        raise MeasurementError(f"a hold of {hold * 1e9:.1f} ns holds fewer than {FINAL_WINDOWS} windows")
+    gains = state.gain_db[state.mode][kept[-FINAL_WINDOWS:]]
+    return float(db(np.mean(10 ** (gains / 20)))) - state.final_db()
 
 
 def burst(record, edge_time, before, period):
@@ -315,7 +331,7 @@ def overlap_times(record, states, drive, temperature):
     both = (bias["rx"] > BIAS_SHARE) & (bias["tx"] > BIAS_SHARE)
     bounds = [states[0].start] + [state.start for state in states[1:]] + [states[-1].stop]
     overlaps = []
-    for k in (1, 2):
+    for k in range(1, len(states)):
         span = (time >= (bounds[k - 1] + bounds[k]) / 2) & (time < (bounds[k] + bounds[k + 1]) / 2)
         overlaps.append(float(np.count_nonzero(both & span) * SAMPLE_S))
     return overlaps
@@ -365,44 +381,41 @@ def analyse_record(record, start_mode, drive, temperature, vdd=None):
     states = split_states(record, start_mode, vdd, drive)
     check_steady(record, states)
 
-    overlaps = overlap_times(record, states, drive, temperature)
-    edges = []
-    for k in (1, 2):
-        before, after = states[k - 1], states[k]
-        rise = after.final_db() - before.final_db(after.mode)
-        if rise <= SETTLE_BAND_DB:
-            raise MeasurementError(f"{record.name}: the edge at {after.start * 1e9:.1f} ns does not turn {after.mode} on "
-                                   f"(its gain rises {rise:.2f} dB)")
-        edges.append(Edge(record.name, after.mode, after.start,
-                          settle_time(after.start, after, drive.period),
-                          burst(record, after.start, before, drive.period),
-                          overlaps[k - 1]))
+    before, after = states
+    rise = after.final_db() - before.final_db(after.mode)
+    if rise <= SETTLE_BAND_DB:
+        raise MeasurementError(f"{record.name}: the edge at {after.start * 1e9:.1f} ns does not turn {after.mode} on "
+                               f"(its gain rises {rise:.2f} dB)")
+    overlap = overlap_times(record, states, drive, temperature)[0]
+    edge = Edge(record.name, after.mode, after.start, settle_time(after.start, after, drive.period),
+                burst(record, after.start, before, drive.period), overlap)
 
-    finals = {"rx": None, "tx": None}
-    for state in states:
-        finals[state.mode] = state.final_db()
     spurs = [spur_dbc(record, state, drive) for state in states]
 
     # The off transmit stage's base in receive, for the safe operating area
     off_base = [base_range(record, state, "txb", drive.period) for state in states if state.mode == "rx"]
-    return finals, edges, max(spurs), off_base
+    return states, edge, max(spurs), off_base
 
 
 def analyse(records, drive, temperature, vdd=None):
     """Figures of the function bench from record A (receive start) and record B (transmit start)."""
-    gains = {"rx": [], "tx": []}
+    if sorted(mode for _, mode in records) != ["rx", "tx"]:
+        raise MeasurementError("the function bench needs one record of each start mode")
+    first, after_edge = {}, {}
     edges, spurs, off_base = [], [], []
     for record, start_mode in records:
-        finals, record_edges, spur, record_base = analyse_record(record, start_mode, drive, temperature, vdd)
-        for mode in gains:
-            gains[mode].append(finals[mode])
-        edges += record_edges
+        states, edge, spur, record_base = analyse_record(record, start_mode, drive, temperature, vdd)
+        first[states[0].mode] = (record.name, states[0])
+        after_edge[states[1].mode] = (record.name, states[1])
+        edges.append(edge)
         spurs.append(spur)
         off_base += record_base
+    for mode in ("rx", "tx"):
+        check_agreement(first[mode], after_edge[mode])
 
     figures = {
-        "rx_gain_db": min(gains["rx"]),
-        "tx_gain_db": min(gains["tx"]),
+        "rx_gain_db": min(first["rx"][1].final_db(), after_edge["rx"][1].final_db()),
+        "tx_gain_db": min(first["tx"][1].final_db(), after_edge["tx"][1].final_db()),
         "settle_ns": max(edge.settle for edge in edges) * 1e9,
         "burst_db": max(edge.burst_db for edge in edges),
         "spur_dbc": max(spurs),

@@ -13,7 +13,8 @@ VDD = 1.2
 TEMP = 27.0
 DRIVE = Drive(E_ANT, E_TRX)
 
-HOLD = 64e-9
+FIRST = 24e-9
+HOLD = 48e-9
 RAMP = 100e-12
 BASE_ON = 0.85
 BASE_RAMP = 1e-9
@@ -28,7 +29,7 @@ COLUMNS = "time v(dir) v(ant) v(trx) v(rxb) v(txb)"
 # SYNTHETIC RECORDS
 
 def edge(settle=12e-9, burst=0.0, incoming=0.5e-9, outgoing=0.0):
-    """One DIR edge: 1 dB settle time, burst amplitude (V), base ramp delays."""
+    """The DIR edge: 1 dB settle time, burst amplitude (V), base ramp delays."""
     return {"settle": settle, "burst": burst, "incoming": incoming, "outgoing": outgoing}
 
 
@@ -42,43 +43,44 @@ def ramp(time, start, length):
     return np.clip((time - start) / length, 0.0, 1.0)
 
 
-def make_record(start_mode, edges=(None, None), stop=3 * HOLD, gains=GAINS, dead=None,
-                spur=0.0, spur_from=0.0, seed=1, name="synthetic"):
-    """A function record with known gains, settling, bursts, bias overlap and spur.
+def settle_tau(settle, gain_db):
+    on, off = 10 ** (gain_db / 20), 10 ** (OFF_DB / 20)
+    return settle / math.log((on - off) / (on * (1 - ONE_DB)))
 
-    dead: "after_edge" keeps transmit off after every edge, "always" keeps it off throughout."""
-    edges = [edge_spec or edge() for edge_spec in edges]
-    edge_times = [HOLD, 2 * HOLD]
+
+def make_record(start_mode, edge_spec=None, stop=FIRST + HOLD, gains=GAINS, after_gains=None, dead=None,
+                spur=0.0, spur_from=0.0, seed=1, name="synthetic"):
+    """A function record with known gains, settling, burst, bias overlap and spur.
+
+    after_gains: the gains that the incoming mode reaches after the edge (default gains).
+    dead: "always" keeps transmit off throughout."""
+    spec = edge_spec or edge()
+    after_gains = after_gains or gains
     time = timepoints(stop, seed)
     other = "tx" if start_mode == "rx" else "rx"
-    modes = (start_mode, other, start_mode)
 
-    dir_up = ramp(time, edge_times[0] - RAMP / 2, RAMP) - ramp(time, edge_times[1] - RAMP / 2, RAMP)
+    dir_up = ramp(time, FIRST - RAMP / 2, RAMP)
     dir_level = VDD * (dir_up if start_mode == "rx" else 1 - dir_up)
 
     envelope = {}
     base = {}
+    after = time >= FIRST
+    elapsed = time[after] - FIRST
     for mode in ("rx", "tx"):
-        on = 10 ** (gains[mode] / 20)
         off = 10 ** (OFF_DB / 20)
-        level = np.full(time.size, on if modes[0] == mode else off)
-        bias = np.full(time.size, BASE_ON if modes[0] == mode else 0.0)
-        for k, edge_time in enumerate(edge_times):
-            after = time >= edge_time
-            elapsed = time[after] - edge_time
-            turning_on = modes[k + 1] == mode
-            spec = edges[k]
-            if mode == "tx" and dead == "always":
-                level[after] = off
-            elif turning_on and not (mode == "tx" and dead == "after_edge"):
-                tau = spec["settle"] / math.log((on - off) / (on * (1 - ONE_DB)))
-                level[after] = on - (on - off) * np.exp(-elapsed / tau)
-            else:
-                level[after] = off + (level[after][0] - off) * np.exp(-elapsed / OFF_TAU)
-            if turning_on:
-                bias[after] = BASE_ON * ramp(time[after], edge_time + spec["incoming"], BASE_RAMP)
-            else:
-                bias[after] = BASE_ON * (1 - ramp(time[after], edge_time + spec["outgoing"], BASE_RAMP))
+        level = np.full(time.size, 10 ** (gains[mode] / 20) if mode == start_mode else off)
+        bias = np.full(time.size, BASE_ON if mode == start_mode else 0.0)
+        if mode == "tx" and dead == "always":
+            level[:] = off
+        elif mode == other:
+            on = 10 ** (after_gains[mode] / 20)
+            level[after] = on - (on - off) * np.exp(-elapsed / settle_tau(spec["settle"], after_gains[mode]))
+        else:
+            level[after] = off + (level[after][0] - off) * np.exp(-elapsed / OFF_TAU)
+        if mode == other:
+            bias[after] = BASE_ON * ramp(time[after], FIRST + spec["incoming"], BASE_RAMP)
+        else:
+            bias[after] = BASE_ON * (1 - ramp(time[after], FIRST + spec["outgoing"], BASE_RAMP))
         envelope[mode] = level
         base[mode] = bias + 0.002 * np.sin(2 * np.pi * DRIVE.f_ant * time)
 
@@ -88,17 +90,16 @@ def make_record(start_mode, edges=(None, None), stop=3 * HOLD, gains=GAINS, dead
     trx = E_TRX / 2 * np.cos(phase_trx) + E_ANT / 2 * envelope["rx"] * np.cos(phase_ant + 1.9)
     trx += spur * np.sin(2 * np.pi * 23.7e9 * time) * (time >= spur_from)
 
-    for k, edge_time in enumerate(edge_times):
-        if edges[k]["burst"]:
-            gate = ramp(time, edge_time + 2e-9, 0.2e-9) - ramp(time, edge_time + 4e-9, 0.2e-9)
-            ant += edges[k]["burst"] * gate * np.sin(2 * np.pi * 10e9 * time)
+    if spec["burst"]:
+        gate = ramp(time, FIRST + 2e-9, 0.2e-9) - ramp(time, FIRST + 4e-9, 0.2e-9)
+        ant += spec["burst"] * gate * np.sin(2 * np.pi * 10e9 * time)
 
     return Record(name, time, dir_level, ant, trx, base["rx"], base["tx"])
 
 
-def pair(a_edges=(None, None), b_edges=(None, None), **options):
-    return [(make_record("rx", a_edges, name="function_a.txt", seed=1, **options), "rx"),
-            (make_record("tx", b_edges, name="function_b.txt", seed=2, **options), "tx")]
+def pair(a_edge=None, b_edge=None, **options):
+    return [(make_record("rx", a_edge, name="function_a.txt", seed=1, **options), "rx"),
+            (make_record("tx", b_edge, name="function_b.txt", seed=2, **options), "tx")]
 
 
 def figures_of(records):
@@ -122,13 +123,17 @@ def test_known_gains(clean):
     assert clean["tx_gain_db"] == pytest.approx(12.0, abs=0.05)
 
 
-def test_gain_is_the_worse_record():
-    records = pair()
-    records[1] = (make_record("tx", name="function_b.txt", seed=2, gains={"rx": 14.0, "tx": 12.0}), "tx")
-    records[0] = (make_record("rx", name="function_a.txt", seed=1, gains={"rx": 15.0, "tx": 11.0}), "rx")
+@pytest.mark.parametrize("lower", ["first", "after_edge"])
+def test_gain_is_the_worse_state_either_order(lower):
+    # receive is first in record A and after the edge in record B
+    low = {"rx": 14.7, "tx": 11.6}
+    a_options = {"gains": low} if lower == "first" else {"after_gains": low}
+    b_options = {"after_gains": low} if lower == "first" else {"gains": low}
+    records = [(make_record("rx", name="function_a.txt", seed=1, **a_options), "rx"),
+               (make_record("tx", name="function_b.txt", seed=2, **b_options), "tx")]
     figures = figures_of(records)
-    assert figures["rx_gain_db"] == pytest.approx(14.0, abs=0.05)
-    assert figures["tx_gain_db"] == pytest.approx(11.0, abs=0.05)
+    assert figures["rx_gain_db"] == pytest.approx(14.7, abs=0.05)
+    assert figures["tx_gain_db"] == pytest.approx(11.6, abs=0.05)
 
 
 # SETTLING
@@ -139,20 +144,59 @@ def test_twelve_ns_settle(clean):
     assert clean["settle_tx_ns"] == pytest.approx(12.0, abs=1.0)
 
 
-@pytest.mark.parametrize("a_edges, b_edges", [
-    ((edge(24e-9), edge(12e-9)), (edge(12e-9), edge(12e-9))),
-    ((edge(12e-9), edge(12e-9)), (edge(12e-9), edge(24e-9))),
-])
-def test_worse_settle_either_order(a_edges, b_edges):
-    figures = figures_of(pair(a_edges, b_edges))
-    assert figures["settle_ns"] == pytest.approx(24.0, abs=1.0)
+@pytest.mark.parametrize("a_edge, b_edge", [(edge(18e-9), edge(12e-9)), (edge(12e-9), edge(18e-9))])
+def test_worse_settle_either_order(a_edge, b_edge):
+    figures = figures_of(pair(a_edge, b_edge))
+    assert figures["settle_ns"] == pytest.approx(18.0, abs=1.0)
 
 
 def test_settle_kept_with_its_edge():
-    # record A: the first edge turns transmit on, the second receive
-    figures = figures_of(pair((edge(24e-9), edge(12e-9)), (edge(12e-9), edge(12e-9))))
-    assert figures["settle_tx_ns"] == pytest.approx(24.0, abs=1.0)
+    # record A's edge turns transmit on, record B's receive
+    figures = figures_of(pair(edge(18e-9), edge(12e-9)))
+    assert figures["settle_tx_ns"] == pytest.approx(18.0, abs=1.0)
     assert figures["settle_rx_ns"] == pytest.approx(12.0, abs=1.0)
+
+
+def test_settle_band_known_answer():
+    # 12 ns to 1 dB is 2.18 time constants of the approach from -30 dB, and
+    # 3 dB is reached after 1.20 of them.
+    record = make_record("rx", name="function_a.txt")
+    after = settle.split_states(record, "rx", VDD, DRIVE)[1]
+    tau = settle_tau(12e-9, GAINS["tx"])
+    three = settle.settle_time(after.start, after, DRIVE.period, band_db=3.0)
+    assert three == pytest.approx(tau * math.log((1 - 10 ** (OFF_DB / 20)) / (1 - 10 ** (-3 / 20))), abs=1e-9)
+    assert settle.settle_time(after.start, after, DRIVE.period) == pytest.approx(12e-9, abs=1e-9)
+
+
+def window_envelope(settle_s, gain_db, ends):
+    """Gain in dB of the mean amplitude over the four windows that end at each of ends."""
+    on, off = 10 ** (gain_db / 20), 10 ** (OFF_DB / 20)
+    tau = settle_tau(settle_s, gain_db)
+    period = DRIVE.period
+    time = np.linspace(0, period, 2001)
+    means = []
+    for end in ends:
+        windows = [end - period - k * settle.WINDOW_STEP_S for k in range(settle.FINAL_WINDOWS)]
+        means.append(np.mean([np.mean(on - (on - off) * np.exp(-(start + time) / tau)) for start in windows]))
+    return 20 * np.log10(means)
+
+
+@pytest.mark.parametrize("settle_s", [12e-9, 24e-9])
+def test_drift_known_answer(settle_s):
+    # The record is cut 30 ns after the edge against its own 48 ns, with a slow
+    # approach of known time constant.
+    record = make_record("rx", edge(settle_s), name="function_a.txt")
+    after = settle.split_states(record, "rx", VDD, DRIVE)[1]
+    cut, whole = window_envelope(settle_s, GAINS["tx"], [30e-9, HOLD])
+    assert settle.drift_db(after, 30e-9, DRIVE.period) == pytest.approx(cut - whole, abs=0.01)
+    assert abs(cut - whole) > 0.02
+
+
+def test_drift_of_a_short_cut_fails():
+    record = make_record("rx", name="function_a.txt")
+    after = settle.split_states(record, "rx", VDD, DRIVE)[1]
+    with pytest.raises(MeasurementError, match="fewer than"):
+        settle.drift_db(after, 6e-9, DRIVE.period)
 
 
 # VALIDITY
@@ -168,22 +212,28 @@ def test_oscillation_shows_as_spur(clean):
 
 
 def test_oscillation_after_an_edge():
-    # It starts at record A's second edge, 30 dB under 28 mV of receive output.
+    # It starts at record B's edge, 30 dB under 28 mV of receive output.
     # Here, at -20 dBc, its leak into the 24 GHz windows also fails the steady rule.
     output = E_ANT / 2 * 10 ** (GAINS["rx"] / 20)
     records = pair()
-    records[0] = (make_record("rx", name="function_a.txt", spur=10 ** (-30 / 20) * output, spur_from=2 * HOLD), "rx")
+    records[1] = (make_record("tx", name="function_b.txt", seed=2, spur=10 ** (-30 / 20) * output,
+                              spur_from=FIRST), "tx")
     assert figures_of(records)["spur_dbc"] == pytest.approx(-30.0, abs=0.5)
 
-    records[0] = (make_record("rx", name="function_a.txt", spur=0.1 * output, spur_from=2 * HOLD), "rx")
+    records[1] = (make_record("tx", name="function_b.txt", seed=2, spur=0.1 * output, spur_from=FIRST), "tx")
     with pytest.raises(MeasurementError, match="not steady"):
         figures_of(records)
 
 
-def test_path_that_never_turns_on_again_fails():
-    # transmit is on from the operating point but never after an edge
+@pytest.mark.parametrize("record", [0, 1])
+def test_gain_after_an_edge_that_disagrees_fails(record):
+    # the incoming mode comes up, but 0.8 dB short of the same mode held from the start
     records = pair()
-    records[1] = (make_record("tx", name="function_b.txt", seed=2, dead="after_edge"), "tx")
+    mode = records[record][1]
+    short = {"rx": GAINS["rx"], "tx": GAINS["tx"]}
+    incoming = "tx" if mode == "rx" else "rx"
+    short[incoming] -= 0.8
+    records[record] = (make_record(mode, name=records[record][0].name, seed=record + 1, after_gains=short), mode)
     with pytest.raises(MeasurementError, match="does not agree"):
         figures_of(records)
 
@@ -195,9 +245,18 @@ def test_dead_path_fails():
 
 def test_truncated_record_fails():
     records = pair()
-    records[1] = (make_record("tx", name="function_b.txt", stop=2 * HOLD + 30e-9), "tx")
+    records[1] = (make_record("tx", name="function_b.txt", stop=FIRST + 30e-9), "tx")
     with pytest.raises(MeasurementError, match="truncated"):
         figures_of(records)
+
+
+def test_short_first_state_fails():
+    record = make_record("rx", name="function_a.txt")
+    late = record.time >= 10e-9
+    shifted = Record(record.name, record.time[late] - 10e-9, *(getattr(record, field)[late]
+                                                               for field in ("dir", "ant", "trx", "rxb", "txb")))
+    with pytest.raises(MeasurementError, match="truncated"):
+        figures_of([(shifted, "rx"), pair()[1]])
 
 
 def test_swapped_records_fail():
@@ -205,6 +264,12 @@ def test_swapped_records_fail():
     swapped = [(records[1][0], "rx"), (records[0][0], "tx")]
     with pytest.raises(MeasurementError, match="DIR must start low"):
         figures_of(swapped)
+
+
+def test_two_records_of_one_mode_fail():
+    records = pair()
+    with pytest.raises(MeasurementError, match="one record of each"):
+        figures_of([records[0], records[0]])
 
 
 def test_inverted_dir_fails():
@@ -217,8 +282,8 @@ def test_inverted_dir_fails():
 def test_unsteady_state_fails():
     records = pair()
     record = records[0][0]
-    late = record.time > 3 * HOLD - 2e-9
-    record.trx[late] *= 1.2
+    late = record.time > FIRST + HOLD - 2e-9
+    record.ant[late] *= 1.2
     with pytest.raises(MeasurementError, match="not steady"):
         figures_of(records)
 
@@ -226,8 +291,8 @@ def test_unsteady_state_fails():
 # BURST
 
 def test_burst_known_answer(clean):
-    # 0.4 V at 10 GHz against about 33 mV of tones before the edge
-    figures = figures_of(pair((edge(burst=0.4), None)))
+    # 0.4 V at 10 GHz against about 33 mV of tones before record A's edge
+    figures = figures_of(pair(edge(burst=0.4)))
     before = E_ANT / 2 * 10 ** (GAINS["rx"] / 20) + E_TRX / 2
     expected = 20 * math.log10(0.4 / before)
     assert figures["burst_db"] == pytest.approx(expected, abs=1.0)
@@ -236,9 +301,9 @@ def test_burst_known_answer(clean):
     assert abs(clean["burst_db"]) < 1.0
 
 
-@pytest.mark.parametrize("a_edges", [(edge(burst=0.1), edge(burst=0.4)), (edge(burst=0.4), edge(burst=0.1))])
-def test_worse_burst_either_order(a_edges):
-    figures = figures_of(pair(a_edges))
+@pytest.mark.parametrize("a_edge, b_edge", [(edge(burst=0.1), edge(burst=0.4)), (edge(burst=0.4), edge(burst=0.1))])
+def test_worse_burst_either_order(a_edge, b_edge):
+    figures = figures_of(pair(a_edge, b_edge))
     assert figures["burst_db"] > 20 * math.log10(0.4 / 0.04)
 
 
@@ -250,7 +315,7 @@ def overlap_expected(incoming, outgoing):
 
 
 def test_overlap_known_answer(clean):
-    figures = figures_of(pair((edge(incoming=0.5e-9, outgoing=2.2e-9), None)))
+    figures = figures_of(pair(edge(incoming=0.5e-9, outgoing=2.2e-9)))
     expected = overlap_expected(0.5e-9, 2.2e-9)
     assert expected == pytest.approx(0.98, abs=0.01)
     assert figures["overlap_ns"] == pytest.approx(expected, abs=0.02)
@@ -259,12 +324,10 @@ def test_overlap_known_answer(clean):
     assert clean["overlap_ns"] == 0.0
 
 
-@pytest.mark.parametrize("b_edges", [
-    (edge(outgoing=1.5e-9), edge(outgoing=3.0e-9)),
-    (edge(outgoing=3.0e-9), edge(outgoing=1.5e-9)),
-])
-def test_worse_overlap_either_order(b_edges):
-    figures = figures_of(pair(b_edges=b_edges))
+@pytest.mark.parametrize("a_edge, b_edge", [(edge(outgoing=1.5e-9), edge(outgoing=3.0e-9)),
+                                            (edge(outgoing=3.0e-9), edge(outgoing=1.5e-9))])
+def test_worse_overlap_either_order(a_edge, b_edge):
+    figures = figures_of(pair(a_edge, b_edge))
     assert figures["overlap_ns"] == pytest.approx(overlap_expected(0.5e-9, 3.0e-9), abs=0.02)
 
 
@@ -277,7 +340,7 @@ def test_base_that_does_not_switch_fails():
 
 
 def test_overlap_follows_temperature():
-    records = pair((edge(incoming=0.5e-9, outgoing=2.2e-9), None))
+    records = pair(edge(incoming=0.5e-9, outgoing=2.2e-9))
     hot = settle.analyse(records, DRIVE, 85.0, VDD)
     floor = 8.617333262e-5 * (85 + 273.15) * math.log(100) / BASE_ON
     assert hot["overlap_ns"] == pytest.approx((2.2e-9 + floor * 1e-9 - 0.5e-9 - (1 - floor) * 1e-9) * 1e9, abs=0.02)
@@ -347,18 +410,18 @@ def test_off_base_known_range(clean):
     assert clean["txb_rx_peak_v"] == pytest.approx(0.002, abs=1e-4)
 
 
-def lift_final_receive(record, start, amount):
-    """Add amount to txb over the last 6 ns of the receive state that ends at start + HOLD."""
-    span = (record.time >= start + HOLD - 6e-9) & (record.time < start + HOLD - 0.5e-9)
+def lift_final_receive(record, stop, amount):
+    """Add amount to txb over the last 6 ns of the receive state that ends at stop."""
+    span = (record.time >= stop - 6e-9) & (record.time < stop - 0.5e-9)
     record.txb[span] += amount
 
 
 @pytest.mark.parametrize("lifted", [0, 1])
 def test_off_base_worse_record_either_order(lifted):
     records = pair()
-    starts = [2 * HOLD, HOLD]                     # last receive state of record A, the receive state of B
-    lift_final_receive(records[lifted][0], starts[lifted], 0.3)
-    lift_final_receive(records[1 - lifted][0], starts[1 - lifted], -0.1)
+    stops = [FIRST, FIRST + HOLD]                 # receive is first in record A and last in record B
+    lift_final_receive(records[lifted][0], stops[lifted], 0.3)
+    lift_final_receive(records[1 - lifted][0], stops[1 - lifted], -0.1)
     figures = figures_of(records)
     assert figures["txb_rx_peak_v"] == pytest.approx(0.302, abs=1e-3)
     assert figures["txb_rx_least_v"] == pytest.approx(-0.102, abs=1e-3)

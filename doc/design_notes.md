@@ -138,3 +138,30 @@ Each of these failed in a trial run of signoff's drc or lvs on the script's outp
 - The VBIC device probes leave out the overlap capacitances cbeo and cbco, so an off stage's Cbc read 1.11 fF per emitter from the probes against 1.70 fF with the model card's overlap values. The DR-1 variant adds them.
 - With a single noise point, `setplot noise2` is an ngspice error that voids the run, so the contribution deck writes the noise1 plot.
 - RV-4, the compression window: with review/rv4_window.patch applied to a copy of the working tree, `signoff sim signoff/giadu.toml p1db_tx --corner ss_hot,ff_cold` ran -40, -10 and -5 dBm for 3 ns and again for 15 ns, and compress.py read both sets with `--levels 3` (and `--stop 15e-9` for the long one). The output at -10 and -5 dBm moved by at most 0.03 dB between the two, and the three-level output P1dB by +0.006 dB at ss_hot (1.995 to 2.002 dBm) and +0.014 dB at ff_cold (4.123 to 4.136 dBm). TX2's peak VCE moved by 3 mV and the least RX1 VBE by under 1 mV. The 3 ns window is settled to well inside the margin, so the CI bench stays at 3 ns.
+
+## The function bench did not finish on a second machine
+
+The function bench simulated two 192 ns records one after the other in one ngspice run, each with three states held 64 ns and every node saved. On this machine, loaded by four other simulations, the bench at ss_cold did not finish within its 30-minute time-out (`signoff sim signoff/giadu.toml function --corner tt,ss_cold` at commit 336c889, started 2026-12-23 19:33 UTC), and at tt its two records took 23.8 CPU minutes (the run's 53.8 CPU minutes less the 30 minutes of the stopped ss_cold process), about 12 CPU minutes a record.
+
+The bench is now a command bench, benches/function.py, that writes the two records as two decks and runs them as two ngspice processes at once. Each record holds its first mode for 20 ns from the operating point (the 16 ns spur window after the tones start), toggles DIR once and holds the other mode for 30 ns. Each deck saves only the five vectors that the reduction reads. The reduction still checks every edge, burst, overlap, spur and steady state, and the gain of each mode after its edge must agree within 0.5 dB with the same mode held from the operating point in the other record.
+
+The hold comes from the long record (`make long-function`, the same two records held 200 ns after the edge, run 2026-12-23 19:44 UTC on this tree). After the edge the gain overshoots by up to 0.05 dB at 12 to 16 ns and then creeps back with the stage devices' thermal tail. A record cut after the edge reads its final gain above the 200 ns value by the amounts below (settle.drift_db applied to the long run's records).
+
+| Cut after the edge | 20 ns | 24 ns | 28 ns | 32 ns | 40 ns | 60 ns |
+|---|---|---|---|---|---|---|
+| tt, transmit | 0.035 | 0.026 | 0.018 | 0.013 | 0.007 | 0.001 dB |
+| tt, receive | 0.025 | 0.019 | 0.013 | 0.010 | 0.005 | 0.001 dB |
+| ss_cold, transmit | 0.049 | 0.039 | 0.028 | 0.020 | 0.010 | 0.002 dB |
+| ss_cold, receive | 0.038 | 0.031 | 0.022 | 0.016 | 0.008 | 0.001 dB |
+
+The gain stays within 0.05 dB of its 200 ns value from 10.8 ns (tt) and 16.4 ns (ss_cold) after the edge. The new bench against the old one (`signoff sim signoff/giadu.toml function --corner tt,ss_cold`, same extracted core):
+
+| Figure | tt, old bench | tt, new bench | ss_cold, 200 ns hold | ss_cold, new bench |
+|---|---|---|---|---|
+| Receive gain | 21.966 dB | 21.966 dB | 19.659 dB | 19.659 dB |
+| Transmit gain | 16.347 dB | 16.346 dB | 13.566 dB | 13.567 dB |
+| Settling to 1 dB | 8.495 ns | 8.507 ns | 9.759 ns | 9.775 ns |
+| Strongest other line | -45.978 dBc | -45.929 dBc | -47.912 dBc | -47.916 dBc |
+| CPU time a record | about 714 s | 177 to 181 s | 952 to 986 s | 184 to 189 s |
+
+The old bench is the deck of commit 336c889, whose figures at tt equal that commit's CI run. At ss_cold it did not finish here, so the ss_cold comparison is against the long record, which holds the same states longer. The new bench at the two corners took 3 min 29 s of wall time and 13.2 CPU minutes.
