@@ -12,9 +12,9 @@ from giadu.netlist import device_value, read_show, resistor_between
 from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
 
 # DECK CONVENTION
-# TRX is driven from a 50 ohm source and ANT is loaded by 50 ohm. Each drive
-# level is one 3 ns transient written to its own file, p1db_1.txt to p1db_5.txt,
-# in any order of level:
+# In transmit TRX is driven from a 50 ohm source and ANT is loaded by 50 ohm. Each
+# drive level is one 3 ns transient written to its own file, p1db_1.txt to
+# p1db_5.txt, in any order of level:
 #
 #     .param pin_dbm=-35
 #     Vsrc src 0 dc 0 sin(0 {sqrt(8*50*1e-3*10**(pin_dbm/10))} 24e9)
@@ -44,6 +44,11 @@ from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli,
 # simulator gives for the resistor of the simulated netlist (resistors.txt, from
 # show). The resistor is found by its two nets (--rb), so the figure follows the
 # cell or its extraction and no value is copied from it.
+#
+# In receive (--mode rx) the source is at ANT and the load at TRX, the files
+# hold v(src) v(trx), and the optional vectors are RX1's base-emitter voltage,
+# RX2's collector-emitter voltage and the off TX2's and TX1's base-emitter
+# voltages (rx1_vbe rx2_vce tx2_vbe tx1_vbe).
 
 TONE_HZ = 24e9
 SOURCE_OHMS = 50.0
@@ -59,6 +64,7 @@ SAMPLES_PER_PERIOD = 64
 RAW_SAMPLES_PER_PERIOD = 16       # largest raw step is a period over this
 
 LEVEL_COLUMNS = ("v(src)", "v(ant)")
+RX_LEVEL_COLUMNS = ("v(src)", "v(trx)")
 # The base current swings through its capacitances over each period, so its
 # figure is the mean over the analysed periods (the DC part), least over levels.
 WAVEFORM_FIGURES = [             # column, figure, reading, scale
@@ -67,7 +73,20 @@ WAVEFORM_FIGURES = [             # column, figure, reading, scale
     ("rx1_vbe", "rx1_vbe_peak_v", "max", 1.0),
     ("rx1_vbe", "rx1_vbe_least_v", "min", 1.0),
 ]
+RX_WAVEFORM_FIGURES = [
+    ("rx1_vbe", "rx1_vbe_peak_v", "max", 1.0),
+    ("rx1_vbe", "rx1_vbe_least_v", "min", 1.0),
+    ("rx2_vce", "rx2_vce_peak_v", "max", 1.0),
+    ("tx2_vbe", "tx2_vbe_peak_v", "max", 1.0),
+    ("tx2_vbe", "tx2_vbe_least_v", "min", 1.0),
+    ("tx1_vbe", "tx1_vbe_peak_v", "max", 1.0),
+    ("tx1_vbe", "tx1_vbe_least_v", "min", 1.0),
+]
 WAVEFORM_COLUMNS = {column for column, *_ in WAVEFORM_FIGURES}
+MODES = {                        # level columns, waveform figures
+    "tx": (LEVEL_COLUMNS, WAVEFORM_FIGURES),
+    "rx": (RX_LEVEL_COLUMNS, RX_WAVEFORM_FIGURES),
+}
 CURRENT_COLUMN = "tx2_rb_v"       # read as a voltage, reported as a current
 RESISTORS_FILE = "resistors.txt"
 CORE_CELL = "giadu_core"
@@ -205,16 +224,24 @@ def compression_point(input_dbm, output_dbm):
 
 # LEVEL FILES
 
-def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S):
+def mode_of(mode):
+    if mode not in MODES:
+        raise MeasurementError(f"mode '{mode}' is not one of {', '.join(MODES)}")
+    return MODES[mode]
+
+
+def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S, mode="tx"):
+    level_columns, waveform_figures = mode_of(mode)
+    waveform_columns = {column for column, *_ in waveform_figures}
     names, data = read_wrdata(path)
     if names[0] != "time":
         raise MeasurementError(f"{path}: first column is {names[0]}, expected time")
     columns = names[1:]
-    unknown = [name for name in columns if name not in LEVEL_COLUMNS and name not in WAVEFORM_COLUMNS]
-    if unknown or len(set(columns)) != len(columns) or not all(name in columns for name in LEVEL_COLUMNS):
+    unknown = [name for name in columns if name not in level_columns and name not in waveform_columns]
+    if unknown or len(set(columns)) != len(columns) or not all(name in columns for name in level_columns):
         raise MeasurementError(
-            f"{path}: columns {' '.join(columns)}, expected {' '.join(LEVEL_COLUMNS)} "
-            f"and any of {' '.join(sorted(WAVEFORM_COLUMNS))}")
+            f"{path}: columns {' '.join(columns)}, expected {' '.join(level_columns)} "
+            f"and any of {' '.join(sorted(waveform_columns))}")
 
     time = data[:, 0]
     if abs(time[-1] - stop) > 1e-6 * stop:
@@ -223,10 +250,10 @@ def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S):
 
     try:
         level = {
-            "input_dbm": available_dbm(source_tone(time, traces["v(src)"], frequency, periods)),
-            "output_dbm": load_dbm(fundamental(time, traces["v(ant)"], frequency, periods)),
+            "input_dbm": available_dbm(source_tone(time, traces[level_columns[0]], frequency, periods)),
+            "output_dbm": load_dbm(fundamental(time, traces[level_columns[1]], frequency, periods)),
         }
-        for name, figure, reading, _ in WAVEFORM_FIGURES:
+        for name, figure, reading, _ in waveform_figures:
             if name not in traces:
                 continue
             if reading == "mean":
@@ -238,15 +265,28 @@ def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S):
     return level
 
 
-def level_figures(levels, rb_ohms=None):
+def level_figures(levels, rb_ohms=None, mode="tx"):
     """The output P1dB and the waveform figures, each the worst over the levels.
 
     rb_ohms converts the base resistor's drop to a current, and is needed only
-    when the levels hold that column."""
-    point = compression_point([level["input_dbm"] for level in levels], [level["output_dbm"] for level in levels])
+    when the levels hold that column. In receive the input P1dB and the
+    small-signal gain come first, and the 1 dB point must lie above the
+    second-lowest level."""
+    _, waveform_figures = mode_of(mode)
+    inputs = [level["input_dbm"] for level in levels]
+    point = compression_point(inputs, [level["output_dbm"] for level in levels])
     result = {"op1db_dbm": point.output_dbm}
+    if mode == "rx":
+        # A crossing below the second level is interpolated from the small-signal
+        # level alone, which says little about the curve's shape there.
+        second = sorted(inputs)[1]
+        if point.input_dbm <= second:
+            raise MeasurementError(
+                f"the gain is already 1 dB down at {second:.2f} dBm, the second-lowest level: "
+                f"add a level between {min(inputs):.2f} and {second:.2f} dBm")
+        result = {"ip1db_dbm": point.input_dbm, "op1db_dbm": point.output_dbm, "gain_db": point.gain_db}
 
-    for name, figure, reading, scale in WAVEFORM_FIGURES:
+    for name, figure, reading, scale in waveform_figures:
         present = [figure in level for level in levels]
         if not any(present):
             continue
@@ -277,7 +317,9 @@ def base_resistor(folder, netlist, ends):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="giadu.compress", description="output P1dB of a p1db bench run")
+    parser = argparse.ArgumentParser(prog="giadu.compress", description="P1dB of a p1db bench run")
+    parser.add_argument("--mode", choices=sorted(MODES), default="tx",
+                        help="tx: source at TRX, output at ANT; rx: source at ANT, output at TRX")
     parser.add_argument("--levels", type=int, default=LEVELS, help="number of level files p1db_K.txt")
     parser.add_argument("--freq", type=float, default=TONE_HZ, help="tone frequency in Hz")
     parser.add_argument("--periods", type=int, default=PERIODS, help="periods analysed at the end of a record")
@@ -289,7 +331,7 @@ def main(argv=None):
 
     def measure():
         folder = run_folder(args.folder)
-        levels = [read_level(folder / f"p1db_{k}.txt", args.freq, args.periods, args.stop)
+        levels = [read_level(folder / f"p1db_{k}.txt", args.freq, args.periods, args.stop, args.mode)
                   for k in range(1, args.levels + 1)]
         for k, level in enumerate(levels, start=1):
             print(f"level {k}: input {level['input_dbm']:.3f} dBm, output {level['output_dbm']:.3f} dBm",
@@ -298,7 +340,7 @@ def main(argv=None):
         if args.rb:
             device, rb_ohms = base_resistor(folder, args.netlist or os.environ.get("SIGNOFF_NETLIST"), args.rb)
             print(f"base resistor {device}: {rb_ohms:.1f} ohm", file=sys.stderr)
-        point, result = level_figures(levels, rb_ohms)
+        point, result = level_figures(levels, rb_ohms, args.mode)
         print(f"small-signal gain {point.gain_db:.3f} dB, input P1dB {point.input_dbm:.3f} dBm", file=sys.stderr)
         return format_figures(result)
 

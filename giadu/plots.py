@@ -17,6 +17,7 @@ from giadu.wrdata import MeasurementError, read_wrdata
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 TRIM_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+TOUCHSTONE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#7b3fa0", "ss_hot": "#c0392b", "ff_cold": "#138a72"}
 
 TONE_HZ = 24e9
@@ -428,10 +429,10 @@ def trim_figure(samples, source, trim):
 
 # TOUCHSTONE FILES
 
-def datasheet_touchstone(run, mode):
-    folder, network, comments = run_touchstone(run, mode)
+def datasheet_touchstone(run, mode, corner):
+    folder, network, comments = run_touchstone(run, mode, corner)
     comments = comments + [
-        f"Written by make plots (giadu.plots) from the sp_{mode} run at tt in {folder.parents[2]}",
+        f"Written by make plots (giadu.plots) from the sp_{mode} run at {corner} in {folder.parents[2]}",
         "The core is extracted (capacitance only) and the coils are their schematic models",
     ]
     return sparam.touchstone(network, comments)
@@ -451,7 +452,8 @@ def outputs(run, trim, records):
     model = model_curve(records)
     record = direction_record(run)
     source, samples = trim_samples(trim)
-    touchstones = {mode: datasheet_touchstone(run, mode) for mode in ("rx", "tx")}
+    touchstones = {f"giadu_{mode}_{corner}.s2p": datasheet_touchstone(run, mode, corner)
+                   for mode in ("rx", "tx") for corner in TOUCHSTONE_CORNERS}
 
     files = {
         "giadu_sparameters.png": png(sparameter_figure(networks, run)),
@@ -463,8 +465,7 @@ def outputs(run, trim, records):
     for name, data in files.items():
         if len(data) > MAX_PNG_BYTES:
             raise MeasurementError(f"{name} is {len(data)} bytes, more than {MAX_PNG_BYTES}")
-    files["giadu_rx_tt.s2p"] = touchstones["rx"].encode()
-    files["giadu_tx_tt.s2p"] = touchstones["tx"].encode()
+    files.update({name: text.encode() for name, text in touchstones.items()})
     return files
 
 

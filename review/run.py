@@ -11,6 +11,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "review"))
+
+import bars  # noqa: E402
+
 CROSSINGS_DIR = ROOT / "build" / "crossings"
 REVIEW_DIR = ROOT / "build" / "review"
 COPY_EXCLUDES = ["--exclude=/build", "--exclude=/.venv", "--exclude=/.git", "--exclude=__pycache__", "--exclude=/.pytest_cache"]
@@ -261,9 +265,16 @@ class Variant:
     name: str
     patches: list
     jobs: list
+    extracted: bool = False      # on the drawn core of the working tree, not on the old commit's schematic
+    bars: bool = False           # the node bars inserted in the extracted core
 
 
 SP_CORNERS = ["tt", "ss_hot", "ff_cold"]
+BAR_CORNERS = ["ss_hot", "ff_cold"]
+BAR_JOBS = [Job("sp_rx", BAR_CORNERS), Job("sp_tx", BAR_CORNERS), Job("noise_rx", BAR_CORNERS)]
+BAR_SOURCE = "sp_rx"             # the baseline run whose extracted core gets the bars
+BAR_NETLIST = "build/bars/{corner}/giadu_core.sp"
+CORE_LAYOUT = 'layout = "build/layout/giadu_core.gds"'
 FOUR_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 VARIANTS = [
     Variant("baseline", [], [Job("sp_rx", SP_CORNERS), Job("sp_tx", SP_CORNERS), Job("noise_rx", SP_CORNERS)]),
@@ -283,6 +294,8 @@ VARIANTS = [
                                                           Job("power", ["tt"], "review/mismatch.toml", 8)]),
     Variant("thermal_baseline", [], [Job("trim", ["tt"], samples=TRIM_SAMPLES), Job("function", ["tt", "ss_cold"])]),
     Variant("dr6_selft", ["dr6_selft"], [Job("trim", ["tt"], samples=TRIM_SAMPLES), Job("function", ["tt", "ss_cold"])]),
+    Variant("extracted_baseline", [], BAR_JOBS, extracted=True),
+    Variant("rv13_bars", [], BAR_JOBS, extracted=True, bars=True),
 ]
 
 
@@ -303,8 +316,43 @@ def make_copy(variant, tree):
     return folder, "", notes
 
 
+def bar_netlists(folder, corners, state):
+    """Give the copy's core the extracted netlist of extracted_baseline with the bars inserted, at each corner."""
+    baseline = load_record("extracted_baseline")
+    if baseline is None:
+        raise bars.NetlistError("extracted_baseline has not run, and its extracted core is the one that gets the bars")
+    if baseline["tree"] != state:
+        raise bars.NetlistError(f"extracted_baseline ran on {baseline['tree']}, not on {state}: run it again first")
+    notes = []
+    for corner in corners:
+        source = (REVIEW_DIR / "extracted_baseline" / "runs" / f"{BAR_SOURCE}.{corner}" / "spec" / BAR_SOURCE / corner
+                  / "cells.spice")
+        if not source.is_file():
+            raise bars.NetlistError(f"no {source}: extracted_baseline's {BAR_SOURCE} run at {corner} left no netlist")
+        text, moved = bars.insert_bars(source.read_text())
+        target = folder / BAR_NETLIST.format(corner=corner)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+        notes += [f"{corner}: {line}" for line in moved]
+
+    # The core is then simulated from that netlist as it stands, not extracted again
+    config = folder / "signoff" / "giadu.toml"
+    lines = config.read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.strip() == CORE_LAYOUT]
+    if len(found) != 1:
+        raise bars.NetlistError(f"{config}: {len(found)} lines '{CORE_LAYOUT}', expected one")
+    lines[found[0]] = f'netlist = "{BAR_NETLIST}"'
+    config.write_text("\n".join(lines) + "\n")
+    return notes
+
+
 def run_variant(variant, tree, state):
     folder, fault, notes = make_copy(variant, tree)
+    if variant.bars and not fault:
+        try:
+            notes += bar_netlists(folder, sorted({corner for job in variant.jobs for corner in job.corners}), state)
+        except (bars.NetlistError, OSError) as error:
+            fault = f"bars not inserted: {error}"
     runs = []
     for job in variant.jobs:
         for corner in job.corners:
@@ -313,7 +361,7 @@ def run_variant(variant, tree, state):
                 continue
             out = Path("runs", f"{job.bench}.{corner}")
             # The patches change schematics, which a drawn cell's extraction would hide
-            runs.append(simulate(folder, job.config, job.bench, corner, out, job.samples, schematic=True))
+            runs.append(simulate(folder, job.config, job.bench, corner, out, job.samples, schematic=not variant.extracted))
     record = {"name": variant.name, "tree": state, "patches": variant.patches, "notes": notes,
               "runs": [dataclasses.asdict(run) for run in runs]}
     (folder / "results.json").write_text(json.dumps(record, indent=1))
@@ -483,7 +531,10 @@ def review_summary(records, names):
             f"Command: `python3 review/run.py {' '.join(sys.argv[1:])}`. Each variant is a copy of the tree under build/review/NAME/,"
             " patched with the review/*.patch files below in order, and simulated on the schematic with"
             " `signoff sim ... --corner C -j 1 --schematic`."
-            " The unpatched figures come from the copies named baseline and thermal_baseline.", "",
+            " The unpatched figures come from the copies named baseline and thermal_baseline."
+            " The copies named extracted_baseline and rv13_bars are of the tree named beside them, and simulate its"
+            " drawn core without --schematic: extracted_baseline as signoff extracts it, and rv13_bars from that"
+            " extraction with the node bars inserted.", "",
             table(["Variant", "Patches", "Tree"],
                   [[name, ", ".join(records[name]["patches"]) or "none", records[name]["tree"]] if records.get(name)
                    else [name, "", "not run"] for name in names]), ""]
@@ -516,6 +567,13 @@ def review_summary(records, names):
              comparison(records, "baseline", "pr3_coils", "sp_rx", ["ss_hot", "ff_cold"], SP_RX_FIGURES), "",
              comparison(records, "baseline", "pr3_coils", "noise_rx", ["ss_hot", "ff_cold"], ["nf_db"]), ""]
     text += ["## Mismatch at tt, 8 fixed-seed samples", "", spread_table(records), ""]
+    text += ["## RV-13, node bar inductance on the extracted core", "",
+             "The extracted core of each corner's extracted_baseline sp_rx run, with these devices moved behind"
+             " an inductor from the coil pin's net:", ""]
+    text += [f"- {note}" for note in (records.get("rv13_bars") or {}).get("notes", [])] or ["Not inserted."]
+    text += ["", comparison(records, "extracted_baseline", "rv13_bars", "sp_rx", BAR_CORNERS, SP_RX_FIGURES), "",
+             comparison(records, "extracted_baseline", "rv13_bars", "sp_tx", BAR_CORNERS, SP_TX_FIGURES), "",
+             comparison(records, "extracted_baseline", "rv13_bars", "noise_rx", BAR_CORNERS, ["nf_db"]), ""]
     text += ["## Failed runs", ""]
     text += [f"- {name}: `{run.command}`: {run.fault}" for name, run in failed]
     text += [f"- {name}: not run" for name in absent]
@@ -531,10 +589,15 @@ def review(arguments):
     if unknown := [name for name in arguments.variants if name not in known]:
         print(f"review/run.py: no variant {', '.join(unknown)}; there are {', '.join(known)}", file=sys.stderr)
         return 2
-    tree = REVIEW_DIR / "tree"
-    state = snapshot(tree, arguments.commit)
-    for name in arguments.variants or known:
-        run_variant(known[name], tree, state)
+    chosen = [known[name] for name in arguments.variants or known]
+
+    # The patches apply to the old commit's schematic, and the bars to the drawn core of today's tree
+    trees = {}
+    for extracted in sorted({variant.extracted for variant in chosen}):
+        folder = REVIEW_DIR / ("tree_extracted" if extracted else "tree")
+        trees[extracted] = folder, snapshot(folder, arguments.extracted_commit if extracted else arguments.commit)
+    for variant in chosen:
+        run_variant(variant, *trees[variant.extracted])
     records = {name: load_record(name) for name in known}
     trouble = review_summary(records, list(known))
     print(f"build/review/summary.md written; {len(trouble)} runs failed or missing")
@@ -549,6 +612,8 @@ def main():
     crossing.add_argument("--commit", help="run on this commit as committed, not on the working tree")
     variants = commands.add_parser("review", help="the design review's variants")
     variants.add_argument("--commit", help="run on this commit as committed, not on the working tree")
+    variants.add_argument("--extracted-commit", help="run the variants on the extracted core on this commit, "
+                                                     "not on the working tree")
     variants.add_argument("variants", nargs="*", help="only these variants (the summary reads the others' last results)")
     arguments = parser.parse_args()
     return crossings(arguments) if arguments.command == "crossings" else review(arguments)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, assert_failed, parse_figures, run_module, run_ngspice
-from giadu.compress import MeasurementError, compression_point, fundamental, span_least, span_peak
+from giadu.compress import MeasurementError, compression_point, fundamental, read_level, span_least, span_peak
 
 TONE = 24e9
 OMEGA = 2 * math.pi * TONE
@@ -272,3 +272,120 @@ def test_ngspice_cubic(tmp_path):
     result = run_module("giadu.compress", tmp_path)
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout) == {"op1db_dbm": pytest.approx(cubic_op1db(), abs=0.1)}
+
+
+# RECEIVE
+
+RX_NAMES = ["ip1db_dbm", "op1db_dbm", "gain_db"]
+
+
+def write_rx_levels(folder, levels, a1=A1, a3=A3, extra=None):
+    time = time_grid()
+    for k, level in enumerate(levels, start=1):
+        source = emf(level, time)
+        columns = {"v(src)": source, "v(trx)": a1 * source - a3 * source ** 3}
+        if extra:
+            columns.update(extra(level, time))
+        write_record(folder / f"p1db_{k}.txt", time, columns)
+    return folder
+
+
+@pytest.mark.parametrize("levels", [LEVELS, [-14.0, -38.0, -10.0, -18.0, -22.0]])
+def test_cli_receive_cubic(tmp_path, levels):
+    result = run_module("giadu.compress", "--mode", "rx", write_rx_levels(tmp_path, levels))
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert list(figures) == RX_NAMES
+    assert figures["op1db_dbm"] == pytest.approx(cubic_op1db(), abs=0.1)
+    assert figures["ip1db_dbm"] == pytest.approx(10 * math.log10(0.02 / 400 / 1e-3), abs=0.1)
+    assert figures["op1db_dbm"] - figures["ip1db_dbm"] == pytest.approx(figures["gain_db"] - 1, abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * A1), abs=0.01)
+
+
+def rx_waveforms(level, time):
+    # The off stages' bases rectify, so their mean falls with drive: the peaks
+    # are at the lowest level and the least values at the highest.
+    swing = 10 ** (level / 20)
+    tone = np.sin(OMEGA * time)
+    return {"rx1_vbe": 0.85 + 0.2 * swing * tone,
+            "rx2_vce": 1.2 + 3 * swing * np.cos(OMEGA * time),
+            "tx2_vbe": -0.3 * swing + 0.1 * swing * tone,
+            "tx1_vbe": -0.5 * swing + 0.2 * swing * tone}
+
+
+@pytest.mark.parametrize("levels", [LEVELS, LEVELS[::-1]])
+def test_cli_receive_waveform_figures(tmp_path, levels):
+    write_rx_levels(tmp_path, levels, extra=rx_waveforms)
+    result = run_module("giadu.compress", "--mode", "rx", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    low, high = 10 ** (-38 / 20), 10 ** (-10 / 20)
+    assert figures["rx1_vbe_peak_v"] == pytest.approx(0.85 + 0.2 * high, abs=1e-3)
+    assert figures["rx1_vbe_least_v"] == pytest.approx(0.85 - 0.2 * high, abs=1e-3)
+    assert figures["rx2_vce_peak_v"] == pytest.approx(1.2 + 3 * high, abs=1e-3)
+    assert figures["tx2_vbe_peak_v"] == pytest.approx(-0.2 * low, abs=1e-4)
+    assert figures["tx2_vbe_least_v"] == pytest.approx(-0.4 * high, abs=1e-3)
+    assert figures["tx1_vbe_peak_v"] == pytest.approx(-0.3 * low, abs=1e-4)
+    assert figures["tx1_vbe_least_v"] == pytest.approx(-0.7 * high, abs=1e-3)
+
+
+def test_cli_receive_point_below_second_level_fails(tmp_path):
+    # The 1 dB point (-13 dBm) lies between the two lowest levels
+    write_rx_levels(tmp_path, [-38.0, -12.0, -10.0, -8.0, -6.0])
+    result = run_module("giadu.compress", "--mode", "rx", tmp_path)
+    assert_failed(result)
+    assert "second-lowest" in result.stderr
+
+
+def test_cli_transmit_point_below_second_level_is_kept(tmp_path):
+    result = run_module("giadu.compress", write_levels(tmp_path, [-38.0, -12.0, -10.0, -8.0, -6.0]))
+    assert result.returncode == 0, result.stderr
+    assert list(parse_figures(result.stdout)) == ["op1db_dbm"]
+
+
+def test_cli_receive_refuses_transmit_files(tmp_path):
+    write_levels(tmp_path, LEVELS)
+    result = run_module("giadu.compress", "--mode", "rx", tmp_path)
+    assert_failed(result)
+    assert "expected v(src) v(trx)" in result.stderr
+
+
+def test_cli_transmit_refuses_receive_files(tmp_path):
+    write_rx_levels(tmp_path, LEVELS)
+    result = run_module("giadu.compress", tmp_path)
+    assert_failed(result)
+    assert "expected v(src) v(ant)" in result.stderr
+
+
+def test_cli_receive_refuses_transmit_waveform(tmp_path):
+    write_rx_levels(tmp_path, LEVELS, extra=lambda level, time: {"tx2_vce": 1 + 0 * time})
+    result = run_module("giadu.compress", "--mode", "rx", tmp_path)
+    assert_failed(result)
+    assert "tx2_vbe" in result.stderr
+
+
+def test_cli_receive_waveform_in_some_levels_fails(tmp_path):
+    write_rx_levels(tmp_path, LEVELS, extra=rx_waveforms)
+    time = time_grid()
+    write_record(tmp_path / "p1db_4.txt", time, {"v(src)": emf(-14, time), "v(trx)": A1 * emf(-14, time)})
+    result = run_module("giadu.compress", "--mode", "rx", tmp_path)
+    assert_failed(result)
+    assert "some level files" in result.stderr
+
+
+def test_unknown_mode_fails(tmp_path):
+    write_levels(tmp_path, LEVELS)
+    assert run_module("giadu.compress", "--mode", "nokit", tmp_path).returncode != 0
+    with pytest.raises(MeasurementError, match="not one of"):
+        read_level(tmp_path / "p1db_1.txt", mode="nokit")
+
+
+def test_ngspice_receive_cubic(tmp_path):
+    shutil.copy(CASES / "compress_cubic_rx.sp", tmp_path)
+    run_ngspice(tmp_path / "compress_cubic_rx.sp", tmp_path)
+    result = run_module("giadu.compress", "--mode", "rx", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["op1db_dbm"] == pytest.approx(cubic_op1db(), abs=0.1)
+    assert figures["ip1db_dbm"] == pytest.approx(10 * math.log10(0.02 / 400 / 1e-3), abs=0.1)
+    assert figures["tx2_vbe_peak_v"] == pytest.approx(0.05 * math.sqrt(8 * 50 * 1e-3 * 10 ** (-1.0)), abs=1e-3)

@@ -11,7 +11,7 @@ from giadu.wrdata import MeasurementError
 
 F0 = 24e9
 PERIOD = 1 / F0
-BENCH_CORNERS = {"sp_rx": plots.CORNERS, "sp_tx": plots.CORNERS, "noise_rx": plots.CORNERS,
+BENCH_CORNERS = {"sp_rx": plots.TOUCHSTONE_CORNERS, "sp_tx": plots.TOUCHSTONE_CORNERS, "noise_rx": plots.CORNERS,
                  "p1db_tx": plots.CORNERS, "function": ("tt",)}
 
 
@@ -174,22 +174,27 @@ def generated(tree, tmp_path_factory):
 
 def test_plots_of_a_whole_tree(generated):
     written = sorted(path.name for path in (generated / "out").iterdir())
+    touchstones = [f"giadu_{mode}_{corner}.s2p" for mode in ("rx", "tx")
+                   for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")]
     assert written == sorted(["giadu_sparameters.png", "giadu_noise.png", "giadu_compression.png",
-                              "giadu_direction.png", "giadu_trim.png", "giadu_rx_tt.s2p", "giadu_tx_tt.s2p"])
+                              "giadu_direction.png", "giadu_trim.png", *touchstones])
     for path in (generated / "out").glob("*.png"):
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert 5_000 < path.stat().st_size <= plots.MAX_PNG_BYTES
 
 
 @pytest.mark.parametrize("mode", ["rx", "tx"])
-def test_datasheet_touchstone_keeps_its_ports(generated, mode):
-    written = skrf.Network(str(generated / "out" / f"giadu_{mode}_tt.s2p"))
-    swept = sparam.reduce_sweeps([sparam.read_sweep(generated / "run" / "spec" / f"sp_{mode}" / "tt" / name)
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_cold"])
+def test_datasheet_touchstone_keeps_its_ports(generated, mode, corner):
+    written = skrf.Network(str(generated / "out" / f"giadu_{mode}_{corner}.s2p"))
+    swept = sparam.reduce_sweeps([sparam.read_sweep(generated / "run" / "spec" / f"sp_{mode}" / corner / name)
                                   for name in sparam.SWEEP_FILES])
     np.testing.assert_allclose(written.s, swept.s, rtol=1e-12, atol=1e-15)
+
+    # each corner's run has its own gain, 8 dB at tt to 11 dB at ff_cold, so a swapped corner shows
     gain = sparam.at_frequency(written)[(1, 0) if mode == "rx" else (0, 1)]
-    assert abs(gain) == pytest.approx(8.0, rel=1e-6)
-    assert "make plots" in written.comments and f"sp_{mode} run at tt in {generated / 'run'}" in written.comments
+    assert abs(gain) == pytest.approx(8.0 + plots.TOUCHSTONE_CORNERS.index(corner), rel=1e-6)
+    assert "make plots" in written.comments and f"sp_{mode} run at {corner} in {generated / 'run'}" in written.comments
     assert "extracted" in written.comments and "port 1 ANT" in written.comments
 
 
@@ -236,6 +241,14 @@ BREAKS = {
                                                 lambda text: "\n".join(line for k, line in enumerate(text.splitlines())
                                                                        if k in (0, 25)) + "\n"), "covers"),
     "no touchstone": (lambda root: remove(root / "run/spec/sp_rx/tt/giadu_rx.s2p"), "no Touchstone file"),
+    "no ss_cold touchstone": (lambda root: remove(root / "run/spec/sp_tx/ss_cold/giadu_tx.s2p"),
+                              "sp_tx/ss_cold/giadu_tx.s2p: no Touchstone file"),
+    "no ss_cold run": (lambda root: remove(root / "run/spec/sp_rx/ss_cold"), "no sp_rx run at ss_cold"),
+    "ss_cold schematic core": (lambda root: write_cells(root / "run/spec/sp_tx/ss_cold", "* giadu_core"),
+                               "sp_tx/ss_cold/cells.spice: giadu_core is not the extracted core"),
+    "stale ff_cold touchstone": (lambda root: shutil.copy(root / "run/spec/sp_tx/ss_cold/giadu_tx.s2p",
+                                                          root / "run/spec/sp_tx/ff_cold/giadu_tx.s2p"),
+                                 "sp_tx/ff_cold/giadu_tx.s2p: does not match"),
     "stale touchstone": (lambda root: shutil.copy(root / "run/spec/sp_rx/ss_hot/giadu_rx.s2p",
                                                   root / "run/spec/sp_rx/tt/giadu_rx.s2p"), "does not match"),
     "garbled touchstone": (lambda root: rewrite(root / "run/spec/sp_tx/tt/giadu_tx.s2p",
