@@ -72,10 +72,13 @@ crossings:
 
 # The variant patches edit the schematic of the design review's closure,
 # commit c64824e, before the core was drawn, and apply to that commit only.
+# The node bar variant edits the drawn core's extraction, so it and its
+# baseline run on the working tree, or on EXTRACTED_COMMIT when given.
 REVIEW_COMMIT ?= c64824e
+EXTRACTED_COMMIT ?=
 
 review:
-	$(PYTHON) review/run.py review --commit $(REVIEW_COMMIT)
+	$(PYTHON) review/run.py review --commit $(REVIEW_COMMIT) $(if $(EXTRACTED_COMMIT),--extracted-commit $(EXTRACTED_COMMIT))
 
 clean:
 	rm -rf build
