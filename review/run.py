@@ -273,7 +273,7 @@ SP_CORNERS = ["tt", "ss_hot", "ff_cold"]
 BAR_CORNERS = ["ss_hot", "ff_cold"]
 BAR_JOBS = [Job("sp_rx", BAR_CORNERS), Job("sp_tx", BAR_CORNERS), Job("noise_rx", BAR_CORNERS)]
 BAR_SOURCE = "sp_rx"             # the baseline run whose extracted core gets the bars
-BAR_NETLIST = "build/bars/{corner}/giadu_core.sp"
+BAR_NETLIST = "build/bars/giadu_core.sp"
 CORE_LAYOUT = 'layout = "build/layout/giadu_core.gds"'
 FOUR_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 VARIANTS = [
@@ -317,23 +317,29 @@ def make_copy(variant, tree):
 
 
 def bar_netlists(folder, corners, state):
-    """Give the copy's core the extracted netlist of extracted_baseline with the bars inserted, at each corner."""
+    """Give the copy's core the extracted netlist of extracted_baseline with the bars inserted."""
     baseline = load_record("extracted_baseline")
     if baseline is None:
         raise bars.NetlistError("extracted_baseline has not run, and its extracted core is the one that gets the bars")
     if baseline["tree"] != state:
         raise bars.NetlistError(f"extracted_baseline ran on {baseline['tree']}, not on {state}: run it again first")
-    notes = []
+
+    # signoff reads a cell's netlist at every corner of the configuration, so one
+    # netlist serves them all, and the extraction must then be the same at each
+    cores = {}
     for corner in corners:
         source = (REVIEW_DIR / "extracted_baseline" / "runs" / f"{BAR_SOURCE}.{corner}" / "spec" / BAR_SOURCE / corner
                   / "cells.spice")
         if not source.is_file():
             raise bars.NetlistError(f"no {source}: extracted_baseline's {BAR_SOURCE} run at {corner} left no netlist")
-        text, moved = bars.insert_bars(source.read_text())
-        target = folder / BAR_NETLIST.format(corner=corner)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(text)
-        notes += [f"{corner}: {line}" for line in moved]
+        cores[corner] = bars.insert_bars(source.read_text())
+    first = corners[0]
+    if differ := [corner for corner in corners if cores[corner][0] != cores[first][0]]:
+        raise bars.NetlistError(f"the extracted core at {', '.join(differ)} differs from the one at {first}")
+    text, notes = cores[first]
+    target = folder / BAR_NETLIST
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
 
     # The core is then simulated from that netlist as it stands, not extracted again
     config = folder / "signoff" / "giadu.toml"

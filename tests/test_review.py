@@ -150,11 +150,20 @@ def test_bar_netlists_replace_the_extraction(tmp_path, monkeypatch):
     review, copy = bar_tree(tmp_path, driver)
     monkeypatch.setattr(driver, "REVIEW_DIR", review)
     notes = driver.bar_netlists(copy, driver.BAR_CORNERS, "tree X")
-    assert len(notes) == 3 * len(driver.BAR_CORNERS)
-    for corner in driver.BAR_CORNERS:
-        assert "LA_bar_tx2 A A_bar_tx2 17.5p" in (copy / "build" / "bars" / corner / "giadu_core.sp").read_text()
+    assert len(notes) == 3
+    assert "LA_bar_tx2 A A_bar_tx2 17.5p" in (copy / "build" / "bars" / "giadu_core.sp").read_text()
     config = (copy / "signoff" / "giadu.toml").read_text()
-    assert 'netlist = "build/bars/{corner}/giadu_core.sp"' in config and "layout =" not in config
+    assert 'netlist = "build/bars/giadu_core.sp"' in config and "layout =" not in config
+
+
+def test_bar_netlists_refuse_extractions_that_differ(tmp_path, monkeypatch):
+    driver = load_driver()
+    review, copy = bar_tree(tmp_path, driver)
+    path = review / "extracted_baseline" / "runs" / "sp_rx.ff_cold" / "spec" / "sp_rx" / "ff_cold" / "cells.spice"
+    path.write_text(path.read_text().replace("Cw0 A M 2.5e-17", "Cw0 A M 2.6e-17"))
+    monkeypatch.setattr(driver, "REVIEW_DIR", review)
+    with pytest.raises(Exception, match="at ff_cold differs"):
+        driver.bar_netlists(copy, driver.BAR_CORNERS, "tree X")
 
 
 def test_bar_netlists_refuse_a_stale_baseline(tmp_path, monkeypatch):
