@@ -41,8 +41,8 @@ trim: layout
 records: model layout
 	$(PYTHON) -m giadu.records --out build/records
 
-# Datasheet plots and Touchstone files, committed, from the CI run's output
-# (build/signoff/giadu), the trim run and the model records
+# Datasheet plots and both modes' Touchstone files at the four corners, committed,
+# from the CI run's output (build/signoff/giadu), the trim run and the model records
 RUN ?= build/signoff/giadu
 
 plots: layout

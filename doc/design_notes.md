@@ -132,9 +132,15 @@ Each of these failed in a trial run of signoff's drc or lvs on the script's outp
 - Narrowing the collector stacks below Metal5 took node A from 33.4 to 29.5 fF and M from 28.9 to 25.7 fF.
 - Two via stacks overlapped on the VSS bus (V3 and V4 width and space). The script places one stack per spot.
 
+## Receive compression levels and step
+
+The first receive compression runs drove ANT at eight levels from -40 to -12 dBm with p1db_tx's 0.5 ps largest step (`signoff sim signoff/giadu.toml p1db_rx --corner tt,ff_cold -j 2 --out build/signoff/p1db_rx_explore`). They cost 731 CPU seconds for 16 transients, about 46 s a level, and the gain fell steeply past its knee: at tt it was 0.8 dB down at -21 dBm and 2.6 dB down at -18 dBm, and the input P1dB ranged from -22.8 dBm at ff_cold to -18.9 dBm at ss_hot. Three levels of the tt deck (-40, -20 and -17 dBm), run again under ngspice in a scratch folder with its own .spiceinit, gave an input P1dB of -20.69, -20.52 and -20.21 dBm at 0.5, 1 and 2 ps, for 149, 72 and 71 CPU seconds. The bench takes 1 ps, which halves its cost and reads the point 0.17 dB higher than 0.5 ps, against a row with more than 2 dB to spare. The levels are -40, -25, -22, -19.5 and -17 dBm, so the 1 dB point falls between two neighbouring levels above the lowest at every corner, and giadu.compress fails in receive when it does not.
+
 ## Runs outside CI
 
 - A first `make crossings` ran on the live tree while the core's layout key was being added, so power and trim simulated the extracted core and the sp benches the schematic. Both targets now copy one tree (a commit by `COMMIT=`, or the working tree) and run every bench there, and a copy whose benches read a drawn core draws its own.
 - The VBIC device probes leave out the overlap capacitances cbeo and cbco, so an off stage's Cbc read 1.11 fF per emitter from the probes against 1.70 fF with the model card's overlap values. The DR-1 variant adds them.
 - With a single noise point, `setplot noise2` is an ngspice error that voids the run, so the contribution deck writes the noise1 plot.
 - RV-4, the compression window: with review/rv4_window.patch applied to a copy of the working tree, `signoff sim signoff/giadu.toml p1db_tx --corner ss_hot,ff_cold` ran -40, -10 and -5 dBm for 3 ns and again for 15 ns, and compress.py read both sets with `--levels 3` (and `--stop 15e-9` for the long one). The output at -10 and -5 dBm moved by at most 0.03 dB between the two, and the three-level output P1dB by +0.006 dB at ss_hot (1.995 to 2.002 dBm) and +0.014 dB at ff_cold (4.123 to 4.136 dBm). TX2's peak VCE moved by 3 mV and the least RX1 VBE by under 1 mV. The 3 ns window is settled to well inside the margin, so the CI bench stays at 3 ns.
+- RV-13, the node bars: the first run of the rv13_bars variant gave the core one netlist a corner (build/bars/{corner}/giadu_core.sp), and signoff stopped every run with "there is no file build/bars/tt/giadu_core.sp", since it reads a cell's netlist at every corner of the configuration, not only at the corner simulated (`python3 review/run.py review extracted_baseline rv13_bars`). The extraction is the same at every corner, so the variant writes one netlist and fails if the baseline runs' extracted cores differ.
+- RV-13, the node bars, at commit 353baa8 (`python3 review/run.py review extracted_baseline rv13_bars`): with all twelve TX2 collectors behind 17.5 pH on A, TX2's CC behind 12.9 pH on M and TX1's CC behind 10.5 pH on B in the extracted core, receive S21 went from 18.35 to 18.18 dB and NF from 4.390 to 4.375 dB at ss_hot, transmit S21 from 12.27 to 12.63 dB at ss_hot and from 20.98 to 21.40 dB at ff_cold, receive S11 from -8.09 to -8.40 dB at ss_hot, and rx_loop_gain from -12.18 to -12.02 dB at ff_cold. The least K was 1.564 (transmit, ff_cold). These are the third review's figures, so the bars need no change to the design.
