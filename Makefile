@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp_rx sp_tx noise_rx p1db_tx power bias_block function trim model
+BENCHES := sp_rx sp_tx noise_rx p1db_tx p1db_rx power bias_block function trim model
 
 .PHONY: all benches test check signoff layout model trim records long-function plots clean
 
@@ -46,8 +46,8 @@ records: model layout
 long-function: layout
 	signoff sim review/long_function.toml function_long --corner tt,ss_cold --out build/long-function
 
-# Datasheet plots and Touchstone files, committed, from the CI run's output
-# (build/signoff/giadu), the trim run and the model records
+# Datasheet plots and both modes' Touchstone files at the four corners, committed,
+# from the CI run's output (build/signoff/giadu), the trim run and the model records
 RUN ?= build/signoff/giadu
 
 plots: layout
@@ -77,10 +77,13 @@ crossings:
 
 # The variant patches edit the schematic of the design review's closure,
 # commit c64824e, before the core was drawn, and apply to that commit only.
+# The node bar variant edits the drawn core's extraction, so it and its
+# baseline run on the working tree, or on EXTRACTED_COMMIT when given.
 REVIEW_COMMIT ?= c64824e
+EXTRACTED_COMMIT ?=
 
 review:
-	$(PYTHON) review/run.py review --commit $(REVIEW_COMMIT)
+	$(PYTHON) review/run.py review --commit $(REVIEW_COMMIT) $(if $(EXTRACTED_COMMIT),--extracted-commit $(EXTRACTED_COMMIT))
 
 clean:
 	rm -rf build
