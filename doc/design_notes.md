@@ -162,12 +162,12 @@ The hold comes from the long record (`make long-function`, the same two records 
 
 The gain stays within 0.05 dB of its 200 ns value from 10.8 ns (tt) and 16.4 ns (ss_cold) after the edge. The new bench against the old one (`signoff sim signoff/giadu.toml function --corner tt,ss_cold`, same extracted core):
 
-| Figure | tt, old bench | tt, new bench | ss_cold, 200 ns hold | ss_cold, new bench |
+| Figure | tt, old bench | tt, new bench | ss_cold, old bench | ss_cold, new bench |
 |---|---|---|---|---|
-| Receive gain | 21.966 dB | 21.966 dB | 19.659 dB | 19.659 dB |
-| Transmit gain | 16.347 dB | 16.346 dB | 13.566 dB | 13.567 dB |
-| Settling to 1 dB | 8.495 ns | 8.507 ns | 9.759 ns | 9.775 ns |
-| Strongest other line | -45.978 dBc | -45.929 dBc | -47.912 dBc | -47.916 dBc |
-| CPU time a record | about 714 s | 177 to 181 s | 952 to 986 s | 184 to 189 s |
+| Receive gain | 21.966 dB | 21.966 dB | 19.660 dB | 19.659 dB |
+| Transmit gain | 16.347 dB | 16.346 dB | 13.568 dB | 13.567 dB |
+| Settling to 1 dB | 8.495 ns | 8.507 ns | 9.760 ns | 9.775 ns |
+| Strongest other line | -45.978 dBc | -45.929 dBc | -47.913 dBc | -47.916 dBc |
+| CPU time a record | about 714 s | 177 to 181 s | 743 s | 184 to 189 s |
 
-The old bench is the deck of commit 336c889, whose figures at tt equal that commit's CI run. At ss_cold it did not finish here, so the ss_cold comparison is against the long record, which holds the same states longer. The new bench at the two corners took 3 min 29 s of wall time and 13.2 CPU minutes.
+The old bench is the deck of commit 336c889 on the same extracted core, whose figures at tt equal that commit's CI run. At ss_cold it did not finish under signoff here, so its deck was run again by hand with ngspice and reduced with that commit's giadu.settle (1487 CPU seconds for both records, 24 min 53 s of wall time). The long record gave the same figures within 0.002 dB and 0.02 ns. The new bench at the two corners took 3 min 29 s of wall time and 13.2 CPU minutes, on a machine shared with three other simulations.
