@@ -3,14 +3,16 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from giadu import model  # noqa: E402
-from giadu.compress import level_figures, read_level  # noqa: E402
-from giadu.noise import nf_db, read_noise  # noqa: E402
-from giadu.sparam import at_frequency, db, read_sweep, reduce_sweeps  # noqa: E402
+from giadu.compress import compression_point, level_figures, read_level  # noqa: E402
+from giadu.noise import nf_db, read_noise_sweep  # noqa: E402
+from giadu.sparam import REPORT_HZ, at_frequency, db, read_sweep, reduce_sweeps  # noqa: E402
 from giadu.spice import OPERATING_POINT, Ngspice, SimulationError  # noqa: E402
 from giadu.wrdata import MeasurementError  # noqa: E402
 from trim import IREF_OHMS, PIN_OHMS, check_cells, reference_current, top_blocks  # noqa: E402
@@ -21,14 +23,26 @@ MODEL_NAME = "giadu_fit"
 PARAMS_FILE = "params.inc"
 
 SWEEP = "ac lin 237 1e9 60e9"       # 24 GHz is a sweep point, as in the sp benches
-NOISE = "noise v(trx) vpant lin 1 24e9 24e9"
+NOISE = {"rx": "noise v(trx) vpant lin 17 22e9 26e9",    # the sp sweep's points in the band
+         "tx": "noise v(ant) vptrx lin 17 22e9 26e9"}
 LEVELS_DBM = (-40, -20, -15, -10, -5)
+RX_LEVELS_DBM = (-40, -30, -25, -20, -15)
 TONE_HZ = 24e9
-COMPRESSION = "tran 0.5p 3n 0 0.5p"
+# The transients cost about 50 CPU seconds a level on the extracted core at a
+# 0.5 ps step. Transmit runs at 1 ps, which moves its output P1dB by 0.05 dB at
+# tt, and receive at 2 ps, which reads its input P1dB 0.44 dB higher there, so
+# that the bench keeps to its CPU budget.
+COMPRESSION = "tran 1p 3n 0 1p"
+RX_COMPRESSION = "tran 2p 3n 0 2p"
 EDGE_AT_S = 1e-9
 EDGE_S = 100e-12
 STEP = "tran 0.1n 61n 0 0.1n"
 BITS = 5
+TX_CODES = (0, 13, 31)
+# Band figures, model against transistors from 22 to 26 GHz: rx_gain is the
+# locked row's receive S21, tx_gain transmit S21 (TRX to ANT), s11 at ANT and
+# s22 at TRX in either mode
+BAND_FIGURES = ("rx_gain", "tx_gain", "rx_s11", "rx_s22", "tx_s11", "tx_s22", "nf", "tx_nf")
 
 
 class BenchError(Exception):
@@ -56,13 +70,14 @@ def sources(vdd):
 
     # The port resistors are noiseless, so .noise sees the macro alone (the
     # noise reduction adds the source at 290 K). The TRX source node is named
-    # src, as the compression reduction reads v(src).
+    # src, as the transmit compression reduction reads v(src).
+    emf = "sqrt(8*50*1e-3*10**(pin_dbm/10))"
     lines += ["",
               "* PORTS",
-              ".param e1=0 e2=0 tone=0 pin_dbm=-40",
-              "Vpant srcant 0 dc 0 ac {e1}",
+              ".param e1=0 e2=0 tone_ant=0 tone_trx=0 pin_dbm=-40",
+              f"Vpant srcant 0 dc 0 ac {{e1}} sin(0 {{tone_ant*{emf}}} {TONE_HZ:g})",
               "Rpant srcant ant 50 noisy=0",
-              f"Vptrx src 0 dc 0 ac {{e2}} sin(0 {{tone*sqrt(8*50*1e-3*10**(pin_dbm/10))}} {TONE_HZ:g})",
+              f"Vptrx src 0 dc 0 ac {{e2}} sin(0 {{tone_trx*{emf}}} {TONE_HZ:g})",
               "Rptrx src trx 50 noisy=0",
               ""]
     return lines
@@ -125,10 +140,11 @@ def set_code(code):
 
 def simulate(spice, prefix, vdd, points=model.CURRENT_POINTS):
     """Every run of the bench on one circuit; files are named prefix_*."""
-    spice.run("save v(ant) v(trx) v(src) v(dir) v(iref) i(vpant) i(vptrx) i(vvdd)")
+    spice.run("save v(ant) v(trx) v(src) v(srcant) v(dir) v(iref) i(vpant) i(vptrx) i(vvdd)")
     simulate_sweeps(spice, prefix, vdd)
     currents = simulate_currents(spice, prefix, vdd, points)
     simulate_compression(spice, prefix, vdd)
+    simulate_receive_compression(spice, prefix)
     simulate_step(spice, prefix, vdd)
     return currents
 
@@ -137,23 +153,28 @@ def run(spice, *commands):
     return spice.run(*commands, "destroy all")
 
 
+def setting(dir0, dir1=None, e1=0, e2=0, tone_ant=0, tone_trx=0):
+    dir1 = dir0 if dir1 is None else dir1
+    return [f"alterparam dir0={dir0:g}", f"alterparam dir1={dir1:g}", f"alterparam e1={e1}", f"alterparam e2={e2}",
+            f"alterparam tone_ant={tone_ant}", f"alterparam tone_trx={tone_trx}"]
+
+
 def simulate_sweeps(spice, prefix, vdd):
     for mode, dir_v in (("rx", 0.0), ("tx", vdd)):
-        direction = [f"alterparam dir0={dir_v:g}", f"alterparam dir1={dir_v:g}"]
         for port, (e1, e2) in (("ant", (1, 0)), ("trx", (0, 1))):
-            run(spice, *direction, f"alterparam e1={e1}", f"alterparam e2={e2}", "alterparam tone=0", "reset",
+            run(spice, *setting(dir_v, e1=e1, e2=e2), "reset",
                 SWEEP, f"wrdata {prefix}_{mode}_sp_{port}.txt v(ant) i(vpant) v(trx) i(vptrx)")
 
-    run(spice, "alterparam dir0=0", "alterparam dir1=0", "alterparam e1=1", "alterparam e2=0", "reset", NOISE,
-        "setplot noise1", f"wrdata {prefix}_noise.txt inoise_spectrum onoise_spectrum")
+    for mode, dir_v, (e1, e2) in (("rx", 0.0, (1, 0)), ("tx", vdd, (0, 1))):
+        run(spice, *setting(dir_v, e1=e1, e2=e2), "reset", NOISE[mode],
+            "setplot noise1", f"wrdata {prefix}_{mode}_noise.txt inoise_spectrum onoise_spectrum")
 
 
 def simulate_currents(spice, prefix, vdd, points=model.CURRENT_POINTS):
     readings = []
     for mode, code in points:
         dir_v = 0.0 if mode == "rx" else vdd
-        output = run(spice, f"alterparam dir0={dir_v:g}", f"alterparam dir1={dir_v:g}", "alterparam e1=0",
-                     "alterparam e2=0", "alterparam tone=0", *set_code(code), "reset", "op",
+        output = run(spice, *setting(dir_v), *set_code(code), "reset", "op",
                      "let giadu_isup = -i(vvdd)", "let giadu_viref = v(iref)",
                      f"echo giadu_op {mode} {code} $&giadu_isup $&giadu_viref")
         failed = [line for line in output if OP_FAILURE.search(line)]
@@ -167,14 +188,18 @@ def simulate_currents(spice, prefix, vdd, points=model.CURRENT_POINTS):
 
 def simulate_compression(spice, prefix, vdd):
     for k, level in enumerate(LEVELS_DBM, start=1):
-        run(spice, f"alterparam dir0={vdd:g}", f"alterparam dir1={vdd:g}", "alterparam e1=0", "alterparam e2=0",
-            "alterparam tone=1", f"alterparam pin_dbm={level}", "reset", COMPRESSION,
+        run(spice, *setting(vdd, tone_trx=1), f"alterparam pin_dbm={level}", "reset", COMPRESSION,
             f"wrdata {prefix}_p1db_{k}.txt v(src) v(ant)")
 
 
+def simulate_receive_compression(spice, prefix):
+    for k, level in enumerate(RX_LEVELS_DBM, start=1):
+        run(spice, *setting(0.0, tone_ant=1), f"alterparam pin_dbm={level}", "reset", RX_COMPRESSION,
+            f"wrdata {prefix}_rx_p1db_{k}.txt v(srcant) v(trx)")
+
+
 def simulate_step(spice, prefix, vdd):
-    run(spice, "alterparam dir0=0", f"alterparam dir1={vdd:g}", "alterparam e1=0", "alterparam e2=0",
-        "alterparam tone=0", "reset", STEP, f"wrdata {prefix}_step.txt i(vvdd) v(ant) v(trx) v(dir)")
+    run(spice, *setting(0.0, vdd), "reset", STEP, f"wrdata {prefix}_step.txt i(vvdd) v(ant) v(trx) v(dir)")
 
 
 def session(deck, prefix, vdd):
@@ -189,6 +214,7 @@ def session(deck, prefix, vdd):
 
 
 def reduce(folder, prefix, currents):
+    """Figures at 24 GHz, and the sweeps, noise figures and records that the fit and the band errors need."""
     networks = {}
     result = {}
     for mode in model.MODES:
@@ -198,14 +224,33 @@ def reduce(folder, prefix, currents):
         result[f"{mode}_gain_db"] = db(report[model.FORWARD[mode]])
         result[f"{mode}_s11_db"] = db(report[0, 0])
         result[f"{mode}_s22_db"] = db(report[1, 1])
-    input_noise = read_noise(folder / f"{prefix}_noise.txt")
-    result["nf_db"] = nf_db(input_noise)
-    levels = [read_level(folder / f"{prefix}_p1db_{k}.txt") for k in range(1, len(LEVELS_DBM) + 1)]
-    result["op1db_dbm"] = level_figures(levels)[1]["op1db_dbm"]
+
+    noise = {}
+    density = {}
+    for mode in model.MODES:
+        path = folder / f"{prefix}_{mode}_noise.txt"
+        frequency, values = read_noise_sweep(path)
+        hits = np.flatnonzero(np.isclose(frequency, REPORT_HZ, rtol=1e-7, atol=0))
+        if hits.size != 1:
+            raise MeasurementError(f"{path}: no single point at {REPORT_HZ / 1e9:g} GHz")
+        density[mode] = values[hits[0]]
+        noise[mode] = (frequency, np.array([nf_db(value) for value in values]))
+    result["nf_db"] = nf_db(density["rx"])
+    result["tx_nf_db"] = nf_db(density["tx"])
+
+    levels = {"tx": [read_level(folder / f"{prefix}_p1db_{k}.txt") for k in range(1, len(LEVELS_DBM) + 1)],
+              "rx": [model.read_receive_level(folder / f"{prefix}_rx_p1db_{k}.txt")
+                     for k in range(1, len(RX_LEVELS_DBM) + 1)]}
+    result["op1db_dbm"] = level_figures(levels["tx"])[1]["op1db_dbm"]
+    result["rx_ip1db_dbm"] = compression_point([level["input_dbm"] for level in levels["rx"]],
+                                               [level["output_dbm"] for level in levels["rx"]]).input_dbm
     result["rx_current_ma"] = currents[("rx", model.REPORT_CODE)][0] * 1e3
+    for code in TX_CODES:
+        result[f"tx_current_{code}_ma"] = currents[("tx", code)][0] * 1e3
     step = model.read_step(folder / f"{prefix}_step.txt")
     result["lag_ns"] = model.lag_time(*step, EDGE_AT_S) * 1e9
-    return result, networks, input_noise, levels, step
+    readings = {"networks": networks, "noise": noise, "density": density, "levels": levels, "step": step}
+    return result, readings
 
 
 # BENCH
@@ -220,27 +265,50 @@ def run_bench(folder, header, netlist, vdd, osdi=OSDI):
 
     deck = transistor_deck(folder, header, netlist, vdd)
     currents = session(deck, "transistors", vdd)
-    transistors, networks, input_noise, levels, step = reduce(folder, "transistors", currents)
+    transistors, measured = reduce(folder, "transistors", currents)
 
-    params, _ = model.fit_parameters(networks, input_noise, currents, levels, step, vdd, reference_current(),
-                                     IREF_OHMS, EDGE_AT_S, EDGE_S)
+    params, _ = model.fit_parameters(measured["networks"], measured["noise"], currents, measured["levels"],
+                                     measured["step"], vdd, reference_current(), IREF_OHMS, EDGE_AT_S, EDGE_S)
     model.write_params(folder / PARAMS_FILE, params, MODEL_NAME)
 
     deck = model_deck(folder, vdd, osdi)
     currents = session(deck, "model", vdd)
-    fitted, *_ = reduce(folder, "model", currents)
-    return fitted, transistors
+    fitted, simulated = reduce(folder, "model", currents)
+    return fitted, transistors, band_errors(measured, simulated)
 
 
-def report(fitted, transistors):
-    lines = [f"rx_gain_error_db = {abs(fitted['rx_gain_db'] - transistors['rx_gain_db']):.4f}"]
+def band_errors(transistors, fitted):
+    """Largest difference of every swept figure over 22 to 26 GHz, model against transistors, by figure stem."""
+    errors = {}
+    for mode in model.MODES:
+        found = model.network_errors(transistors["networks"][mode], fitted["networks"][mode], mode)
+        for name, error in found.items():
+            errors[f"{mode}_{name}"] = error
+    for mode, stem in (("rx", "nf"), ("tx", "tx_nf")):
+        frequency, reference = transistors["noise"][mode]
+        other_frequency, other = fitted["noise"][mode]
+        if other_frequency.shape != frequency.shape or not np.allclose(other_frequency, frequency, rtol=1e-7):
+            raise MeasurementError(f"{mode}: the model's noise sweep and the transistors' have different points")
+        errors[stem] = model.band_error(frequency, reference, other)
+    return errors
+
+
+def report(fitted, transistors, errors):
+    lines = []
+    for stem in BAND_FIGURES:
+        error = errors[stem]
+        lines += [f"{stem}_error_db = {error.error_db:.4f}", f"{stem}_worst_ghz = {error.frequency / 1e9:.4f}"]
     lines += [f"{name} = {value:.4f}" for name, value in fitted.items()]
     lines += [f"transistor_{name} = {value:.4f}" for name, value in transistors.items()]
-    for name in ("tx_gain_db", "rx_s11_db", "rx_s22_db", "tx_s11_db", "tx_s22_db", "nf_db", "op1db_dbm", "lag_ns"):
+    for name in ("rx_gain_db", "tx_gain_db", "rx_s11_db", "rx_s22_db", "tx_s11_db", "tx_s22_db", "nf_db", "tx_nf_db"):
+        stem, unit = name.rsplit("_", 1)
+        lines.append(f"{stem}_error_24ghz_{unit} = {abs(fitted[name] - transistors[name]):.4f}")
+    for name in ("op1db_dbm", "rx_ip1db_dbm", "lag_ns"):
         stem, unit = name.rsplit("_", 1)
         lines.append(f"{stem}_error_{unit} = {abs(fitted[name] - transistors[name]):.4f}")
-    current = 100 * abs(fitted["rx_current_ma"] / transistors["rx_current_ma"] - 1)
-    lines.append(f"rx_current_error_pct = {current:.4f}")
+    for name in ["rx_current_ma"] + [f"tx_current_{code}_ma" for code in TX_CODES]:
+        stem = name.rsplit("_", 1)[0]
+        lines.append(f"{stem}_error_pct = {100 * abs(fitted[name] / transistors[name] - 1):.4f}")
     return "\n".join(lines)
 
 
@@ -253,11 +321,11 @@ def environment(name):
 
 def main():
     try:
-        fitted, transistors = run_bench(Path(environment("SIGNOFF_DIR")).resolve(),
+        fitted, transistors, errors = run_bench(Path(environment("SIGNOFF_DIR")).resolve(),
                                         Path(environment("SIGNOFF_HEADER")).resolve(),
                                         Path(environment("SIGNOFF_NETLIST")).resolve(),
                                         float(environment("SIGNOFF_VDD")))
-        text = report(fitted, transistors)
+        text = report(fitted, transistors, errors)
     except (BenchError, SimulationError, MeasurementError, ValueError) as error:
         print(f"benches/model.py: {error}", file=sys.stderr)
         return 1

@@ -7,9 +7,9 @@ import numpy as np
 from scipy.constants import Boltzmann
 from scipy.optimize import brentq, least_squares
 
-from giadu.compress import compression_point
+from giadu.compress import STOP_S, available_dbm, compression_point, fundamental, load_dbm, source_tone
 from giadu.noise import SOURCE_OHMS, T0, noise_factor
-from giadu.sparam import REPORT_HZ, at_frequency
+from giadu.sparam import FREQUENCY_TOLERANCE, REPORT_HZ, at_frequency
 from giadu.wrdata import MeasurementError, read_wrdata
 
 Z0 = 50.0
@@ -20,6 +20,8 @@ PORT_BAND_HZ = (22e9, 26e9)       # port admittances are fitted here
 PORT_C_MIN = 10e-15
 FORWARD_BAND_HZ = (12e9, 40e9)    # the band-pass to the forward Y here
 SHAPE_BAND_HZ = (21e9, 27e9)      # and then to the forward S here
+AGREEMENT_BAND_HZ = (22e9, 26e9)  # model against transistors
+Q_RANGE = (0.2, 10.0)             # of each band-pass section
 MODES = ("rx", "tx")
 PORT_NAMES = ("ant", "trx")
 
@@ -29,7 +31,7 @@ REVERSE = {"rx": (0, 1), "tx": (1, 0)}
 INPUT = {"rx": 0, "tx": 1}
 
 # Currents that the supply fit needs, as (mode, code)
-CURRENT_POINTS = (("rx", 0), ("rx", 13), ("rx", 31), ("tx", 13))
+CURRENT_POINTS = (("rx", 0), ("rx", 13), ("rx", 31), ("tx", 0), ("tx", 13), ("tx", 31))
 REPORT_CODE = 13
 IREF_VN = 0.05                    # V, slope of the IREF pin's diode-like load
 
@@ -96,6 +98,56 @@ def describing_gain(amplitude):
     phase = (np.arange(512) + 0.5) * 2 * np.pi / 512
     fundamental = 2 * np.mean(np.tanh(amplitude * np.sin(phase)) * np.sin(phase))
     return float(fundamental / amplitude)
+
+
+# AGREEMENT
+
+@dataclass
+class BandError:
+    error_db: float               # largest magnitude of the difference
+    frequency: float              # where it is, Hz
+
+
+def band_error(frequency, reference_db, other_db, band=AGREEMENT_BAND_HZ):
+    """Largest |difference| of two levels in dB over the band, on the sweep's own points.
+
+    The sweep must hold a point at each band edge, so that a short sweep fails
+    instead of judging part of the band."""
+    frequency = np.asarray(frequency, float)
+    reference_db = np.asarray(reference_db, float)
+    other_db = np.asarray(other_db, float)
+    if frequency.ndim != 1 or reference_db.shape != frequency.shape or other_db.shape != frequency.shape:
+        raise MeasurementError("a band comparison needs two levels at the same sweep points")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the sweep's frequency does not rise")
+    for edge in band:
+        if not np.any(np.isclose(frequency, edge, rtol=FREQUENCY_TOLERANCE, atol=0)):
+            raise MeasurementError(f"the sweep has no point at {edge / 1e9:g} GHz, the edge of the band")
+    mask = band_mask(frequency, band)
+    difference = np.abs(other_db[mask] - reference_db[mask])
+    if not np.all(np.isfinite(difference)):
+        raise MeasurementError("a level in the band is not finite")
+    worst = int(np.argmax(difference))
+    return BandError(float(difference[worst]), float(frequency[mask][worst]))
+
+
+def level_db(values):
+    magnitude = np.abs(np.asarray(values, complex))
+    if np.any(magnitude == 0):
+        raise MeasurementError("a zero response has no level in dB")
+    return 20 * np.log10(magnitude)
+
+
+def network_errors(transistors, fitted, mode, band=AGREEMENT_BAND_HZ):
+    """Band errors of one mode's forward S, S11 and S22 (port 1 ANT, port 2 TRX), model against transistors."""
+    if transistors.f.shape != fitted.f.shape or not np.allclose(transistors.f, fitted.f, rtol=FREQUENCY_TOLERANCE,
+                                                                 atol=0):
+        raise MeasurementError(f"{mode}: the model and the transistors were swept at different points")
+    result = {}
+    for name, (row, column) in (("gain", FORWARD[mode]), ("s11", (0, 0)), ("s22", (1, 1))):
+        result[name] = band_error(transistors.f, level_db(transistors.s[:, row, column]),
+                                  level_db(fitted.s[:, row, column]), band)
+    return result
 
 
 # FITS
@@ -168,11 +220,26 @@ def model_y(params, mode, frequency):
     for k, port in enumerate(PORT_NAMES):
         y[:, k, k] = Admittance(params[f"g_{port}_{mode}"], params[f"c_{port}_{mode}"],
                                 params[f"gamma_{port}_{mode}"])(frequency)
-    f0 = params[f"f0_{mode}"]
-    y[(slice(None), *FORWARD[mode])] = (params[f"gm_{mode}"] * band_pass(frequency, f0, params[f"q_{mode}"])
-                                        * rotation(frequency, f0, params[f"phi_{mode}"]))
+        y[:, k, k] += series_branch(params, port, mode, frequency)
+    y[(slice(None), *FORWARD[mode])] = params[f"gm_{mode}"] * resonator_response(params, mode, frequency)
     y[(slice(None), *REVERSE[mode])] = params[f"gr_{mode}"] + 1j * w * params[f"cr_{mode}"]
     return y
+
+
+def series_branch(params, port, mode, frequency):
+    """Admittance of a port's series R, L and C to ground; none when the port has no branch."""
+    key = f"{port}_{mode}"
+    if f"rs_{key}" not in params:
+        return np.zeros(np.size(frequency), complex)
+    w = 2 * np.pi * np.atleast_1d(np.asarray(frequency, float))
+    return 1 / (params[f"rs_{key}"] + 1j * w * params[f"ls_{key}"] + 1 / (1j * w * params[f"cs_{key}"]))
+
+
+def resonator_response(params, mode, frequency):
+    """Drive of one mode's tanh per volt at its input port: two band-passes in cascade and the quadrature tap."""
+    f2 = params[f"f2_{mode}"]
+    return (band_pass(frequency, params[f"f1_{mode}"], params[f"q1_{mode}"]) * band_pass(frequency, f2, params[f"q2_{mode}"])
+            * rotation(frequency, f2, params[f"phi_{mode}"]))
 
 
 def forward_gain(params, mode, frequency=REPORT_HZ):
@@ -211,30 +278,40 @@ def fit_mode(network, mode, frequency=REPORT_HZ):
     # it sets S11 and S22 through the round trip.
     angle = float(np.angle(y[(hit, *FORWARD[mode])]))
 
-    def transfer(gain, f0, q):
-        phi = phase_for(angle - float(np.angle(band_pass(frequency, f0, q))), frequency, f0)
-        return {f"gm_{mode}": gain, f"f0_{mode}": f0, f"q_{mode}": q, f"phi_{mode}": phi}
-
-    response = fit_band_pass(f, y[(slice(None), *FORWARD[mode])])
-    params.update(transfer(abs(response.gain), response.f0, response.q))
+    def transfer(gain, f1, q1, f2, q2):
+        shape = band_pass(frequency, f1, q1) * band_pass(frequency, f2, q2)
+        phi = phase_for(angle - float(np.angle(shape)), frequency, f2)
+        return {f"gm_{mode}": gain, f"f1_{mode}": f1, f"q1_{mode}": q1, f"f2_{mode}": f2, f"q2_{mode}": q2,
+                f"phi_{mode}": phi}
 
     # The short-circuit transfer peaks more sharply than the gain between 50 ohm
-    # ports, so the band-pass is refitted to the forward S with the ports in place.
+    # ports, so the single band-pass fitted to it only starts the fit of the
+    # cascade to the forward S with the ports in place.
+    response = fit_band_pass(f, y[(slice(None), *FORWARD[mode])])
     shape = band_mask(f, SHAPE_BAND_HZ)
     target = 20 * np.log10(np.maximum(np.abs(network.s[(shape, *FORWARD[mode])]), 1e-12))
 
     def misfit(x):
-        trial = dict(params, **transfer(math.exp(x[0]), x[1] * 1e9, x[2]))
-        s = np.array([y_to_s(matrix) for matrix in model_y(trial, mode, f[shape])])
+        trial = dict(params, **transfer(math.exp(x[0]), x[1] * 1e9, x[2], x[3] * 1e9, x[4]))
+        s = y_to_s(model_y(trial, mode, f[shape]))
         return 20 * np.log10(np.maximum(np.abs(s[(slice(None), *FORWARD[mode])]), 1e-12)) - target
 
-    lower, upper = [-np.inf, SHAPE_BAND_HZ[0] / 2e9, 0.2], [np.inf, SHAPE_BAND_HZ[1] * 2 / 1e9, 50.0]
-    start = np.clip([math.log(params[f"gm_{mode}"]), params[f"f0_{mode}"] / 1e9, params[f"q_{mode}"]],
-                    np.array(lower) + 1e-6, np.array(upper) - 1e-6)
-    result = least_squares(misfit, start, bounds=(lower, upper))
-    if not result.success:
-        raise MeasurementError(f"{mode}: the band-pass fit to the forward S failed ({result.message})")
-    params.update(transfer(math.exp(result.x[0]), result.x[1] * 1e9, float(result.x[2])))
+    low_f, high_f = SHAPE_BAND_HZ[0] / 2e9, SHAPE_BAND_HZ[1] * 2 / 1e9
+    lower = np.array([-np.inf, low_f, Q_RANGE[0], low_f, Q_RANGE[0]])
+    upper = np.array([np.inf, high_f, Q_RANGE[1], high_f, Q_RANGE[1]])
+    gain, f0, q = math.log(abs(response.gain)), response.f0 / 1e9, response.q
+    best = None
+    # A start with a nearly flat second section, and one with the two sections split about f0
+    for start in ([gain, f0, q, f0, 2 * Q_RANGE[0]], [gain, 0.95 * f0, q, 1.05 * f0, q]):
+        result = least_squares(misfit, np.clip(start, lower + 1e-6, upper - 1e-6), bounds=(lower, upper))
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise MeasurementError(f"{mode}: the band-pass fit to the forward S failed")
+    x = best.x
+    params.update(transfer(math.exp(x[0]), x[1] * 1e9, float(x[2]), x[3] * 1e9, float(x[4])))
+
+    params = refine_mode(network, mode, params)
 
     def error(log_scale):
         trial = dict(params)
@@ -249,6 +326,78 @@ def fit_mode(network, mode, frequency=REPORT_HZ):
     return params
 
 
+# Unknowns of the joint fit: name stem, and whether it is fitted as a logarithm
+PORT_UNKNOWNS = (("g", True), ("c", True), ("gamma", True), ("rs", True), ("ls", True), ("cs", True))
+PATH_UNKNOWNS = (("gm", True), ("f1", True), ("q1", True), ("f2", True), ("q2", True), ("phi", False),
+                 ("gr", False), ("cr", False))
+GAMMA_FLOOR = 1e6                 # 1/H, an inductance of 1 uH, negligible at 24 GHz
+# Weights of the dB errors in the joint fit, against 1 for S11 and S22: the
+# forward S carries the model's gain row and the reverse S matters only in the loop
+FORWARD_WEIGHT = 3.0
+REVERSE_WEIGHT = 0.3
+FIT_EVALUATIONS = 1000            # steps of each start, enough to settle at every corner
+
+
+def refine_mode(network, mode, start):
+    """Every small-signal parameter of one mode refitted together to the dB levels of all four S over 21 to 27 GHz.
+
+    The port admittances fitted alone are exact only at 24 GHz, and the
+    transistors' port conductance changes by up to a factor of 5 across the band,
+    so each port also gets a series R, L and C to ground, started from two
+    resonances at the band's edges."""
+    f = network.f
+    shape = band_mask(f, SHAPE_BAND_HZ)
+    target = level_db(network.s[shape].reshape(-1, 4)).reshape(-1, 2, 2)
+    weight = np.ones((2, 2))
+    weight[REVERSE[mode]] = REVERSE_WEIGHT
+    weight[FORWARD[mode]] = FORWARD_WEIGHT
+    names = [(f"{stem}_{port}_{mode}", log) for port in PORT_NAMES for stem, log in PORT_UNKNOWNS]
+    names += [(f"{stem}_{mode}", log) for stem, log in PATH_UNKNOWNS]
+    scale = {f"gr_{mode}": 1e-3, f"cr_{mode}": 1e-15, f"phi_{mode}": 1.0}
+
+    def unpack(x):
+        trial = dict(start)
+        for (name, log), value in zip(names, x):
+            trial[name] = math.exp(value) if log else value * scale[name]
+        trial[f"gm_{mode}"] *= math.copysign(1.0, start[f"gm_{mode}"])
+        return trial
+
+    def misfit(x):
+        trial = unpack(x)
+        s = y_to_s(model_y(trial, mode, f[shape]))
+        return ((20 * np.log10(np.maximum(np.abs(s), 1e-12)) - target) * weight).ravel()
+
+    best = None
+    for edge in SHAPE_BAND_HZ:
+        seed = dict(start)
+        seed[f"gm_{mode}"] = abs(seed[f"gm_{mode}"])
+        w = 2 * np.pi * edge
+        for port in PORT_NAMES:
+            key = f"{port}_{mode}"
+            seed[f"gamma_{key}"] = max(seed[f"gamma_{key}"], GAMMA_FLOOR)
+            seed[f"c_{key}"] = max(seed[f"c_{key}"], PORT_C_MIN)
+            seed[f"g_{key}"] = max(seed[f"g_{key}"], 1e-5)
+            seed.update({f"rs_{key}": 200.0, f"ls_{key}": 3 * 200.0 / w, f"cs_{key}": 1 / (3 * 200.0 * w)})
+        x0 = np.array([math.log(seed[name]) if log else seed[name] / scale[name] for name, log in names])
+        lower = np.array([math.log(PORT_C_MIN) if name.startswith("c_") else
+                          math.log(GAMMA_FLOOR) if name.startswith("gamma_") else
+                          math.log(Q_RANGE[0]) if name.startswith(("q1_", "q2_")) else
+                          math.log(SHAPE_BAND_HZ[0] / 2) if name.startswith(("f1_", "f2_")) else -np.inf
+                          for name, log in names])
+        upper = np.array([math.log(Q_RANGE[1]) if name.startswith(("q1_", "q2_")) else
+                          math.log(SHAPE_BAND_HZ[1] * 2) if name.startswith(("f1_", "f2_")) else np.inf
+                          for name, log in names])
+        x0 = np.clip(x0, lower + 1e-9, upper - 1e-9)
+        result = least_squares(misfit, x0, bounds=(lower, upper), x_scale="jac", ftol=1e-6, xtol=1e-6,
+                               max_nfev=FIT_EVALUATIONS)
+        # Status 0 is the step limit, whose result still stands
+        if result.status >= 0 and np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise MeasurementError(f"{mode}: the joint fit of the S-parameters failed")
+    return unpack(best.x)
+
+
 def input_noise_current(input_noise, source_ohms=SOURCE_OHMS):
     """Shunt noise current at the input, in A^2/Hz, that gives the noise factor of an input-referred density.
 
@@ -258,53 +407,102 @@ def input_noise_current(input_noise, source_ohms=SOURCE_OHMS):
     return (factor - 1) * 4 * Boltzmann * T0 / source_ohms
 
 
-def model_output_dbm(params, input_dbm, limit, frequency=REPORT_HZ):
-    """Transmit output power of the model at each available input power, with the tanh's describing function.
+def noise_factor_of(params, mode, frequency, source_ohms=SOURCE_OHMS):
+    """Noise factor of the model's input noise current, white plus its band-pass part, at each frequency."""
+    shaped = np.abs(band_pass(frequency, params[f"fn_{mode}"], params[f"qn_{mode}"])) ** 2
+    density = params[f"in2_{mode}"] + params[f"in2_peak_{mode}"] * shaped
+    return 1 + density * source_ohms / (4 * Boltzmann * T0)
+
+
+def fit_noise(frequency, nf, mode, band=AGREEMENT_BAND_HZ, source_ohms=SOURCE_OHMS):
+    """White and band-pass parts of one mode's input noise current from its NF in dB over the band.
+
+    Both parts are kept positive, so a flat NF leaves the band-pass part near zero."""
+    mask = band_mask(frequency, band)
+    f = np.asarray(frequency, float)[mask]
+    nf = np.asarray(nf, float)[mask]
+    if not np.all(np.isfinite(nf)) or np.any(nf <= 0):
+        raise MeasurementError(f"{mode}: a noise figure in the band is not positive and finite")
+    scale = 4 * Boltzmann * T0 / source_ohms
+    least = (10 ** (np.min(nf) / 10) - 1) * scale
+
+    def unpack(x):
+        return {f"in2_{mode}": least * math.exp(x[0]), f"in2_peak_{mode}": least * math.exp(x[1]),
+                f"fn_{mode}": x[2] * 1e9, f"qn_{mode}": x[3]}
+
+    def misfit(x):
+        return 10 * np.log10(noise_factor_of(unpack(x), mode, f, source_ohms)) - nf
+
+    lower = [math.log(1e-3), math.log(1e-6), band[0] / 2e9, Q_RANGE[0]]
+    upper = [math.log(10.0), math.log(1e3), band[1] * 2 / 1e9, 20.0]
+    best = None
+    for start in ([math.log(0.9), math.log(0.3), 0.9 * band[0] / 1e9, 2.0],
+                  [math.log(0.9), math.log(0.3), 1.1 * band[1] / 1e9, 2.0]):
+        result = least_squares(misfit, start, bounds=(lower, upper))
+        if result.status >= 0 and np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise MeasurementError(f"{mode}: the noise fit failed")
+    return unpack(best.x)
+
+
+def model_output_dbm(params, input_dbm, limit, mode="tx", frequency=REPORT_HZ):
+    """Output power of the model in one mode at each available input power, with the tanh's describing function.
 
     The two ports are solved with the forward transfer scaled by the describing
     function at the resonator's amplitude, until that amplitude stops moving."""
-    y = model_y(params, "tx", frequency)[0]
-    response = (band_pass(frequency, params["f0_tx"], params["q_tx"])
-                * rotation(frequency, params["f0_tx"], params["phi_tx"]))
+    if mode not in MODES:
+        raise MeasurementError(f"unknown mode {mode}")
+    y = model_y(params, mode, frequency)[0]
+    response = resonator_response(params, mode, frequency)
+    source = INPUT[mode]
+    forward = FORWARD[mode]
     output = []
     for level in np.asarray(input_dbm, float):
         emf = math.sqrt(8 * Z0 * 1e-3 * 10 ** (level / 10))
+        drive = np.zeros(2, complex)
+        drive[source] = emf / Z0
         scale = 1.0
         for _ in range(200):
             matrix = y + np.eye(2) / Z0
-            matrix[0, 1] = y[0, 1] * scale
-            voltage = np.linalg.solve(matrix, [0, emf / Z0])
-            updated = describing_gain(abs(voltage[1] * response) / limit)
+            matrix[forward] = y[forward] * scale
+            voltage = np.linalg.solve(matrix, drive)
+            updated = describing_gain(abs(voltage[source] * response) / limit)
             if abs(updated - scale) < 1e-10:
                 break
             scale = 0.5 * (scale + updated)
         else:
             raise MeasurementError(f"the describing function does not settle at {level:.1f} dBm")
-        output.append(10 * math.log10(abs(voltage[0]) ** 2 / (2 * Z0) / 1e-3))
+        output.append(10 * math.log10(abs(voltage[1 - source]) ** 2 / (2 * Z0) / 1e-3))
     return np.array(output)
 
 
-def fit_limit(params, input_dbm, output_p1db_dbm, frequency=REPORT_HZ):
-    """Resonator voltage limit of the transmit tanh that gives the model the transistors' output P1dB.
+def fit_limit(params, input_dbm, p1db_dbm, mode="tx", side="output", frequency=REPORT_HZ):
+    """Resonator voltage limit of one mode's tanh that gives the model the transistors' P1dB.
 
-    The model's levels are reduced by the same interpolation as the transient's."""
+    side says whether p1db_dbm is the input or the output P1dB. The model's
+    levels are reduced by the same interpolation as the transient's."""
+    if side not in ("input", "output"):
+        raise MeasurementError(f"unknown side {side}")
     input_dbm = np.asarray(input_dbm, float)
 
     def error(log_limit):
-        output = model_output_dbm(params, input_dbm, math.exp(log_limit), frequency)
+        output = model_output_dbm(params, input_dbm, math.exp(log_limit), mode, frequency)
         try:
-            return compression_point(input_dbm, output).output_dbm - output_p1db_dbm
+            point = compression_point(input_dbm, output)
         except MeasurementError:
             return 50.0                 # no compression within the levels: the limit is too high
+        return (point.output_dbm if side == "output" else point.input_dbm) - p1db_dbm
 
     low, high = math.log(1e-4), math.log(1e2)
     if not error(low) < 0 < error(high):
-        raise MeasurementError(f"no tanh limit from 0.1 mV to 100 V gives an output P1dB of {output_p1db_dbm:.2f} dBm")
+        raise MeasurementError(f"{mode}: no tanh limit from 0.1 mV to 100 V gives an {side} P1dB of "
+                               f"{p1db_dbm:.2f} dBm")
     limit = brentq(error, low, high, xtol=1e-9)
 
     # The misfit jumps where the compression leaves the highest level, and brentq stops there too
     if abs(error(limit)) > 1e-3:
-        raise MeasurementError(f"no tanh limit gives an output P1dB of {output_p1db_dbm:.2f} dBm "
+        raise MeasurementError(f"{mode}: no tanh limit gives an {side} P1dB of {p1db_dbm:.2f} dBm "
                                f"within the drive levels")
     return math.exp(limit)
 
@@ -343,6 +541,26 @@ def fit_supply(readings, reference):
                 return float(i0), float(k), float(a)
     raise MeasurementError("no law I = i0 + k IREF / (1 + a code) with a, k > 0 fits the supply currents "
                            + ", ".join(f"{c}: {i * 1e3:.4f} mA" for c, i in zip(codes, current)))
+
+
+def fit_supply_line(readings, reference, a):
+    """i0 and k of I = i0 + k IREF / (1 + a code) by least squares, with the DAC's a given.
+
+    readings and reference map code to supply and IREF pin current, in A."""
+    codes = sorted(readings)
+    if len(codes) < 2 or any(code not in reference for code in codes):
+        raise MeasurementError(f"the supply line needs two codes or more with their reference, got {codes}")
+    current = np.array([readings[code] for code in codes])
+    charge = np.array([reference[code] / (1 + a * code) for code in codes])
+    if np.any(current <= 0) or np.any(charge <= 0):
+        raise MeasurementError("a supply or reference current is not positive")
+    if np.ptp(charge) < 1e-3 * np.max(charge):
+        raise MeasurementError("the codes give the same reference charge, so the supply line is undefined")
+    k, i0 = np.polyfit(charge, current, 1)
+    if not k > 0:
+        raise MeasurementError("the supply current rises with code in transmit " +
+                               ", ".join(f"{c}: {i * 1e3:.4f} mA" for c, i in zip(codes, current)))
+    return float(i0), float(k)
 
 
 def lag_time(time, values, edge):
@@ -419,6 +637,24 @@ def parse_currents(lines, points=CURRENT_POINTS):
     return found
 
 
+RECEIVE_LEVEL_COLUMNS = ["time", "v(srcant)", "v(trx)"]
+
+
+def read_receive_level(path, stop=STOP_S):
+    """Available power of the ANT source and the power into TRX's 50 ohm load, of one receive drive level."""
+    names, data = read_wrdata(path)
+    if names != RECEIVE_LEVEL_COLUMNS:
+        raise MeasurementError(f"{path}: columns {' '.join(names)}, expected {' '.join(RECEIVE_LEVEL_COLUMNS)}")
+    time = data[:, 0]
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise MeasurementError(f"{path}: record ends at {time[-1] * 1e9:.4f} ns, not {stop * 1e9:g} ns")
+    try:
+        return {"input_dbm": available_dbm(source_tone(time, data[:, 1])),
+                "output_dbm": load_dbm(fundamental(time, data[:, 2]))}
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 def read_step(path):
     """Time and supply current (positive into VDD) of the DIR step record."""
     names, data = read_wrdata(path)
@@ -429,43 +665,44 @@ def read_step(path):
 
 # ALL PARAMETERS
 
-def fit_parameters(networks, input_noise, currents, levels, step, vdd, iref, iref_ohms, edge, edge_s):
+def fit_parameters(networks, noise, currents, levels, step, vdd, iref, iref_ohms, edge, edge_s):
     """Every model parameter from the transistors' readings.
 
-    networks maps mode to its skrf two-port, levels are giadu.compress level
-    dicts, step is (time, supply current) of the DIR step, currents come from
+    networks maps mode to its skrf two-port, noise maps mode to its
+    (frequency, NF in dB) sweep, levels maps mode to its (input, output) level dicts, step
+    is (time, supply current) of the DIR step, currents come from
     parse_currents, and the IREF pin's current is iref + (vdd - V(IREF)) / iref_ohms."""
     params = {}
     for mode in MODES:
         params.update(fit_mode(networks[mode], mode))
+        params.update(fit_noise(*noise[mode], mode))
 
-    # Noise: the transmit input is given the receive noise current, since only receive is measured
-    params["in2_rx"] = input_noise_current(input_noise)
-    params["in2_tx"] = params["in2_rx"]
+    # Compression: transmit to its output P1dB, receive to its input P1dB
+    points = {}
+    for mode, side in (("tx", "output"), ("rx", "input")):
+        input_dbm = [level["input_dbm"] for level in levels[mode]]
+        points[mode] = compression_point(input_dbm, [level["output_dbm"] for level in levels[mode]])
+        target = points[mode].output_dbm if side == "output" else points[mode].input_dbm
+        params[f"vlim_{mode}"] = fit_limit(params, input_dbm, target, mode, side)
 
-    # Compression: only transmit is measured; receive gets the same output current limit
-    input_dbm = [level["input_dbm"] for level in levels]
-    point = compression_point(input_dbm, [level["output_dbm"] for level in levels])
-    params["vlim_tx"] = fit_limit(params, input_dbm, point.output_dbm)
-    params["vlim_rx"] = params["vlim_tx"] * abs(params["gm_tx"] / params["gm_rx"])
-
-    # Supply
+    # Supply: the DAC's a from the three receive codes, and each mode's line through it
     pin_current = {key: iref + (vdd - pin) / iref_ohms for key, (_, pin) in currents.items()}
-    receive = {code: supply for (mode, code), (supply, _) in currents.items() if mode == "rx"}
-    i0, k, a = fit_supply(receive, {code: pin_current[("rx", code)] for code in receive})
-    ratio = currents[("tx", REPORT_CODE)][0] / currents[("rx", REPORT_CODE)][0]
-    params.update(i0_rx=i0, k_rx=k, i0_tx=ratio * i0, k_tx=ratio * k, a_code=a)
+    readings = {mode: {code: supply for (m, code), (supply, _) in currents.items() if m == mode} for mode in MODES}
+    reference = {mode: {code: pin_current[(mode, code)] for code in readings[mode]} for mode in MODES}
+    i0, k, a = fit_supply(readings["rx"], reference["rx"])
+    params.update(i0_rx=i0, k_rx=k, a_code=a)
+    params["i0_tx"], params["k_tx"] = fit_supply_line(readings["tx"], reference["tx"], a)
     pin_v = currents[("rx", REPORT_CODE)][1]
-    reference = pin_current[("rx", REPORT_CODE)]
     params["vn_ref"] = IREF_VN
-    params["is_ref"] = reference / math.expm1(pin_v / IREF_VN)
+    params["is_ref"] = pin_current[("rx", REPORT_CODE)] / math.expm1(pin_v / IREF_VN)
 
     # Direction: the selector turns at the middle of DIR's edge
     lag = lag_time(*step, edge)
     params["tau_dir"] = lag - edge_s / 2
     if not params["tau_dir"] > 0:
         raise MeasurementError(f"a supply step of {lag * 1e9:.3f} ns is shorter than the DIR edge")
-    return params, {"op1db_dbm": point.output_dbm, "lag_ns": lag * 1e9}
+    return params, {"op1db_dbm": points["tx"].output_dbm, "rx_ip1db_dbm": points["rx"].input_dbm,
+                    "lag_ns": lag * 1e9}
 
 
 def write_params(path, params, name="giadu_fit"):

@@ -68,8 +68,7 @@ def compression_record(bench, spice, folder, vdd):
     rows = []
     for k, level in enumerate(COMPRESSION_DBM, start=1):
         name = f"record_p1db_{k}.txt"
-        bench.run(spice, f"alterparam dir0={vdd:g}", f"alterparam dir1={vdd:g}", "alterparam e1=0",
-                  "alterparam e2=0", "alterparam tone=1", f"alterparam pin_dbm={level:.6g}", "reset",
+        bench.run(spice, *bench.setting(vdd, tone_trx=1), f"alterparam pin_dbm={level:.6g}", "reset",
                   bench.COMPRESSION, f"wrdata {name} v(src) v(ant)")
         reading = bench.read_level(folder / name)
         rows.append((reading["input_dbm"], reading["output_dbm"]))
@@ -80,13 +79,11 @@ def frequency_record(bench, spice, folder, vdd):
     networks = {}
     for mode, dir_v in (("rx", 0.0), ("tx", vdd)):
         for port, (e1, e2) in (("ant", (1, 0)), ("trx", (0, 1))):
-            bench.run(spice, f"alterparam dir0={dir_v:g}", f"alterparam dir1={dir_v:g}", f"alterparam e1={e1}",
-                      f"alterparam e2={e2}", "alterparam tone=0", "reset", FREQUENCY_SWEEP,
+            bench.run(spice, *bench.setting(dir_v, e1=e1, e2=e2), "reset", FREQUENCY_SWEEP,
                       f"wrdata record_{mode}_sp_{port}.txt v(ant) i(vpant) v(trx) i(vptrx)")
         networks[mode] = reduce_sweeps([read_sweep(folder / f"record_{mode}_sp_{port}.txt")
                                         for port in model.PORT_NAMES])
-    bench.run(spice, "alterparam dir0=0", "alterparam dir1=0", "alterparam e1=1", "alterparam e2=0", "reset",
-              NOISE_SWEEP, "setplot noise1", "wrdata record_noise.txt inoise_spectrum onoise_spectrum")
+    bench.run(spice, *bench.setting(0.0, e1=1), "reset", NOISE_SWEEP, "setplot noise1", "wrdata record_noise.txt inoise_spectrum onoise_spectrum")
 
     names, data = read_wrdata(folder / "record_noise.txt")
     frequency = networks["rx"].f

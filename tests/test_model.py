@@ -22,8 +22,8 @@ KNOWN = {
     "g_trx_rx": 25e-3, "c_trx_rx": 80e-15, "gamma_trx_rx": 4.0e9,
     "g_ant_tx": 30e-3, "c_ant_tx": 60e-15, "gamma_ant_tx": 1.5e9,
     "g_trx_tx": 15e-3, "c_trx_tx": 150e-15, "gamma_trx_tx": 3.0e9,
-    "gm_rx": 0.35, "f0_rx": 23.0e9, "q_rx": 2.5, "phi_rx": 2.5,
-    "gm_tx": 0.22, "f0_tx": 25.5e9, "q_tx": 1.6, "phi_tx": -0.7,
+    "gm_rx": 0.35, "f1_rx": 22.0e9, "q1_rx": 4.0, "f2_rx": 26.5e9, "q2_rx": 3.0, "phi_rx": 2.5,
+    "gm_tx": 0.22, "f1_tx": 21.0e9, "q1_tx": 5.0, "f2_tx": 27.0e9, "q2_tx": 4.0, "phi_tx": -0.7,
     "gr_rx": 2e-4, "cr_rx": 3e-15, "gr_tx": -1e-4, "cr_tx": 5e-15,
 }
 
@@ -76,6 +76,73 @@ def test_y_to_s_of_a_series_resistor():
     s = model.y_to_s(y)
     assert s[0, 0] == pytest.approx(1 / 3)
     assert s[1, 0] == pytest.approx(2 / 3)
+
+
+# BAND AGREEMENT
+
+BAND_SWEEP = np.linspace(1e9, 60e9, 237)      # the bench's sweep, 0.25 GHz apart
+
+
+def s21_curves():
+    """Two S21 levels in dB whose largest difference in 22 to 26 GHz is 0.8 dB at 23.25 GHz.
+
+    Outside the band they differ by 3 dB at 20 GHz, which must not count."""
+    f = BAND_SWEEP / 1e9
+    reference = 22 - 0.5 * (f - 23.5) ** 2
+    bump = 0.8 * np.exp(-(((f - 23.25) / 0.4) ** 2)) + 3.0 * np.exp(-(((f - 20.0) / 0.5) ** 2))
+    return reference, reference - bump
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_band_error_finds_the_largest_difference_and_where(swap):
+    reference, other = s21_curves()
+    if swap:
+        reference, other = other, reference
+    error = model.band_error(BAND_SWEEP, reference, other)
+    assert error.error_db == pytest.approx(0.8, abs=1e-6)
+    assert error.frequency == pytest.approx(23.25e9)
+
+
+def test_band_error_of_complex_s21():
+    reference, other = s21_curves()
+    phase = np.exp(1j * np.linspace(0, 9, BAND_SWEEP.size))
+    error = model.band_error(BAND_SWEEP, model.level_db(10 ** (reference / 20) * phase),
+                             model.level_db(10 ** (other / 20)))
+    assert error.error_db == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda f, a, b: (f[f < 25e9], a[f < 25e9], b[f < 25e9]), "no point at 26 GHz"),
+    (lambda f, a, b: (f[f > 22.1e9], a[f > 22.1e9], b[f > 22.1e9]), "no point at 22 GHz"),
+    (lambda f, a, b: (f + 0.1e9, a, b), "no point at 22 GHz"),
+    (lambda f, a, b: (f, a[:-1], b), "same sweep points"),
+    (lambda f, a, b: (f[::-1], a, b), "does not rise"),
+    (lambda f, a, b: (f, np.where(np.isclose(f, 24e9), np.nan, a), b), "not finite"),
+])
+def test_band_error_fails_on_a_missing_or_garbled_sweep(edit, message):
+    with pytest.raises(MeasurementError, match=message):
+        model.band_error(*edit(BAND_SWEEP, *s21_curves()))
+
+
+def test_band_error_needs_points_inside_the_band():
+    with pytest.raises(MeasurementError, match="fewer than 5"):
+        model.band_error(np.array([22e9, 26e9]), np.zeros(2), np.ones(2))
+
+
+def test_network_errors_name_the_ports_in_both_modes():
+    # A model whose transmit port 2 (TRX) alone differs shows in tx_s22 only
+    other = dict(KNOWN, g_trx_tx=KNOWN["g_trx_tx"] * 1.5)
+    errors = model.network_errors(network(KNOWN, "tx"), network(other, "tx"), "tx")
+    assert errors["s22"].error_db > 0.5
+    assert errors["s11"].error_db < errors["s22"].error_db
+    same = model.network_errors(network(KNOWN, "rx"), network(other, "rx"), "rx")
+    assert all(error.error_db < 1e-9 for error in same.values())
+
+
+def test_network_errors_fail_on_different_sweeps():
+    short = network(KNOWN, "rx")[f"1-50ghz"]
+    with pytest.raises(MeasurementError, match="different points"):
+        model.network_errors(network(KNOWN, "rx"), short, "rx")
 
 
 # FITS
@@ -134,12 +201,28 @@ def test_band_pass_fit_gives_back_centre_q_and_gain(gain, f0, q):
     assert fitted.q == pytest.approx(q, rel=1e-3)
 
 
+BRANCHES = {"rs_ant_rx": 150.0, "ls_ant_rx": 1.2e-9, "cs_ant_rx": 40e-15,
+            "rs_trx_rx": 300.0, "ls_trx_rx": 2.0e-9, "cs_trx_rx": 25e-15,
+            "rs_ant_tx": 250.0, "ls_ant_tx": 1.5e-9, "cs_ant_tx": 30e-15,
+            "rs_trx_tx": 120.0, "ls_trx_tx": 0.9e-9, "cs_trx_tx": 50e-15}
+
+
+def fitted_network(params, mode):
+    return network(model.fit_mode(network(params, mode), mode), mode)
+
+
 @pytest.mark.parametrize("mode", model.MODES)
-def test_mode_fit_gives_back_a_known_model(mode):
-    fitted = model.fit_mode(network(KNOWN, mode), mode)
-    for name in ("g_ant", "c_ant", "gamma_ant", "g_trx", "c_trx", "gamma_trx", "gm", "f0", "q", "phi", "gr", "cr"):
-        key = f"{name}_{mode}"
-        assert fitted[key] == pytest.approx(KNOWN[key], rel=1e-3, abs=1e-18), key
+@pytest.mark.parametrize("known", [KNOWN, dict(KNOWN, **BRANCHES)], ids=["plain", "branches"])
+def test_mode_fit_gives_back_a_known_model(mode, known):
+    # The fit's own form, with and without port branches, comes back within
+    # 0.05 dB on every S over the band, and its forward gain exactly at 24 GHz
+    fitted = model.fit_mode(network(known, mode), mode)
+    errors = model.network_errors(network(known, mode), network(fitted, mode), mode)
+    for name, error in errors.items():
+        assert error.error_db < 0.05, name
+    assert model.forward_gain(fitted, mode) == pytest.approx(model.forward_gain(known, mode), rel=1e-6)
+    for name in ("f1", "f2"):
+        assert fitted[f"{name}_{mode}"] == pytest.approx(known[f"{name}_{mode}"], rel=0.05)
 
 
 @pytest.mark.parametrize("mode", model.MODES)
@@ -167,14 +250,59 @@ def test_noise_current_gives_back_the_noise_figure():
     assert model.input_noise_current(source * 2) == pytest.approx(4 * 4 * Boltzmann * 290 / 50)
 
 
+NOISE_SWEEP = np.linspace(22e9, 26e9, 17)
+
+
+@pytest.mark.parametrize("mode", model.MODES)
+def test_noise_fit_follows_a_rising_noise_figure(mode):
+    known = {f"in2_{mode}": 4e-22, f"in2_peak_{mode}": 3e-22, f"fn_{mode}": 21e9, f"qn_{mode}": 5.0}
+    nf = 10 * np.log10(model.noise_factor_of(known, mode, NOISE_SWEEP))
+    assert nf[0] - nf[8] > 0.5          # the shape is there to be fitted
+    fitted = model.fit_noise(NOISE_SWEEP, nf, mode)
+    again = 10 * np.log10(model.noise_factor_of(fitted, mode, NOISE_SWEEP))
+    assert model.band_error(NOISE_SWEEP, nf, again).error_db < 0.02
+
+
+def test_noise_fit_of_a_flat_noise_figure():
+    nf = np.full(NOISE_SWEEP.size, 10 * math.log10(2.0))
+    fitted = model.fit_noise(NOISE_SWEEP, nf, "rx")
+    again = 10 * np.log10(model.noise_factor_of(fitted, "rx", NOISE_SWEEP))
+    assert again == pytest.approx(nf, abs=0.01)
+    assert fitted["in2_rx"] + fitted["in2_peak_rx"] == pytest.approx(4 * Boltzmann * 290 / 50, rel=0.02)
+
+
+def test_noise_fit_fails_on_a_garbled_sweep():
+    with pytest.raises(MeasurementError):
+        model.fit_noise(NOISE_SWEEP, np.full(NOISE_SWEEP.size, np.nan), "tx")
+    with pytest.raises(MeasurementError, match="fewer than 5"):
+        model.fit_noise(NOISE_SWEEP[:2], np.full(2, 3.0), "tx")
+
+
 def test_limit_fit_gives_the_target_p1db():
     params = dict(KNOWN)
     levels = [-40, -20, -15, -10, -5]
-    for target in (2.0, 6.0):
+    for target in (-4.0, 0.0):
         limit = model.fit_limit(params, levels, target)
         output = model.model_output_dbm(params, levels, limit)
         assert compression_point(levels, output).output_dbm == pytest.approx(target, abs=1e-4)
-    assert model.fit_limit(params, levels, 6.0) > model.fit_limit(params, levels, 2.0)
+    assert model.fit_limit(params, levels, 0.0) > model.fit_limit(params, levels, -4.0)
+
+
+def test_receive_limit_fit_gives_the_target_input_p1db():
+    params = dict(KNOWN)
+    levels = [-40, -30, -25, -20, -15]
+    limits = []
+    for target in (-26.0, -19.0):
+        limit = model.fit_limit(params, levels, target, "rx", "input")
+        output = model.model_output_dbm(params, levels, limit, "rx")
+        assert compression_point(levels, output).input_dbm == pytest.approx(target, abs=1e-4)
+        limits.append(limit)
+    assert limits[1] > limits[0]
+
+    # The receive limit is the receive path's own: transmit at the same limit compresses elsewhere
+    transmit = model.model_output_dbm(params, levels, limits[0], "tx")
+    receive = model.model_output_dbm(params, levels, limits[0], "rx")
+    assert abs(transmit[0] - receive[0]) > 1
 
 
 def test_limit_fit_fails_out_of_reach():
@@ -189,6 +317,27 @@ def test_supply_fit_gives_back_its_law(order):
     readings = {code: i0 + k * reference[code] / (1 + a * code) for code in order}
     fitted = model.fit_supply(readings, reference)
     assert fitted == pytest.approx((i0, k, a), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 13, 31), (31, 0, 13)])
+def test_supply_line_gives_back_its_law(order):
+    i0, k, a = 6e-3, 80.0, 0.05
+    reference = {0: 190e-6, 13: 191e-6, 31: 192e-6}
+    readings = {code: i0 + k * reference[code] / (1 + a * code) for code in order}
+    assert model.fit_supply_line(readings, reference, a) == pytest.approx((i0, k), rel=1e-6)
+
+    # A wrong DAC law leaves a misfit at the codes
+    fitted = model.fit_supply_line(readings, reference, 2 * a)
+    worst = max(abs(fitted[0] + fitted[1] * reference[c] / (1 + 2 * a * c) - readings[c]) / readings[c]
+                for c in order)
+    assert worst > 0.01
+
+
+def test_supply_line_fails_on_one_code_or_a_rising_current():
+    with pytest.raises(MeasurementError, match="two codes"):
+        model.fit_supply_line({13: 19e-3}, {13: 190e-6}, 0.05)
+    with pytest.raises(MeasurementError, match="rises"):
+        model.fit_supply_line({0: 10e-3, 31: 14e-3}, {0: 190e-6, 31: 190e-6}, 0.05)
 
 
 def test_supply_fit_fails_when_current_rises_with_code():
@@ -242,7 +391,8 @@ def test_lag_fails_on_a_short_record():
 # READINGS
 
 LINES = ["giadu_op rx 0 1.35e-02 9.3e-01", "some other output", "giadu_op rx 13 1.28e-02 9.31e-01",
-         "giadu_op rx 31 1.2e-02 9.32e-01", "giadu_op tx 13 1.9e-02 9.3e-01"]
+         "giadu_op rx 31 1.2e-02 9.32e-01", "giadu_op tx 0 2.6e-02 9.3e-01", "giadu_op tx 31 1.4e-02 9.3e-01",
+         "giadu_op tx 13 1.9e-02 9.3e-01"]
 
 
 def test_current_readings():
@@ -273,20 +423,59 @@ def test_params_round_trip(tmp_path):
 
 # BENCH
 
+def report_inputs():
+    low = {"rx_gain_db": 20.0, "tx_gain_db": 15.0, "rx_s11_db": -9.0, "rx_s22_db": -10.0, "tx_s11_db": -6.0,
+           "tx_s22_db": -11.0, "nf_db": 3.0, "tx_nf_db": 8.0, "op1db_dbm": 4.0, "rx_ip1db_dbm": -21.0,
+           "rx_current_ma": 12.0, "tx_current_0_ma": 30.0, "tx_current_13_ma": 20.0, "tx_current_31_ma": 14.0,
+           "lag_ns": 3.0}
+    high = {"rx_gain_db": 20.5, "tx_gain_db": 15.2, "rx_s11_db": -8.0, "rx_s22_db": -9.7, "tx_s11_db": -5.0,
+            "tx_s22_db": -10.0, "nf_db": 3.3, "tx_nf_db": 8.6, "op1db_dbm": 4.4, "rx_ip1db_dbm": -20.2,
+            "rx_current_ma": 12.6, "tx_current_0_ma": 30.3, "tx_current_13_ma": 20.0, "tx_current_31_ma": 14.7,
+            "lag_ns": 3.5}
+    return low, high
+
+
 def test_report_errors_are_magnitudes_in_both_orders():
     bench = load_bench()
-    low = {"rx_gain_db": 20.0, "tx_gain_db": 15.0, "rx_s11_db": -9.0, "rx_s22_db": -10.0, "tx_s11_db": -6.0,
-           "tx_s22_db": -11.0, "nf_db": 3.0, "op1db_dbm": 4.0, "rx_current_ma": 12.0, "lag_ns": 3.0}
-    high = {"rx_gain_db": 20.5, "tx_gain_db": 15.2, "rx_s11_db": -8.0, "rx_s22_db": -9.7, "tx_s11_db": -5.0,
-            "tx_s22_db": -10.0, "nf_db": 3.3, "op1db_dbm": 4.4, "rx_current_ma": 12.6, "lag_ns": 3.5}
+    low, high = report_inputs()
+    errors = {stem: model.BandError(0.1 * k, (22 + 0.25 * k) * 1e9) for k, stem in enumerate(bench.BAND_FIGURES)}
     for fitted, transistors in ((low, high), (high, low)):
-        figures = dict(line.split(" = ") for line in bench.report(fitted, transistors).splitlines())
-        assert float(figures["rx_gain_error_db"]) == pytest.approx(0.5)
+        figures = dict(line.split(" = ") for line in bench.report(fitted, transistors, errors).splitlines())
+        assert float(figures["rx_gain_error_db"]) == pytest.approx(0.0)
+        assert float(figures["rx_gain_worst_ghz"]) == pytest.approx(22.0)
+        assert float(figures["tx_s22_error_db"]) == pytest.approx(0.5)
+        assert float(figures["tx_s22_worst_ghz"]) == pytest.approx(23.25)
+        assert float(figures["tx_nf_error_db"]) == pytest.approx(0.7)
+        assert float(figures["rx_gain_error_24ghz_db"]) == pytest.approx(0.5)
         assert float(figures["op1db_error_dbm"]) == pytest.approx(0.4)
-        assert float(figures["rx_s11_error_db"]) == pytest.approx(1.0)
-        assert float(figures["rx_s22_error_db"]) == pytest.approx(0.3)
+        assert float(figures["rx_ip1db_error_dbm"]) == pytest.approx(0.8)
+        assert float(figures["rx_s11_error_24ghz_db"]) == pytest.approx(1.0)
+        assert float(figures["tx_current_31_error_pct"]) == pytest.approx(
+            100 * abs(fitted["tx_current_31_ma"] / transistors["tx_current_31_ma"] - 1))
+        assert float(figures["tx_current_13_error_pct"]) == pytest.approx(0.0)
         assert float(figures["rx_gain_db"]) == fitted["rx_gain_db"]
         assert float(figures["transistor_rx_gain_db"]) == transistors["rx_gain_db"]
+
+
+def test_band_errors_of_the_bench_compare_like_with_like():
+    bench = load_bench()
+    frequency = np.linspace(22e9, 26e9, 17)
+    nf = 3 + 0.1 * np.arange(17)
+    transistors = {"networks": {mode: network(KNOWN, mode) for mode in model.MODES},
+                   "noise": {"rx": (frequency, nf), "tx": (frequency, nf + 5)}}
+    other = dict(KNOWN, gm_rx=KNOWN["gm_rx"] * 10 ** (0.3 / 20))
+    fitted = {"networks": {mode: network(other, mode) for mode in model.MODES},
+              "noise": {"rx": (frequency, nf[::-1]), "tx": (frequency, nf + 5)}}
+    errors = bench.band_errors(transistors, fitted)
+    assert errors["rx_gain"].error_db == pytest.approx(0.3, abs=0.05)   # the loop adds a little
+    assert errors["tx_gain"].error_db == pytest.approx(0.0, abs=1e-9)
+    assert errors["nf"].error_db == pytest.approx(1.6)
+    assert errors["nf"].frequency in (22e9, 26e9)
+    assert errors["tx_nf"].error_db == pytest.approx(0.0)
+
+    fitted["noise"]["tx"] = (frequency[:-1], nf[:-1] + 5)
+    with pytest.raises(MeasurementError, match="different points"):
+        bench.band_errors(transistors, fitted)
 
 
 def test_missing_and_garbled_sweeps_fail(tmp_path):
@@ -317,11 +506,16 @@ def write_sweeps(folder, prefix, params):
             (folder / f"{prefix}_{mode}_sp_{port}.txt").write_text("\n".join([header] + rows) + "\n")
 
 
+def noise_file(path, frequency, density):
+    rows = [f"{f:.10e} {d:.10e} {5 * d:.10e}" for f, d in zip(frequency, density)]
+    path.write_text("\n".join(["frequency inoise_spectrum onoise_spectrum"] + rows) + "\n")
+
+
 def test_bench_reduces_its_sweeps(tmp_path):
     bench = load_bench()
     write_sweeps(tmp_path, "model", KNOWN)
     currents = model.parse_currents(LINES)
-    with pytest.raises(MeasurementError, match="noise.txt: cannot read"):
+    with pytest.raises(MeasurementError, match="rx_noise.txt: cannot read"):
         bench.reduce(tmp_path, "model", currents)
     for mode in model.MODES:
         network = bench.reduce_sweeps([bench.read_sweep(tmp_path / f"model_{mode}_sp_{port}.txt")
@@ -334,13 +528,47 @@ def test_garbled_noise_and_missing_levels_fail(tmp_path):
     bench = load_bench()
     write_sweeps(tmp_path, "model", KNOWN)
     currents = model.parse_currents(LINES)
-    (tmp_path / "model_noise.txt").write_text("frequency inoise_spectrum onoise_spectrum\n2.4e+10 1.0e-09\n")
+    (tmp_path / "model_rx_noise.txt").write_text("frequency inoise_spectrum onoise_spectrum\n2.4e+10 1.0e-09\n")
     with pytest.raises(MeasurementError, match="fields"):
         bench.reduce(tmp_path, "model", currents)
-    (tmp_path / "model_noise.txt").write_text(
-        "frequency inoise_spectrum onoise_spectrum\n2.4000000000e+10 1.0000000000e-09 5.0000000000e-09\n")
+
+    # A noise sweep without 24 GHz fails, and so does a transmit one that is missing
+    noise_file(tmp_path / "model_rx_noise.txt", np.linspace(22.1e9, 26.1e9, 17), np.full(17, 1e-9))
+    with pytest.raises(MeasurementError, match="no single point at 24 GHz"):
+        bench.reduce(tmp_path, "model", currents)
+    noise_file(tmp_path / "model_rx_noise.txt", np.linspace(22e9, 26e9, 17), np.full(17, 1e-9))
+    with pytest.raises(MeasurementError, match="tx_noise.txt: cannot read"):
+        bench.reduce(tmp_path, "model", currents)
+    noise_file(tmp_path / "model_tx_noise.txt", np.linspace(22e9, 26e9, 17), np.full(17, 2e-9))
     with pytest.raises(MeasurementError, match="p1db_1.txt: cannot read"):
         bench.reduce(tmp_path, "model", currents)
+
+
+def receive_record(path, input_dbm, gain_db, columns=("v(srcant)", "v(trx)"), stop=3e-9):
+    time = np.arange(0, stop + 0.1e-12, 0.5e-12)
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (input_dbm / 10))
+    load = math.sqrt(2 * 50 * 1e-3 * 10 ** ((input_dbm + gain_db) / 10))
+    tone = 2 * math.pi * 24e9 * time
+    rows = [f"{t:.10e} {emf * math.sin(x):.10e} {load * math.sin(x - 1.1):.10e}" for t, x in zip(time, tone)]
+    path.write_text("\n".join([" ".join(("time",) + tuple(columns))] + rows) + "\n")
+
+
+def test_receive_level_reads_both_powers(tmp_path):
+    receive_record(tmp_path / "level.txt", -25.0, 21.5)
+    level = model.read_receive_level(tmp_path / "level.txt")
+    assert level["input_dbm"] == pytest.approx(-25.0, abs=1e-3)
+    assert level["output_dbm"] == pytest.approx(-3.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("columns, stop, message", [
+    (("v(src)", "v(ant)"), 3e-9, "expected time v\\(srcant\\) v\\(trx\\)"),
+    (("v(trx)", "v(srcant)"), 3e-9, "expected"),
+    (("v(srcant)", "v(trx)"), 2.5e-9, "not 3 ns"),
+])
+def test_receive_level_fails_on_a_garbled_record(tmp_path, columns, stop, message):
+    receive_record(tmp_path / "level.txt", -25.0, 21.5, columns, stop)
+    with pytest.raises(MeasurementError, match=message):
+        model.read_receive_level(tmp_path / "level.txt")
 
 
 def test_missing_model_fails(tmp_path):
@@ -365,7 +593,8 @@ def osdi(tmp_path_factory):
 
 
 def test_compiled_model_matches_its_equations(osdi, tmp_path):
-    params = dict(KNOWN, in2_rx=3e-23, in2_tx=1e-23, vlim_rx=0.4, vlim_tx=0.3, tau_dir=2e-9,
+    params = dict(KNOWN, **BRANCHES, in2_rx=3e-23, in2_tx=1e-23, vlim_rx=0.4, vlim_tx=0.3, tau_dir=2e-9,
+                  in2_peak_rx=2e-23, fn_rx=22.5e9, qn_rx=3.0, in2_peak_tx=5e-23, fn_tx=21e9, qn_tx=2.0,
                   i0_rx=4e-3, k_rx=45.0, i0_tx=6e-3, k_tx=60.0, a_code=0.04, is_ref=1e-12, vn_ref=0.05)
     model.write_params(tmp_path / "params.inc", params)
     deck = tmp_path / "check.sp"
@@ -389,9 +618,9 @@ def test_compiled_model_matches_its_equations(osdi, tmp_path):
         "let isup = -i(vvdd)",
         "let viref = v(iref)",
         "echo giadu_op rx 13 $&isup $&viref",
-        "ac lin 1 24e9 24e9",
+        "ac lin 3 22e9 26e9",
         "wrdata ac.txt v(ant) v(trx)",
-        "noise v(trx) vpant lin 1 24e9 24e9",
+        "noise v(trx) vpant lin 3 22e9 26e9",
         "setplot noise1",
         "wrdata noise.txt inoise_spectrum onoise_spectrum",
         ".endc",
@@ -403,33 +632,43 @@ def test_compiled_model_matches_its_equations(osdi, tmp_path):
     assert iref == pytest.approx(190e-6, rel=1e-3)
     assert supply == pytest.approx(4e-3 + 45.0 * iref / (1 + 0.04 * 13) + 190e-6, rel=1e-4)
 
+    # Port branches, both band-pass sections and the shaped noise, at the band's edges and centre
     data = np.loadtxt(tmp_path / "ac.txt", skiprows=1)
-    v_ant, v_trx = data[1] + 1j * data[2], data[3] + 1j * data[4]
-    y = model.model_y(params, "rx", 24e9)[0]
-    expected = np.linalg.solve(y + np.eye(2) / 50, [1 / 50, 0])
-    assert v_ant == pytest.approx(expected[0], rel=1e-3)
-    assert v_trx == pytest.approx(expected[1], rel=1e-3)
+    for row in data:
+        v_ant, v_trx = row[1] + 1j * row[2], row[3] + 1j * row[4]
+        y = model.model_y(params, "rx", row[0])[0]
+        expected = np.linalg.solve(y + np.eye(2) / 50, [1 / 50, 0])
+        assert v_ant == pytest.approx(expected[0], rel=1e-3)
+        assert v_trx == pytest.approx(expected[1], rel=1e-3)
 
     noise = np.loadtxt(tmp_path / "noise.txt", skiprows=1)
-    assert noise[1] == pytest.approx(math.sqrt(3e-23) * 50, rel=1e-3)
+    expected = np.sqrt((model.noise_factor_of(params, "rx", noise[:, 0]) - 1) * 4 * Boltzmann * 290 * 50)
+    assert noise[:, 1] == pytest.approx(expected, rel=1e-3)
+    assert noise[0, 1] > 1.05 * noise[2, 1]
 
 
 def test_compiled_model_compresses_and_lags_as_fitted(osdi, tmp_path):
     bench = load_bench()
-    params = dict(KNOWN, in2_rx=3e-23, in2_tx=1e-23, vlim_rx=0.4, tau_dir=4e-9,
+    params = dict(KNOWN, **BRANCHES, in2_rx=3e-23, in2_tx=1e-23, tau_dir=4e-9,
                   i0_rx=4e-3, k_rx=45.0, i0_tx=6e-3, k_tx=60.0, a_code=0.04, is_ref=1e-12, vn_ref=0.05)
     levels = list(bench.LEVELS_DBM)
-    params["vlim_tx"] = model.fit_limit(params, levels, 5.0)
+    params["vlim_tx"] = model.fit_limit(params, levels, -4.0)
+    params["vlim_rx"] = model.fit_limit(params, list(bench.RX_LEVELS_DBM), -22.0, "rx", "input")
     model.write_params(tmp_path / bench.PARAMS_FILE, params, bench.MODEL_NAME)
     deck = bench.model_deck(tmp_path, 1.2, osdi)
     with bench.Ngspice(deck) as spice:
         spice.run("save v(ant) v(trx) v(src) v(dir) v(iref) i(vpant) i(vptrx) i(vvdd)")
         bench.simulate_compression(spice, "model", 1.2)
+        bench.simulate_receive_compression(spice, "model")
         bench.simulate_step(spice, "model", 1.2)
 
     readings = [bench.read_level(tmp_path / f"model_p1db_{k}.txt") for k in range(1, len(levels) + 1)]
     point = compression_point([r["input_dbm"] for r in readings], [r["output_dbm"] for r in readings])
-    assert point.output_dbm == pytest.approx(5.0, abs=0.05)
+    assert point.output_dbm == pytest.approx(-4.0, abs=0.05)
+    readings = [model.read_receive_level(tmp_path / f"model_rx_p1db_{k}.txt")
+                for k in range(1, len(bench.RX_LEVELS_DBM) + 1)]
+    point = compression_point([r["input_dbm"] for r in readings], [r["output_dbm"] for r in readings])
+    assert point.input_dbm == pytest.approx(-22.0, abs=0.25)     # the 2 ps step reads it high
 
     lag = model.lag_time(*model.read_step(tmp_path / "model_step.txt"), bench.EDGE_AT_S)
     assert lag == pytest.approx(params["tau_dir"] + bench.EDGE_S / 2, rel=0.03)
