@@ -27,6 +27,11 @@ NOISE = {"rx": "noise v(trx) vpant lin 17 22e9 26e9",    # the sp sweep's points
          "tx": "noise v(ant) vptrx lin 17 22e9 26e9"}
 LEVELS_DBM = (-40, -20, -15, -10, -5)
 RX_LEVELS_DBM = (-40, -30, -25, -20, -15)
+# A circuit that has not compressed by 1 dB at the top level, such as one with
+# a slipped emitter coil, gets up to RX_EXTRA_LEVELS more, RX_EXTRA_STEP_DB apart,
+# so that the bench still gives its figures and the rows judge them.
+RX_EXTRA_LEVELS = 3
+RX_EXTRA_STEP_DB = 5.0
 TONE_HZ = 24e9
 # The transients cost about 50 CPU seconds a level on the extracted core at a
 # 0.5 ps step. Transmit runs at 1 ps, which moves its output P1dB by 0.05 dB at
@@ -138,15 +143,18 @@ def set_code(code):
     return [f"alterparam b{bit}={code >> bit & 1}" for bit in range(BITS)]
 
 
-def simulate(spice, prefix, vdd, points=model.CURRENT_POINTS):
-    """Every run of the bench on one circuit; files are named prefix_*."""
+def simulate(spice, folder, prefix, vdd, points=model.CURRENT_POINTS, rx_levels=None):
+    """Every run of the bench on one circuit; files are named prefix_*.
+
+    Returns the current readings and the receive levels, which are the
+    transistors' own unless rx_levels gives them."""
     spice.run("save v(ant) v(trx) v(src) v(srcant) v(dir) v(iref) i(vpant) i(vptrx) i(vvdd)")
     simulate_sweeps(spice, prefix, vdd)
     currents = simulate_currents(spice, prefix, vdd, points)
     simulate_compression(spice, prefix, vdd)
-    simulate_receive_compression(spice, prefix)
+    rx_levels = simulate_receive_compression(spice, folder, prefix, rx_levels)
     simulate_step(spice, prefix, vdd)
-    return currents
+    return currents, rx_levels
 
 
 def run(spice, *commands):
@@ -192,28 +200,40 @@ def simulate_compression(spice, prefix, vdd):
             f"wrdata {prefix}_p1db_{k}.txt v(src) v(ant)")
 
 
-def simulate_receive_compression(spice, prefix):
-    for k, level in enumerate(RX_LEVELS_DBM, start=1):
-        run(spice, *setting(0.0, tone_ant=1), f"alterparam pin_dbm={level}", "reset", RX_COMPRESSION,
-            f"wrdata {prefix}_rx_p1db_{k}.txt v(srcant) v(trx)")
+def simulate_receive_compression(spice, folder, prefix, levels=None):
+    """Receive levels in dBm, written to prefix_rx_p1db_K.txt; more are added while the top one is short of 1 dB."""
+    fixed = levels is not None
+    levels = list(RX_LEVELS_DBM if levels is None else levels)
+    k = 0
+    while k < len(levels):
+        run(spice, *setting(0.0, tone_ant=1), f"alterparam pin_dbm={levels[k]:g}", "reset", RX_COMPRESSION,
+            f"wrdata {prefix}_rx_p1db_{k + 1}.txt v(srcant) v(trx)")
+        k += 1
+        if fixed or k < len(levels) or k >= len(RX_LEVELS_DBM) + RX_EXTRA_LEVELS:
+            continue
+        readings = [model.read_receive_level(folder / f"{prefix}_rx_p1db_{n}.txt") for n in (1, k)]
+        gain = [reading["output_dbm"] - reading["input_dbm"] for reading in readings]
+        if gain[0] - gain[1] < 1.0:
+            levels.append(levels[-1] + RX_EXTRA_STEP_DB)
+    return levels
 
 
 def simulate_step(spice, prefix, vdd):
     run(spice, *setting(0.0, vdd), "reset", STEP, f"wrdata {prefix}_step.txt i(vvdd) v(ant) v(trx) v(dir)")
 
 
-def session(deck, prefix, vdd):
+def session(deck, prefix, vdd, rx_levels=None):
     """All runs on one deck in one ngspice process, whose output is kept beside the deck."""
     spice = None
     try:
         with Ngspice(deck) as spice:
-            return simulate(spice, prefix, vdd)
+            return simulate(spice, deck.parent, prefix, vdd, rx_levels=rx_levels)
     finally:
         if spice is not None:
             (deck.parent / f"{prefix}.log").write_text("\n".join(spice.log) + "\n")
 
 
-def reduce(folder, prefix, currents):
+def reduce(folder, prefix, currents, rx_count=len(RX_LEVELS_DBM)):
     """Figures at 24 GHz, and the sweeps, noise figures and records that the fit and the band errors need."""
     networks = {}
     result = {}
@@ -240,7 +260,7 @@ def reduce(folder, prefix, currents):
 
     levels = {"tx": [read_level(folder / f"{prefix}_p1db_{k}.txt") for k in range(1, len(LEVELS_DBM) + 1)],
               "rx": [model.read_receive_level(folder / f"{prefix}_rx_p1db_{k}.txt")
-                     for k in range(1, len(RX_LEVELS_DBM) + 1)]}
+                     for k in range(1, rx_count + 1)]}
     result["op1db_dbm"] = level_figures(levels["tx"])[1]["op1db_dbm"]
     result["rx_ip1db_dbm"] = compression_point([level["input_dbm"] for level in levels["rx"]],
                                                [level["output_dbm"] for level in levels["rx"]]).input_dbm
@@ -264,16 +284,16 @@ def run_bench(folder, header, netlist, vdd, osdi=OSDI):
     folder.mkdir(parents=True, exist_ok=True)
 
     deck = transistor_deck(folder, header, netlist, vdd)
-    currents = session(deck, "transistors", vdd)
-    transistors, measured = reduce(folder, "transistors", currents)
+    currents, rx_levels = session(deck, "transistors", vdd)
+    transistors, measured = reduce(folder, "transistors", currents, len(rx_levels))
 
     params, _ = model.fit_parameters(measured["networks"], measured["noise"], currents, measured["levels"],
                                      measured["step"], vdd, reference_current(), IREF_OHMS, EDGE_AT_S, EDGE_S)
     model.write_params(folder / PARAMS_FILE, params, MODEL_NAME)
 
     deck = model_deck(folder, vdd, osdi)
-    currents = session(deck, "model", vdd)
-    fitted, simulated = reduce(folder, "model", currents)
+    currents, _ = session(deck, "model", vdd, rx_levels)
+    fitted, simulated = reduce(folder, "model", currents, len(rx_levels))
     return fitted, transistors, band_errors(measured, simulated)
 
 

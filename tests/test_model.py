@@ -659,7 +659,7 @@ def test_compiled_model_compresses_and_lags_as_fitted(osdi, tmp_path):
     with bench.Ngspice(deck) as spice:
         spice.run("save v(ant) v(trx) v(src) v(dir) v(iref) i(vpant) i(vptrx) i(vvdd)")
         bench.simulate_compression(spice, "model", 1.2)
-        bench.simulate_receive_compression(spice, "model")
+        assert bench.simulate_receive_compression(spice, tmp_path, "model") == list(bench.RX_LEVELS_DBM)
         bench.simulate_step(spice, "model", 1.2)
 
     readings = [bench.read_level(tmp_path / f"model_p1db_{k}.txt") for k in range(1, len(levels) + 1)]
@@ -672,3 +672,27 @@ def test_compiled_model_compresses_and_lags_as_fitted(osdi, tmp_path):
 
     lag = model.lag_time(*model.read_step(tmp_path / "model_step.txt"), bench.EDGE_AT_S)
     assert lag == pytest.approx(params["tau_dir"] + bench.EDGE_S / 2, rel=0.03)
+
+
+def test_receive_levels_extend_until_the_gain_drops_1_db(osdi, tmp_path):
+    bench = load_bench()
+    params = dict(KNOWN, in2_rx=3e-23, in2_tx=1e-23, tau_dir=4e-9, vlim_tx=1.0,
+                  i0_rx=4e-3, k_rx=45.0, i0_tx=6e-3, k_tx=60.0, a_code=0.04, is_ref=1e-12, vn_ref=0.05)
+    extended = list(bench.RX_LEVELS_DBM) + [-10.0]
+    params["vlim_rx"] = model.fit_limit(params, extended, -12.0, "rx", "input")
+    model.write_params(tmp_path / bench.PARAMS_FILE, params, bench.MODEL_NAME)
+    deck = bench.model_deck(tmp_path, 1.2, osdi)
+    with bench.Ngspice(deck) as spice:
+        spice.run("save v(srcant) v(trx)")
+        assert bench.simulate_receive_compression(spice, tmp_path, "model") == extended
+
+        # A circuit that never compresses stops after the extra levels, and its reading fails
+        params["vlim_rx"] = 100.0
+        model.write_params(tmp_path / bench.PARAMS_FILE, params, bench.MODEL_NAME)
+        spice.run("source model.sp")
+        levels = bench.simulate_receive_compression(spice, tmp_path, "model")
+    assert len(levels) == len(bench.RX_LEVELS_DBM) + bench.RX_EXTRA_LEVELS
+    assert levels[-1] == pytest.approx(bench.RX_LEVELS_DBM[-1] + bench.RX_EXTRA_LEVELS * bench.RX_EXTRA_STEP_DB)
+    readings = [model.read_receive_level(tmp_path / f"model_rx_p1db_{k}.txt") for k in range(1, len(levels) + 1)]
+    with pytest.raises(MeasurementError, match="dropped by only"):
+        compression_point([r["input_dbm"] for r in readings], [r["output_dbm"] for r in readings])
