@@ -331,26 +331,45 @@ PORT_UNKNOWNS = (("g", True), ("c", True), ("gamma", True), ("rs", True), ("ls",
 PATH_UNKNOWNS = (("gm", True), ("f1", True), ("q1", True), ("f2", True), ("q2", True), ("phi", False),
                  ("gr", False), ("cr", False))
 GAMMA_FLOOR = 1e6                 # 1/H, an inductance of 1 uH, negligible at 24 GHz
+LOG_BOUNDS = {"g": (1e-6, 1.0), "c": (PORT_C_MIN, 10e-12), "gamma": (GAMMA_FLOOR, 1e14),
+              "rs": (1.0, 1e6), "ls": (1e-13, 1e-7), "cs": (1e-16, 1e-11), "gm": (1e-4, 1e2),
+              "f1": (SHAPE_BAND_HZ[0] / 2, SHAPE_BAND_HZ[1] * 2), "f2": (SHAPE_BAND_HZ[0] / 2, SHAPE_BAND_HZ[1] * 2),
+              "q1": Q_RANGE, "q2": Q_RANGE}
 # Weights of the dB errors in the joint fit, against 1 for S11 and S22: the
 # forward S carries the model's gain row and the reverse S matters only in the loop
 FORWARD_WEIGHT = 3.0
 REVERSE_WEIGHT = 0.3
+# Left free outside the fit band, the sections and port branches put a 27 dB
+# receive peak near 18 GHz at ss_hot, so points every GHz out to the guard band
+# hold the model near the transistors there at a lower weight.
+GUARD_BAND_HZ = (15e9, 35e9)
+GUARD_WEIGHT = 0.3
 FIT_EVALUATIONS = 1000            # steps of each start, enough to settle at every corner
 
 
+def guard_mask(frequency):
+    """Sweep points on whole GHz outside the fit band and inside GUARD_BAND_HZ."""
+    frequency = np.asarray(frequency, float)
+    whole = np.isclose(frequency / 1e9, np.round(frequency / 1e9), rtol=0, atol=1e-6)
+    inside = (frequency >= GUARD_BAND_HZ[0]) & (frequency <= GUARD_BAND_HZ[1])
+    return whole & inside & ~band_mask(frequency, SHAPE_BAND_HZ)
+
+
 def refine_mode(network, mode, start):
-    """Every small-signal parameter of one mode refitted together to the dB levels of all four S over 21 to 27 GHz.
+    """Every small-signal parameter of one mode refitted together to the dB levels of all four S over 21 to 27 GHz,
+    with the guard points beside.
 
     The port admittances fitted alone are exact only at 24 GHz, and the
     transistors' port conductance changes by up to a factor of 5 across the band,
     so each port also gets a series R, L and C to ground, started from two
     resonances at the band's edges."""
     f = network.f
-    shape = band_mask(f, SHAPE_BAND_HZ)
+    shape = band_mask(f, SHAPE_BAND_HZ) | guard_mask(f)
     target = level_db(network.s[shape].reshape(-1, 4)).reshape(-1, 2, 2)
     weight = np.ones((2, 2))
     weight[REVERSE[mode]] = REVERSE_WEIGHT
     weight[FORWARD[mode]] = FORWARD_WEIGHT
+    weight = weight * np.where(band_mask(f, SHAPE_BAND_HZ)[shape], 1.0, GUARD_WEIGHT)[:, None, None]
     names = [(f"{stem}_{port}_{mode}", log) for port in PORT_NAMES for stem, log in PORT_UNKNOWNS]
     names += [(f"{stem}_{mode}", log) for stem, log in PATH_UNKNOWNS]
     scale = {f"gr_{mode}": 1e-3, f"cr_{mode}": 1e-15, f"phi_{mode}": 1.0}
@@ -379,14 +398,8 @@ def refine_mode(network, mode, start):
             seed[f"g_{key}"] = max(seed[f"g_{key}"], 1e-5)
             seed.update({f"rs_{key}": 200.0, f"ls_{key}": 3 * 200.0 / w, f"cs_{key}": 1 / (3 * 200.0 * w)})
         x0 = np.array([math.log(seed[name]) if log else seed[name] / scale[name] for name, log in names])
-        lower = np.array([math.log(PORT_C_MIN) if name.startswith("c_") else
-                          math.log(GAMMA_FLOOR) if name.startswith("gamma_") else
-                          math.log(Q_RANGE[0]) if name.startswith(("q1_", "q2_")) else
-                          math.log(SHAPE_BAND_HZ[0] / 2) if name.startswith(("f1_", "f2_")) else -np.inf
-                          for name, log in names])
-        upper = np.array([math.log(Q_RANGE[1]) if name.startswith(("q1_", "q2_")) else
-                          math.log(SHAPE_BAND_HZ[1] * 2) if name.startswith(("f1_", "f2_")) else np.inf
-                          for name, log in names])
+        lower = np.array([math.log(LOG_BOUNDS[name.split("_")[0]][0]) if log else -np.inf for name, log in names])
+        upper = np.array([math.log(LOG_BOUNDS[name.split("_")[0]][1]) if log else np.inf for name, log in names])
         x0 = np.clip(x0, lower + 1e-9, upper - 1e-9)
         result = least_squares(misfit, x0, bounds=(lower, upper), x_scale="jac", ftol=1e-6, xtol=1e-6,
                                max_nfev=FIT_EVALUATIONS)
