@@ -120,6 +120,70 @@ With the exact port fit, three of the four port admittances came out as a conduc
 
 Fitting the forward band-pass to the gain from 18 to 30 GHz put the model's receive peak at 24.7 GHz against the transistors' 23.0 GHz, and its S21 was up to 3.9 dB off between 21 and 27 GHz. Fitted from 21 to 27 GHz, the error there is 0.8 dB in receive and 1.1 dB in transmit (the fit code applied to the transistor sweeps of the model bench at tt in the CI run of 3114759, without a simulation of the model). The model is a description of the band around 24 GHz, and the datasheet says so.
 
+## Model agreement over the band
+
+With the model bench printing the largest difference over 22 to 26 GHz, the single band-pass with ports exact at 24 GHz missed model_rx_gain at ff_cold, 1.044 dB at 22.75 GHz (`signoff sim signoff/giadu.toml model --corner ff_cold` on the tree before commit 32878fb). At ss_hot and ff_cold the port matches were off by far more: receive S22 by 9.7 and 16.6 dB, transmit S11 by 9.6 and 5.7 dB, transmit S22 by 7.3 and 5.0 dB. The NF, white in the model, missed by 1.04 dB in receive and 2.66 dB in transmit at 22 GHz at ff_cold.
+
+The forward path is a cascade of two tuned networks, and the transistors' port conductance changes by up to a factor of 5 across the band (receive ANT 25 mS at 22 GHz, 8 mS at 26 GHz, at tt), which a parallel G, C and 1/L can't follow. The model now has:
+
+- two band-pass sections in cascade on each forward path, with the quadrature tap on the second,
+- a series R, L and C to VSS at each port in each mode, beside the parallel G, C and 1/L,
+- a shunt input noise current of a white part and a band-pass part, fitted to the NF at the 17 points of the 22 to 26 GHz noise sweep.
+
+Every small-signal parameter of a mode is refitted together to the dB levels of all four S-parameters from 21 to 27 GHz (the forward one weighted 3, the reverse one 0.3), and the forward gain is then scaled to the transistors' S21 at 24 GHz. The other figures are no longer exact at 24 GHz. Each section's Q is held to 10 at most, since a free fit put one receive section at 17.5 GHz with Q 50 at tt.
+
+Fitted on 21 to 27 GHz alone, the model met every band figure within 0.43 dB at the four corners (commit be86886), but its receive S21 peaked at 25.2 dB near 19 GHz at tt and 27.0 dB near 18 GHz at ss_hot, against the transistors' 10.1 and 4.9 dB, and its records at tt showed the peak (`python3 -m giadu.records --run` on that tt run). The sections and the port branches had placed resonances outside the band that cancel inside it. The fit now also weighs the sweep points on whole GHz from 15 to 35 GHz at 0.3, and every fitted element has bounds. The model's S21 then stays within 3.2 dB of the transistors' from 15 to 35 GHz at every corner, the most at 15 GHz in receive at ss_hot (the model bench's sweeps at commit a742d43), and the fit takes 1 to 6 CPU seconds a corner.
+
+Largest difference from 22 to 26 GHz in dB, model against transistors, with its frequency in GHz (model bench, `signoff sim signoff/giadu.toml model --corner C` at commit a742d43):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Receive S21 | 0.12 (23) | 0.30 (22.5) | 0.11 (22) | 0.13 (22.25) |
+| Transmit S21 | 0.13 (23) | 0.33 (22.5) | 0.09 (22) | 0.18 (22.25) |
+| Receive S11 (ANT) | 0.56 (22.75) | 0.78 (23.5) | 0.53 (22) | 0.70 (23.25) |
+| Receive S22 (TRX) | 0.26 (23) | 0.39 (22) | 0.24 (25) | 0.22 (23.25) |
+| Transmit S11 (ANT) | 0.54 (24) | 0.54 (25) | 0.43 (25.25) | 0.21 (22.5) |
+| Transmit S22 (TRX) | 0.28 (23.5) | 0.52 (24.5) | 0.36 (23.5) | 0.33 (23.75) |
+| Receive NF | 0.03 (26) | 0.07 (26) | 0.05 (26) | 0.01 (26) |
+| Transmit NF | 0.16 (26) | 0.33 (26) | 0.33 (26) | 0.09 (26) |
+
+## Receive compression, transmit noise and transmit current in the model
+
+The model's receive tanh limit was scaled from the transmit one, its transmit noise was the receive noise current, and its transmit current followed the receive law. The bench now runs each on the transistors:
+
+- receive compression, five 3 ns transients at -40, -30, -25, -20 and -15 dBm from a 50 ohm source at ANT into 50 ohm at TRX, to which the receive limit is fitted at the input P1dB,
+- a transmit .noise run from TRX to ANT over 22 to 26 GHz,
+- operating points with DIR high at codes 0, 13 and 31. The transmit current takes the DAC law fitted to the receive codes, so its i0 and k are a least-squares line through three codes and its error at the codes is a real check.
+
+The 1 dB point falls between -25 and -20 dBm at tt and ff_cold and between -20 and -15 dBm at the slow corners. Transistors' figures and the model's error (same runs):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Receive input P1dB, dBm | -20.19 (0.45 dB) | -18.71 (0.42 dB) | -19.15 (0.69 dB) | -22.66 (0.42 dB) |
+| Transmit output P1dB, dBm | 4.07 (0.03 dB) | 2.04 (0.07 dB) | 3.70 (0.08 dB) | 5.36 (0.09 dB) |
+| Transmit NF at 24 GHz, dB | 7.88 (0.05 dB) | 9.92 (0.14 dB) | 8.26 (0.14 dB) | 6.38 (0.01 dB) |
+| Receive NF at 24 GHz, dB | 3.389 (0.00 dB) | 4.390 (0.02 dB) | 3.341 (0.02 dB) | 2.705 (0.00 dB) |
+| Transmit current, code 0, mA | 27.83 (0.03%) | 21.42 (0.15%) | 23.12 (0.02%) | 31.63 (0.03%) |
+| Transmit current, code 13, mA | 18.84 (0.10%) | 16.83 (0.37%) | 16.78 (0.06%) | 20.68 (0.12%) |
+| Transmit current, code 31, mA | 13.11 (0.09%) | 12.18 (0.25%) | 11.94 (0.05%) | 14.12 (0.11%) |
+
+The fit gives the model the transistors' P1dB exactly through the tanh's describing function. The errors above are the model's own transients against that, at the same time step as the transistors', and the 2 ps receive step accounts for most of the receive error. With the slipped emitter coil of the planted fault the receive path had not compressed by 1 dB at -15 dBm (0.27 dB at ss_hot), and the bench stopped without figures, so the fault was not caught. The bench now adds levels 5 dB apart, three at most, while the top one is short of 1 dB. The fault run then added -10 and -5 dBm, read an input P1dB of -9.69 dBm on the transistors, and failed model_gain at 9.06 dB and model_nf at 8.83 dB at ss_hot (le_decade.patch applied to a copy of commit a742d43, `signoff sim signoff/giadu.toml model --corner ss_hot`, 192 CPU seconds).
+
+## Model bench CPU time
+
+Each transient level costs about 50 CPU seconds on the extracted core at a 0.5 ps step (receive at tt, -40 to -15 dBm, 42 to 57 s a level). Five receive levels at that step would have doubled the bench's transients, so the receive levels run at a 2 ps step (14 to 29 s a level at tt), which reads the input P1dB 0.44 dB high at tt (-20.19 against -20.63 dBm at 0.5 ps, -20.47 at 1 ps). The transmit levels went from 0.5 to 1 ps, which moves the transistors' output P1dB by +0.046 dB at tt (4.027 to 4.073 dBm). The step limit is the bench's own, and the compression reading's check of at least 16 samples a period still holds.
+
+CPU time of the model bench, user and system, from /usr/bin/time around `signoff sim signoff/giadu.toml model --corner C`, two runs sharing the machine with other work:
+
+| Corner | Before (commit c5b5cbd) | After (commit a742d43) |
+|---|---|---|
+| tt | 219 s alone, 197 s | 196 s |
+| ss_hot | 206 s | 179 s |
+| ss_cold | 235 s | 189 s |
+| ff_cold | 266 s | 279 s |
+
+The readings move by 10 to 20% with the machine's load, so the bench's cost is unchanged within that, about 3.5 CPU minutes a corner on this machine. The receive transients add what the coarser transmit step saves, and the fit, the two noise sweeps and the transmit operating points add a few seconds.
+
 ## Layout
 
 Each of these failed in a trial run of signoff's drc or lvs on the script's output, or in the extracted capacitance, and was mended in layout/giadu_core.py.
