@@ -238,7 +238,8 @@ def series_branch(params, port, mode, frequency):
 def resonator_response(params, mode, frequency):
     """Drive of one mode's tanh per volt at its input port: two band-passes in cascade and the quadrature tap."""
     f2 = params[f"f2_{mode}"]
-    return (band_pass(frequency, params[f"f1_{mode}"], params[f"q1_{mode}"]) * band_pass(frequency, f2, params[f"q2_{mode}"])
+    return (band_pass(frequency, params[f"f1_{mode}"], params[f"q1_{mode}"])
+            * band_pass(frequency, f2, params[f"q2_{mode}"])
             * rotation(frequency, f2, params[f"phi_{mode}"]))
 
 

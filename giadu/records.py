@@ -83,7 +83,8 @@ def frequency_record(bench, spice, folder, vdd):
                       f"wrdata record_{mode}_sp_{port}.txt v(ant) i(vpant) v(trx) i(vptrx)")
         networks[mode] = reduce_sweeps([read_sweep(folder / f"record_{mode}_sp_{port}.txt")
                                         for port in model.PORT_NAMES])
-    bench.run(spice, *bench.setting(0.0, e1=1), "reset", NOISE_SWEEP, "setplot noise1", "wrdata record_noise.txt inoise_spectrum onoise_spectrum")
+    bench.run(spice, *bench.setting(0.0, e1=1), "reset", NOISE_SWEEP, "setplot noise1",
+              "wrdata record_noise.txt inoise_spectrum onoise_spectrum")
 
     names, data = read_wrdata(folder / "record_noise.txt")
     frequency = networks["rx"].f
