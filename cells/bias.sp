@@ -12,13 +12,22 @@
 
 * INPUT MIRROR
 * The pin sits at an NMOS VGS, so a plain PMOS source can drive it from the
-* lowest supply. XRLEV drops the input PMOS to about the VDS that XMPOUT sees
-* at VREF, so the 8.33:1 copy holds over code and corner.
+* lowest supply. XMPK holds XMPIN's drain at VREF, one XMPF VSG above its gate,
+* so XMPIN and XMPOUT see the same VSD and the copy holds down to the 0.05 V
+* that XMPOUT is left with at ss_hot and code 0. XMNK holds XMNOUT's drain a
+* replica VGS under the pin, since the PMOS gate node moves with VDD.
 XMNIN IREF IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; pin at about 0.6 V
-XMNOUT mirror IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XRLEV mirror_top mirror VSS rppd w=0.5u l=2u b=0        ; 1.2 kohm, 0.23 V level shift
+XMNOUT nout IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMNF vcas IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; XMPF current, XMPK density
+XMNK mirror kgate nout VSS sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; low VGS, VDS under 0.1 V at ss_cold
+XMNKD kgate kgate nrep VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; XMNK density
+XMNR nrep nrep VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; a third of pin density
+XMPS kgate mirror VDD VDD sg13_lv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u  ; 65 uA
+XRKS VDD kgate VSS rppd w=0.5u l=40u b=0        ; 20 kohm, start-up
 XMPIN mirror_top mirror VDD VDD sg13_lv_pmos w=120u l=0.4u ng=6 as=28.8p ad=22.8p ps=162.88u pd=122.28u
-XMPOUT vref mirror VDD VDD sg13_lv_pmos w=1000u l=0.4u ng=50 as=196p ad=190p ps=1059.6u pd=1019u  ; low overdrive at 1.65 mA
+XMPK mirror vcas mirror_top VDD sg13_lv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u  ; saturated at VSD 0.15 V
+XMPF vcas vcas vref VDD sg13_lv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u  ; matches XMPK
+XMPOUT vref mirror VDD VDD sg13_lv_pmos w=1160u l=0.4u ng=58 as=226.4p ad=220.4p ps=1222.64u pd=1182.04u  ; 9.67:1, XMPF's share included
 
 * REFERENCE
 * vref is the reference node that the lines copy.

@@ -17,7 +17,7 @@ SIZES = {
     "rx2": {"n": 4, "cc": 10.56, "rs": 9.0, "ct": 6.11, "ct_on": "base", "rb": 15.48},
     "tx1": {"n": 4, "cc": 6.9, "rs": 8.0, "ct": 7.0, "ct_on": "base", "rb": 15.48},
     "tx2": {"n": 12, "cc": 10.87, "rs": 16.5, "ct": 19.34, "ct_on": "feed", "rb": 4.98},
-    "bias": {"rref": 31.23, "rfilt": 0.51, "rdly": 13.51, "cdly": 9.3},
+    "bias": {"rref": 31.23, "rfilt": 0.51, "rdly": 13.51, "cdly": 9.3, "rks": 40.0},
 }
 RB_W = 0.5       # bias resistor width
 RS_L = 0.5       # series resistor length
@@ -520,14 +520,26 @@ class BiasDrawing:
     RFILT_AT = (56.0, 5.0)
     RFILT_L = SIZES["bias"]["rfilt"]
 
-    # Input mirror, fingers in pairs: i is XMPIN or XMNIN, o is XMPOUT or XMNOUT
+    # Input mirror, fingers in pairs: i is XMPIN or XMNIN, o is XMPOUT or XMNOUT,
+    # s is XMPS and f is XMNF
     INPUT_N_AT = (62.0, 4.0)
     INPUT_N_FINGER_W = 5.0
+    INPUT_N_PAIRS = "iof"
     INPUT_P_AT = (75.0, 14.0)
     INPUT_P_FINGER_W = 20.0
-    INPUT_P_PAIRS = "oooo" "i" "ooooooooo" "i" "oooooooo" "i" "oooo"
-    RLEV_AT = (72.0, 14.5)
-    RLEV_L = 2.0
+    INPUT_P_PAIRS = "s" "ooooo" "i" "oooooooooo" "i" "ooooooooo" "i" "ooooo"
+    CASCODE_P_X = (130.0, 140.5)    # XMPK, then XMPF
+    CASCODE_N_X = (75.5, 84.5, 90.0)  # XMNK, XMNKD, XMNR
+    RKS_AT = (137.6, 6.0)           # rotated rppd, east head at this x
+    RKS_L = SIZES["bias"]["rks"]
+    NOUT_Y = 5.5                    # Metal2 rows under the NMOS gate bars
+    NMIRROR_Y = 7.5
+    KGATE_Y = 8.0
+    VCAS_Y = 10.6                   # Metal3 from XMNF to the cascode gates
+    MIRROR_TOP_Y = 16.8             # Metal2 rows across the PMOS row
+    PMIRROR_Y = 15.9
+    KGATE_P_Y = 15.0
+    MIRROR_RISER_X = 73.5           # Metal2 riser of the mirror net
     INPUT_VDD_X = 86.0              # Metal3 strap from the north rail
     IREF_DROP_X = 55.1              # Metal5 from the pin to XMNIN
 
@@ -871,6 +883,12 @@ class BiasDrawing:
             rect(self.cell, "M1", strip(j) - 0.08, tie_y - 0.18, strip(j + 1) + 0.08, tie_y + 0.18)
         return strip, bar_y, fingers
 
+    def tie_ends(self, strip, fingers, edge, side):
+        """Join the end strips to their dummy ties where no source strap crosses them."""
+        tie_y = edge + 0.45 * side
+        for i in (0, 1, fingers - 1, fingers):
+            rect(self.cell, "M1", strip(i) - 0.08, min(edge, tie_y), strip(i) + 0.08, max(edge, tie_y))
+
     def sources(self, strip, fingers, y0, y1):
         for i in range(fingers + 1):
             if i % 2 == 1 or i in (0, fingers):
@@ -878,63 +896,123 @@ class BiasDrawing:
 
     # INPUT MIRROR
     def draw_input_mirror(self):
-        # NMOS pair on the pin, sources to the south rail
+        # NMOS row on the pin, sources to the south rail
         x0, y0 = self.INPUT_N_AT
         top = y0 + self.INPUT_N_FINGER_W
-        strip, _, fingers = self.finger_row("nmos", x0, y0, self.INPUT_N_FINGER_W, 1.0, "io", False)
+        strip, _, fingers = self.finger_row("nmos", x0, y0, self.INPUT_N_FINGER_W, 1.0, self.INPUT_N_PAIRS, False)
         self.sources(strip, fingers, self.VSS_RAIL[1] - 0.1, y0)
         pin_x = strip(2)
         rect(self.cell, "M1", pin_x - 0.08, top, pin_x + 0.08, top + 1.75)
         stack(self.cell, pin_x - 0.4, top + 0.95, pin_x + 0.4, top + 1.75, "M1", "M5")
         self.iref_pin(pin_x, top + 1.35)
+        nout = [strip(4)]
+        vcas_x = strip(6)
+        self.tower(vcas_x, 7.0, 1, 3)
+        self.wire("M3", vcas_x, 7.0, vcas_x, self.VCAS_Y)
 
-        # XMNOUT drain to the PMOS gates and XRLEV
-        x, y = self.RLEV_AT
-        place(self.cell, self.kit.pcell("rppd", w="0.5u", l="%gu" % self.RLEV_L, b=0), x, y)
-        head_x = x + 0.25
-        mirror_y = top + 2.5
-        self.via(1, strip(4), y0 + self.INPUT_N_FINGER_W / 2)
-        self.wire("M2", strip(4), y0 + self.INPUT_N_FINGER_W / 2, strip(4), mirror_y)
-        self.wire("M2", strip(4), mirror_y, head_x, mirror_y)
-        self.via(1, head_x, mirror_y)
-        self.wire("M1", head_x, mirror_y, head_x, y - 0.28)
+        # NMOS cascode rows: XMNK, then the XMNKD and XMNR diodes
+        k_x, kd_x, r_x = self.CASCODE_N_X
+        strip, k_bar_y, fingers = self.finger_row("nmos", k_x, y0, self.INPUT_N_FINGER_W, 0.5, "kkk", False)
+        self.tie_ends(strip, fingers, y0, -1)
+        nout += [strip(i) for i in (1, 3, 5, 7)]
+        n_mirror = [strip(i) for i in (2, 4, 6)]
+        kgate_x = strip(2) + 0.1
+        k_bar_end = k_x + 0.34 + 0.88 * (fingers - 2) + 0.5
+        strip, _, fingers = self.finger_row("nmos", kd_x, y0, self.INPUT_N_FINGER_W, 0.5, "d", False)
+        self.tie_ends(strip, fingers, y0, -1)
+        rect(self.cell, "M1", strip(2) - 0.08, top, strip(2) + 0.08, k_bar_y)
+        rect(self.cell, "M1", k_bar_end, k_bar_y - 0.18, kd_x + 1.22, k_bar_y + 0.18)
+        nrep = [strip(1), strip(3)]
+        kgate = [strip(2)]
+        strip, r_bar_y, fingers = self.finger_row("nmos", r_x, y0, self.INPUT_N_FINGER_W, 1.0, "r", False)
+        self.sources(strip, fingers, self.VSS_RAIL[1] - 0.1, y0)
+        rect(self.cell, "M1", strip(2) - 0.08, top, strip(2) + 0.08, r_bar_y)
+        nrep.append(strip(2))
+
+        for xs, y in ((nout, self.NOUT_Y), (nrep, self.NOUT_Y), (n_mirror, self.NMIRROR_Y)):
+            for x in xs:
+                self.via(1, x, y)
+        self.wire("M2", nout[0], self.NOUT_Y, nout[-1], self.NOUT_Y)
+        self.wire("M2", nrep[0], self.NOUT_Y, nrep[-1], self.NOUT_Y)
+        self.wire("M2", self.MIRROR_RISER_X, self.NMIRROR_Y, n_mirror[-1], self.NMIRROR_Y)
+
+        # start-up resistor, VDD to kgate
+        east_x, y = self.RKS_AT
+        place(self.cell, self.kit.pcell("rppd", w="0.5u", l="%gu" % self.RKS_L, b=0), east_x - 0.28, y, 90)
+        west_x = east_x - self.RKS_L - 0.56
+        self.via(1, kgate[0], self.KGATE_Y)
+        self.via(1, west_x, y + 0.25)
+        self.wire("M2", kgate[0], self.KGATE_Y, west_x, self.KGATE_Y)
+        self.wire("M2", west_x, self.KGATE_Y, west_x, y + 0.25)
 
         # PMOS row, XMPIN spread through XMPOUT
         x0, y0 = self.INPUT_P_AT
         top = y0 + self.INPUT_P_FINGER_W
         strip, p_bar_y, fingers = self.finger_row("pmos", x0, y0, self.INPUT_P_FINGER_W, 0.4,
                                                   self.INPUT_P_PAIRS, True)
-        rect(self.cell, "M1", head_x - 0.15, p_bar_y - 0.18, x0 + 1.2, p_bar_y + 0.18)
+        rect(self.cell, "M1", self.MIRROR_RISER_X - 0.3, p_bar_y - 0.18, x0 + 1.2, p_bar_y + 0.18)
+        self.via(1, self.MIRROR_RISER_X, p_bar_y)
         rail = (top + 1.0, top + 2.4)
-        rect(self.cell, "M1", strip(0) - 0.08, rail[0], strip(fingers) + 0.08, rail[1])
         self.sources(strip, fingers, top, rail[0])
-
-        # drains, XMPIN to XRLEV and XMPOUT to vref
-        level_y = y + self.RLEV_L + 0.28
-        vref_y = self.TRACK_Y["vref_feed"]
-        drains = {"i": [], "o": []}
+        drains = {"i": [], "o": [], "s": []}
         for pair, device in enumerate(self.INPUT_P_PAIRS):
             drains[device].append(strip(2 + 2 * pair))
-        for drain_x in drains["i"]:
-            self.via(1, drain_x, level_y)
-        for drain_x in drains["o"]:
+
+        # XMPS drain down to the XMNK gate bar
+        s_x = drains["s"][0]
+        self.via(1, s_x, self.KGATE_P_Y)
+        self.wire("M2", s_x, self.KGATE_P_Y, kgate_x, self.KGATE_P_Y)
+        self.wire("M2", kgate_x, self.KGATE_P_Y, kgate_x, k_bar_y)
+        self.via(1, kgate_x, k_bar_y)
+
+        # cascode rows, XMPK beside XMPIN and XMPF beyond it, gates on one bar
+        k_x, f_x = self.CASCODE_P_X
+        k_strip, _, k_fingers = self.finger_row("pmos", k_x, y0, self.INPUT_P_FINGER_W, 0.4, "kkkk", True)
+        f_strip, _, f_fingers = self.finger_row("pmos", f_x, y0, self.INPUT_P_FINGER_W, 0.4, "ffff", True)
+        self.tie_ends(k_strip, k_fingers, top, 1)
+        self.tie_ends(f_strip, f_fingers, top, 1)
+        k_bar_end = k_x + 0.34 + 0.78 * (k_fingers - 2) + 0.4
+        rect(self.cell, "M1", k_bar_end, p_bar_y - 0.18, f_x + 1.12, p_bar_y + 0.18)
+        riser_x = (k_strip(k_fingers) + f_strip(0)) / 2
+        self.tower(riser_x, p_bar_y, 1, 3)
+        self.wire("M3", vcas_x, self.VCAS_Y, riser_x, self.VCAS_Y)
+        self.wire("M3", riser_x, self.VCAS_Y, riser_x, p_bar_y)
+        for i in (2, 4, 6, 8):
+            rect(self.cell, "M1", f_strip(i) - 0.08, p_bar_y, f_strip(i) + 0.08, y0)
+
+        # XMPIN drains and XMPK sources, XMPK drains to the mirror riser
+        mirror_top = drains["i"] + [k_strip(i) for i in (1, 3, 5, 7, 9)]
+        for x in mirror_top:
+            self.via(1, x, self.MIRROR_TOP_Y)
+        self.wire("M2", mirror_top[0], self.MIRROR_TOP_Y, mirror_top[-1], self.MIRROR_TOP_Y, 0.4)
+        p_mirror = [k_strip(i) for i in (2, 4, 6, 8)]
+        for x in p_mirror:
+            self.via(1, x, self.PMIRROR_Y)
+        self.wire("M2", self.MIRROR_RISER_X, self.PMIRROR_Y, p_mirror[-1], self.PMIRROR_Y)
+        self.wire("M2", self.MIRROR_RISER_X, self.NMIRROR_Y, self.MIRROR_RISER_X, self.PMIRROR_Y)
+
+        # XMPOUT drains and XMPF sources to vref
+        vref_y = self.TRACK_Y["vref_feed"]
+        for drain_x in drains["o"] + [f_strip(i) for i in (1, 3, 5, 7, 9)]:
             self.via(1, drain_x, vref_y - 0.3)
             self.via(1, drain_x, vref_y + 0.3)
-        self.via(1, head_x, level_y)
-        self.wire("M2", head_x, level_y, drains["i"][-1], level_y, 0.4)
         feed_x = x0 - 2.7
-        rect(self.cell, "M2", feed_x - 0.9, vref_y - 1.0, drains["o"][-1] + 0.2, vref_y + 1.0)
+        rect(self.cell, "M2", feed_x - 0.9, vref_y - 1.0, f_strip(9) + 0.2, vref_y + 1.0)
         stack(self.cell, feed_x - 0.9, vref_y - 0.6, feed_x + 0.9, vref_y + 0.6, "M2", "M4")
         self.tracks["vref_feed"]["xs"].append(feed_x)
 
         # well, ties and the VDD strap
         # The fingers are 20 um long, so ties run on both sides to meet LU.a.
+        east = f_strip(f_fingers)
         tie_rail = (y0 - 2.2, y0 - 1.1)
-        rect(self.cell, "M1", strip(1) - 0.5, tie_rail[0], strip(fingers - 1) + 0.5, tie_rail[1])
-        rect(self.cell, "NWell", x0 - 0.31, tie_rail[0] - 0.3, strip(fingers) + 0.46, rail[1] + 0.3)
-        for i in range(1, fingers, 8):
-            self.ntap(strip(i) - 0.5, rail[0] + 0.2)
-            self.ntap(strip(i) - 0.5, tie_rail[0] + 0.05)
+        rect(self.cell, "M1", strip(1) - 0.5, tie_rail[0], east - 0.3, tie_rail[1])
+        rect(self.cell, "M1", strip(0) - 0.08, rail[0], east + 0.08, rail[1])
+        rect(self.cell, "NWell", x0 - 0.31, tie_rail[0] - 0.3, east + 0.46, rail[1] + 0.3)
+        tie_xs = [strip(i) for i in range(1, fingers, 8)] + [k_strip(1), k_strip(9), f_strip(5)]
+        for x in tie_xs:
+            self.ntap(x - 0.5, rail[0] + 0.2)
+            self.ntap(x - 0.5, tie_rail[0] + 0.05)
+        rect(self.cell, "M1", east_x - 0.08, y + 0.25, east_x + 0.08, tie_rail[0] + 0.1)
         vdd_x = self.INPUT_VDD_X
         for low, high in (tie_rail, rail):
             stack(self.cell, vdd_x - 1.0, low, vdd_x + 1.0, high, "M1", "M3")
