@@ -27,7 +27,7 @@ XRKS VDD kgate VSS rppd w=0.5u l=40u b=0        ; 20 kohm, start-up
 XMPIN mirror_top mirror VDD VDD sg13_lv_pmos w=120u l=0.4u ng=6 as=28.8p ad=22.8p ps=162.88u pd=122.28u
 XMPK mirror vcas mirror_top VDD sg13_lv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u  ; saturated at VSD 0.15 V
 XMPF vcas vcas vref VDD sg13_lv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u  ; matches XMPK
-XMPOUT vref mirror VDD VDD sg13_lv_pmos w=1160u l=0.4u ng=58 as=226.4p ad=220.4p ps=1222.64u pd=1182.04u  ; 9.67:1, XMPF's share included
+XMPOUT vref mirror VDD VDD sg13_lv_pmos w=1120u l=0.4u ng=56 as=218.8p ad=212.8p ps=1181.88u pd=1141.28u  ; 9.33:1, XMPF's share included
 
 * REFERENCE
 * vref is the reference node that the lines copy.

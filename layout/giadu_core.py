@@ -527,8 +527,8 @@ class BiasDrawing:
     INPUT_N_PAIRS = "iof"
     INPUT_P_AT = (75.0, 14.0)
     INPUT_P_FINGER_W = 20.0
-    INPUT_P_PAIRS = "s" "ooooo" "i" "oooooooooo" "i" "ooooooooo" "i" "ooooo"
-    CASCODE_P_X = (130.0, 140.5)    # XMPK, then XMPF
+    INPUT_P_PAIRS = "s" "ooooo" "i" "ooooooooo" "i" "ooooooooo" "i" "ooooo"
+    CASCODE_P_X = (128.5, 139.0)    # XMPK, then XMPF
     CASCODE_N_X = (75.5, 84.5, 90.0)  # XMNK, XMNKD, XMNR
     RKS_AT = (137.6, 6.0)           # rotated rppd, east head at this x
     RKS_L = SIZES["bias"]["rks"]
