@@ -140,6 +140,9 @@ meas tran rx_code31 find rx_current at=335n
 let rx_code13_ma = 1e3*rx_code13_again
 let rx_code0_rel = rx_code0/rx_code13_again
 let rx_code31_rel = rx_code31/rx_code13_again
+meas tran supply_code13 find i(Vsupply) at=215n
+meas tran supply_code0 find i(Vsupply) at=275n
+let code0_reach_pct = 100*(supply_code13/supply_code0 - 1)
 meas tran pin_code0_v find v(IREF) at=275n
 meas tran pin_code31_v find v(IREF) at=335n
 meas tran dac_msb_vds find v(xbias.unit4_1) at=335n
@@ -180,6 +183,7 @@ echo "tx2_per_qref = $&tx2_per_qref"
 echo "rx_code13_ma = $&rx_code13_ma"
 echo "rx_code0_rel = $&rx_code0_rel"
 echo "rx_code31_rel = $&rx_code31_rel"
+echo "code0_reach_pct = $&code0_reach_pct"
 echo "dac_vds_min_v = $&dac_vds_min_v"
 echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
