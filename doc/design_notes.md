@@ -100,6 +100,58 @@ With the input mirror, code 0 raises the receive stage current by only 35% at ss
 
 None was taken, and the shortfall stands in signoff/pending as trim_range.
 
+## The trim offset at the input mirror
+
+The slow corners' shortfall was the PMOS copy, not the DAC. XMPIN sat at a VSD of 0.29 to 0.31 V behind XRLEV at every corner, while XMPOUT's VSD is VDD less VREF, 0.10 V at ss_hot and code 0. The copy ratio at code 0 was 8.03 at tt, 7.05 at ss_cold, 6.76 at ss_hot and 8.39 at ff_cold against 8.33 drawn. The fix holds both PMOS at the same VSD, so the ratio no longer depends on how far either device is from saturation.
+
+We sized it on DC operating points of the bias cell with the four stage cells, fed like the trim bench (190 uA with 100 kohm from VDD), at codes 0, 13 and 31 and the four corners. This was a scratch deck in build/ and is not committed. The ss_hot and ff_cold columns give the VDD current at code 13 against tt, and the ratio is XMPOUT's current over XMPIN's against 8.33 drawn.
+
+| Attempt | Ratio, code 13 | ss_hot | ff_cold | Outcome |
+|---|---|---|---|---|
+| Schematic at a5e36fb | 7.80 to 8.51 | -10.1% | +9.4% | |
+| XMPK 40 um, XMPF 20 um on half of IREF | 8.41 to 8.53 | -3.9% | +6.4% | XMPIN's drain lands up to 31 mV above VREF |
+| XMPK 160 um, XMPF 80 um | 8.36 to 8.38 | -5.1% | +6.5% | the copy holds, and the NMOS copy is left |
+| as above, NMOS mirror at l = 2 um | 8.36 to 8.37 | -4.6% | +6.0% | barely helps |
+| as above, 250 or 500 ohm under each NMOS | 8.36 | -4.5%, -4.2% | +5.6%, +5.0% | the pin rises to 0.58 to 0.75 V |
+| XMNK cascode, gate on VREF | 8.35 to 8.36 | -3.4% | +4.9% | XMNOUT's drain moves against the pin |
+| XMNK cascode from a replica stack, XMPF 160 um on a whole copy (taken) | 9.35 to 9.36, 9.33 drawn | -3.0% | +3.4% | |
+
+With XMPK alone, XMNOUT's own VDS became the largest term. It sits at the PMOS gate node, which moves with VDD, from 0.55 V at ss_cold to 0.77 V at ff_cold, while XMNIN sits at the pin, 0.52 to 0.64 V in the opposite direction. The sg13_lv_nmos at 196 uA gains about 2% per 0.1 V of VDS at l = 1 um and still 1.4% at l = 4 um (a DC sweep at tt), so the NMOS copy alone moved the current by 6% between ss_hot and ff_cold. XMNK now holds XMNOUT's drain at nrep, the drain of the replica diode XMNR, which tracks the pin at a third of its density. XMNKD sets XMNK's gate one matched VGS above nrep, fed by XMPS, a pair in the PMOS row. At ss_cold the PMOS gate node is below the pin and XMNK runs in triode, which costs nothing there. What is left of the corner spread is mostly the stages' own current per QREF emitter (0.98 at the ss corners, 1.035 at ff_cold, bias_block rx1_per_qref).
+
+The first run of bias_block with the replica stack gave a start-up of 31.8 ns at ss_cold and 19.5 ns at ss_hot (`signoff sim signoff/giadu.toml bias_block --corner tt,ss_hot` and `--corner ss_cold,ff_cold` on the working tree before commit 5ebe786). During the VDD ramp the cell sat in a state of almost no current, with kgate at 0.36 V and nout near 0 V. XMPS is the only feed of kgate, and it conducts only once the mirror does, which needs XMNK on. XRKS, 20 kohm from VDD to kgate, breaks that loop, and start-up is now 9.3 to 17.1 ns.
+
+The first trim run at nominal (`signoff sim signoff/giadu.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, extracted core of commit 5ebe786) with XMPOUT at 58 fingers gave untrimmed errors of +2.79% at tt, +1.56% at ss_cold, +0.07% at ss_hot and +5.39% at ff_cold. With 56 fingers (commit 1eddcd0) they are -0.95%, -2.18%, -3.63% and +1.55%. XMPF's current, a whole copy of IREF, comes out of VREF, which is why the ratio is now 9.33:1.
+
+The cell as taken, from `signoff sim signoff/giadu.toml bias_block` at the four corners on the schematic bias cell of commit 1eddcd0:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| QREF at code 13, mA | 0.919 | 0.920 | 0.888 | 0.930 |
+| Receive stage current at code 13, mA | 9.18 | 9.03 | 8.73 | 9.61 |
+| Code 0 against code 13, stage current | 1.589 | 1.559 | 1.485 | 1.623 |
+| Code 0 reach, VDD current, % | -33.1 | -31.9 | -28.6 | -34.4 |
+| Code 31 against code 13 | 0.651 | 0.656 | 0.657 | 0.643 |
+| DAC headroom at code 31, V | 0.355 | 0.398 | 0.368 | 0.335 |
+| Start-up, ns | 9.30 | 14.95 | 17.09 | 9.94 |
+| IREF step ringing, % | 0.86 | 0.00 | 0.00 | 0.61 |
+| IREF pin, V | 0.571 | 0.605 | 0.632 | 0.516 |
+| Bias current at VDD, receive, mA | 3.13 | 3.05 | 3.01 | 3.21 |
+
+The code 0 reach is the untrimmed error that code 0 brings back to target, from the VDD current at codes 13 and 0. The break-before-make gaps are unchanged (0.71 ns least, ff_cold).
+
+`make trim TRIM_JOBS=3` on the extracted core of commit 1eddcd0 (100 seeds a corner, started 2026-12-23 21:00 UTC, 46 min 40 s of wall time and 138 min 36 s of CPU) gave these untrimmed errors against 12.8 mA at code 13, with no failed sample and none at code 0 or 31:
+
+| Corner | Mean, % | Sigma, % | Mean less 4 sigma, % | Code 0 reach, % | Spare, points |
+|---|---|---|---|---|---|
+| tt | -1.07 | 3.68 | -15.8 | -33.1 | 17.3 |
+| ss_cold | -2.29 | 3.60 | -16.7 | -31.9 | 15.2 |
+| ss_hot | -3.72 | 2.96 | -15.6 | -28.6 | 13.0 |
+| ff_cold | +1.41 | 4.65 | -17.2 | -34.4 | 17.2 |
+
+Every mean is within 5% of the target and code 0 covers the mean less 4 sigma by 13 points or more, so trim_range left signoff/pending. The searches cost about 19 s of CPU each at tt against 12 s in the run at commit a5e36fb, and 27 s at ss_hot, where a code step often needs the 60 ns extension before two readings agree. The 8-sample trim row at four corners took 11 CPU minutes (`signoff sim signoff/giadu.toml trim --corner tt,ss_cold -j 2` and `--corner ss_hot,ff_cold`).
+
+The extracted core of commit 1eddcd0 moves the whole-macro figures a little. The 8-sample trim row ends within -1.26% to +1.09% at the four corners (untrimmed -7.0% to +7.5%, codes 10 to 16). The power bench at tt gives 15.45 mW in receive and 22.45 mW in transmit, against 15.62 and 22.84 mW in the CI run of 5dd68ca, because the trim target now takes more of the bias current. At ss_hot, sp_rx gives 18.48 dB of S21 (18.35 dB before), -8.15 dB of S11 and a loop gain of -16.7 dB, and noise_rx gives an NF of 4.380 dB against 4.390 dB, which leaves 0.12 dB under the 4.5 dB row. Each is `signoff sim signoff/giadu.toml BENCH --corner CORNER` on the working tree of that commit.
+
 ## TX2 base current divided by a copied value
 
 p1db_tx divided the drop across TX2's base resistor by 2669 ohm, the tt value of the cell's rppd, so an edit of the cell or another corner would have left the current wrong without any error (the resistor is 2945 ohm at ss_hot and 2406 ohm at ff_cold). The deck now lists every kit resistor's DC value at its operating point (`show n : r_dc`), and compress.py finds TX2's base resistor in the simulated netlist by its two nets, schematic or extracted, and divides by that value. The figure at tt is unchanged (18.77 uA, p1db_tx at tt on the working tree), because the old constant was the tt value.
