@@ -14,12 +14,13 @@
 * The pin sits at an NMOS VGS, so a plain PMOS source can drive it from the
 * lowest supply. XMPK holds XMPIN's drain at VREF, one XMPF VSG above its gate,
 * so XMPIN and XMPOUT see the same VSD and the copy holds down to the 0.05 V
-* that XMPOUT is left with at ss_hot and code 0. XMNK holds XMNOUT's drain a
-* replica VGS under the pin, since the PMOS gate node moves with VDD.
+* that XMPOUT is left with at ss_hot and code 0. XMNK holds XMNOUT's drain at
+* nrep, which tracks the pin, since the PMOS gate node moves with VDD. XRKS
+* feeds kgate at power-up, because XMPS conducts only once XMNK does.
 XMNIN IREF IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; pin at about 0.6 V
 XMNOUT nout IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMNF vcas IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; XMPF current, XMPK density
-XMNK mirror kgate nout VSS sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; low VGS, VDS under 0.1 V at ss_cold
+XMNK mirror kgate nout VSS sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; in triode at ss_cold, where the gates sit below the pin
 XMNKD kgate kgate nrep VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; XMNK density
 XMNR nrep nrep VSS VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; a third of pin density
 XMPS kgate mirror VDD VDD sg13_lv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u  ; 65 uA

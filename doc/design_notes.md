@@ -150,7 +150,7 @@ The code 0 reach is the untrimmed error that code 0 brings back to target, from 
 
 Every mean is within 5% of the target and code 0 covers the mean less 4 sigma by 13 points or more, so trim_range left signoff/pending. The searches cost about 19 s of CPU each at tt against 12 s in the run at commit a5e36fb, and 27 s at ss_hot, where a code step often needs the 60 ns extension before two readings agree. The 8-sample trim row at four corners took 11 CPU minutes (`signoff sim signoff/giadu.toml trim --corner tt,ss_cold -j 2` and `--corner ss_hot,ff_cold`).
 
-The extracted core of commit 1eddcd0 moves the whole-macro figures a little. The 8-sample trim row ends within -1.26% to +1.09% at the four corners (untrimmed -7.0% to +7.5%, codes 10 to 16). The power bench at tt gives 15.45 mW in receive and 22.45 mW in transmit, against 15.62 and 22.84 mW in the CI run of 5dd68ca, because the trim target now takes more of the bias current. At ss_hot, sp_rx gives 18.48 dB of S21 (18.35 dB before), -8.15 dB of S11 and a loop gain of -16.7 dB, and noise_rx gives an NF of 4.380 dB against 4.390 dB, which leaves 0.12 dB under the 4.5 dB row. Each is `signoff sim signoff/giadu.toml BENCH --corner CORNER` on the working tree of that commit.
+The extracted core of commit 1eddcd0 moves the whole-macro figures a little. The 8-sample trim row ends within -1.26% to +1.09% at the four corners (untrimmed -7.0% to +7.5%, codes 10 to 16). The power bench at tt gives 15.45 mW in receive and 22.45 mW in transmit, against 15.62 and 22.84 mW in the CI run of 5dd68ca, because the untrimmed receive current at tt is now 12.68 mA against 12.82 mA. At ss_hot, sp_rx gives 18.48 dB of S21 (18.35 dB before), -8.15 dB of S11 and a loop gain of -16.7 dB, and noise_rx gives an NF of 4.380 dB against 4.390 dB, which leaves 0.12 dB under the 4.5 dB row. Each is `signoff sim signoff/giadu.toml BENCH --corner CORNER` on the working tree of that commit.
 
 ## TX2 base current divided by a copied value
 
