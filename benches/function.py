@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from giadu import settle  # noqa: E402
-from giadu.spice import FAILURE, SimulationError  # noqa: E402
+from giadu.spice import FAILURE, OPERATING_POINT, SimulationError  # noqa: E402
 from giadu.wrdata import MeasurementError  # noqa: E402
 from trim import check_cells, top_blocks  # noqa: E402
 
@@ -26,10 +26,10 @@ F_TRX_HZ = settle.F_TRX_HZ
 # Each record holds its first mode from the operating point, toggles DIR once
 # and holds the other mode. The first state holds the 16 ns spur window after
 # the tones' start. The hold after the edge comes from the long record (make
-# long-function): at tt and ss_cold a record cut 30 ns after the edge reads
-# within 0.03 dB of the same record held 200 ns.
+# long-function): at tt and ss_cold a record cut 24 ns after the edge reads
+# within 0.04 dB of the same record held 200 ns.
 FIRST_S = 20e-9
-HOLD_S = 30e-9
+HOLD_S = 24e-9
 EDGE_S = 0.1e-9
 RECORDS = (("function_a", "rx"), ("function_b", "tx"))
 TRANSIENT = "tran 1p {stop:.6g} 0 2p"     # 2 ps keeps 20 points in a period of the faster tone
@@ -67,6 +67,7 @@ def write_deck(folder, name, start_mode, header, netlist, vdd, first=FIRST_S, ho
              f".include {header}",
              f".include {netlist}",
              f".param vdd={vdd:g}",
+             OPERATING_POINT,
              "",
              *(line for block in blocks for line in block),
              "",

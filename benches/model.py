@@ -26,7 +26,7 @@ SWEEP = "ac lin 237 1e9 60e9"       # 24 GHz is a sweep point, as in the sp benc
 NOISE = {"rx": "noise v(trx) vpant lin 17 22e9 26e9",    # the sp sweep's points in the band
          "tx": "noise v(ant) vptrx lin 17 22e9 26e9"}
 LEVELS_DBM = (-40, -20, -15, -10, -5)
-RX_LEVELS_DBM = (-40, -30, -25, -20, -15)
+RX_LEVELS_DBM = (-40, -25, -20, -15)
 # A circuit that has not compressed by 1 dB at the top level, such as one with
 # a slipped emitter coil, gets up to RX_EXTRA_LEVELS more, RX_EXTRA_STEP_DB apart,
 # so that the bench still gives its figures and the rows judge them.

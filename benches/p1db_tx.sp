@@ -21,10 +21,13 @@ let level = 0
 op
 show n : r_dc > resistors.txt
 
+* The largest step is 1 ps, as in p1db_rx, which halves the bench's cost. The
+* model bench's transistor run read the output P1dB 0.05 dB higher at tt than
+* with 0.5 ps.
 foreach pin -40 -20 -15 -10 -5
   alterparam pin_dbm = $pin
   reset
-  tran 0.5p 3n 0 0.5p
+  tran 1p 3n 0 1p
   let tx2_vce = v(a)
   let tx2_rb_v = v(xcore.btx) - v(xcore.xtx2.base)
   let rx1_vbe = v(xcore.xrx1.base) - v(e1)

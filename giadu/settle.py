@@ -14,7 +14,7 @@ from giadu.wrdata import MeasurementError, run_folder
 # through 50 ohm. Each record toggles DIR once: record A starts in receive and
 # record B in transmit, so each edge leaves a mode that has held since the
 # operating point. The first state lasts 20 ns or more and the state after the
-# edge 30 ns or more (the hold that the long record sets). The two records are
+# edge 24 ns or more (the hold that the long record sets). The two records are
 # separate runs of the same deck with another DIR level:
 #
 #     .control
@@ -22,7 +22,7 @@ from giadu.wrdata import MeasurementError, run_folder
 #     set wr_singlescale
 #     set wr_vecnames
 #     save v(dir) v(ant) v(trx) v(xcore.xrx1.base) v(xcore.xtx2.base)
-#     tran 1p 50n 0 2p
+#     tran 1p 44.1n 0 2p
 #     wrdata function_a.txt v(dir) v(ant) v(trx) v(xcore.xrx1.base) v(xcore.xtx2.base)
 #     .endc
 #
@@ -51,7 +51,7 @@ WINDOW_STEP_S = 1e-9
 SAMPLE_S = 0.5e-12
 FINAL_WINDOWS = 4
 MIN_FIRST_S = 20e-9               # the spur window and the tones' start
-MIN_HOLD_S = 30e-9                # after an edge, from the long record
+MIN_HOLD_S = 24e-9                # after an edge, from the long record
 RAW_STEPS_PER_PERIOD = 20         # largest raw step is the shorter tone period over this
 DIR_RAIL_SHARE = 0.1              # DIR must come within this share of VDD of each rail
 

@@ -245,7 +245,7 @@ def test_dead_path_fails():
 
 def test_truncated_record_fails():
     records = pair()
-    records[1] = (make_record("tx", name="function_b.txt", stop=FIRST + 30e-9), "tx")
+    records[1] = (make_record("tx", name="function_b.txt", stop=FIRST + 20e-9), "tx")
     with pytest.raises(MeasurementError, match="truncated"):
         figures_of(records)
 

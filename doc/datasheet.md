@@ -49,7 +49,7 @@ A DIR edge switches the bias lines break before make. The outgoing clamp closes 
 
 ### Reference and trim
 
-IREF takes 190 uA from a source that holds its pin at 0.52 to 0.63 V (bias_block, at codes 0, 13 and 31). The 5-bit code sinks a share of the reference from QREF, so a higher code gives less stage current. Code 0 raises the receive stage current by 35% (ss_hot) to 60% (ff_cold) over code 13, and code 31 lowers it by 32 to 35% (bias_block).
+IREF takes 190 uA from a source that holds its pin at 0.52 to 0.63 V (bias_block, at codes 0, 13 and 31). It enters an NMOS diode, and a 9.33:1 PMOS copy feeds QREF. Cascodes hold the input PMOS at the copy's own VSD and the NMOS copy's drain near a replica of the pin, so the copy holds at 1.14 V. The 5-bit code sinks a share of the reference from QREF, so a higher code gives less stage current. Code 0 raises the receive stage current by 49% (ss_hot) to 62% (ff_cold) over code 13, and code 31 lowers it by 34 to 36%. In VDD current, code 0 brings back an untrimmed error of -28.6% at ss_hot to -34.4% at ff_cold (bias_block).
 
 In production the code is set once per die. The procedure that `make trim` runs on the simulated die is:
 
@@ -60,7 +60,7 @@ In production the code is set once per die. The procedure that `make trim` runs 
 
 ### Start-up
 
-With IREF present, the receive current is within 1% of its final value 7.8 to 9.1 ns after VDD rises (bias_block, schematic bias cell).
+With IREF present, the receive current is within 1% of its final value 9.3 to 17.1 ns after VDD rises (bias_block, schematic bias cell).
 
 ## Electrical characteristics
 
@@ -97,7 +97,14 @@ The transmit output reflection is not a limit of the specification. The transmit
 
 ![S-parameters](giadu_sparameters.png)
 
-The S-parameters of both modes at tt, 1 to 60 GHz, are in [giadu_rx_tt.s2p](giadu_rx_tt.s2p) and [giadu_tx_tt.s2p](giadu_tx_tt.s2p), with port 1 at ANT in both. `make plots` copies them from the sp_rx and sp_tx runs of the CI run, which write them through giadu.sparam.
+The S-parameters of both modes at the four corners, 1 to 60 GHz, are in the Touchstone files below, with port 1 at ANT in both. `make plots` copies them from the sp_rx and sp_tx runs of the CI run, which write them through giadu.sparam.
+
+| Corner | Receive | Transmit |
+|---|---|---|
+| tt | [giadu_rx_tt.s2p](giadu_rx_tt.s2p) | [giadu_tx_tt.s2p](giadu_tx_tt.s2p) |
+| ss_cold | [giadu_rx_ss_cold.s2p](giadu_rx_ss_cold.s2p) | [giadu_tx_ss_cold.s2p](giadu_tx_ss_cold.s2p) |
+| ss_hot | [giadu_rx_ss_hot.s2p](giadu_rx_ss_hot.s2p) | [giadu_tx_ss_hot.s2p](giadu_tx_ss_hot.s2p) |
+| ff_cold | [giadu_rx_ff_cold.s2p](giadu_rx_ff_cold.s2p) | [giadu_tx_ff_cold.s2p](giadu_tx_ff_cold.s2p) |
 
 ![noise figure](giadu_noise.png)
 
@@ -121,19 +128,19 @@ TX2's collector swings past BVCEO at full drive, which its base network tolerate
 
 ## Production trim
 
-`make trim` ran the trim search on the extracted core at each corner with 100 fixed mismatch seeds (signoff's samples 1 to 100), starting 2026-12-23 13:51 UTC at commit a5e36fb, with 8 jobs on this 8-core machine. It took 10 min 47 s of wall time and 81 min 27 s of CPU, about 12 s of CPU a search. All 400 searches ended inside the window. No sample failed, and none ended at code 0 or 31.
+`make trim` ran the trim search on the extracted core at each corner with 100 fixed mismatch seeds (signoff's samples 1 to 100), starting 2026-12-23 21:00 UTC at commit 1eddcd0, whose circuit and layout are those of the CI run, with 3 jobs on this 8-core machine. It took 46 min 40 s of wall time and 138 min 36 s of CPU, about 21 s of CPU a search. All 400 searches ended inside the window. No sample failed, and none ended at code 0 or 31.
 
 | Corner | Samples | Failed | Error before trim, % | Mean | Sigma | Error after trim, % | Mean | Sigma | Codes |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | 0 | -9.8 to +16.1 | -0.02 | 4.32 | -1.19 to +1.19 | +0.11 | 0.68 | 8 to 20 |
-| ss_cold | 100 | 0 | -19.2 to +2.2 | -10.75 | 3.62 | -1.17 to +1.13 | +0.05 | 0.66 | 2 to 14 |
-| ss_hot | 100 | 0 | -16.4 to -0.7 | -9.57 | 2.82 | -0.92 to +0.93 | +0.04 | 0.45 | 2 to 13 |
-| ff_cold | 100 | 0 | -4.5 to +30.3 | +7.86 | 5.69 | -1.31 to +1.23 | -0.04 | 0.64 | 11 to 25 |
-| all | 400 | 0 | -19.2 to +30.3 | -3.12 | 8.69 | -1.31 to +1.23 | +0.04 | 0.62 | 2 to 25 |
+| tt | 100 | 0 | -8.0 to +8.3 | -1.07 | 3.68 | -1.39 to +1.36 | +0.01 | 0.74 | 9 to 17 |
+| ss_cold | 100 | 0 | -9.0 to +6.9 | -2.29 | 3.60 | -1.34 to +1.29 | -0.08 | 0.71 | 9 to 16 |
+| ss_hot | 100 | 0 | -9.4 to +3.2 | -3.72 | 2.96 | -1.36 to +1.41 | +0.04 | 0.70 | 8 to 14 |
+| ff_cold | 100 | 0 | -7.2 to +13.7 | +1.41 | 4.65 | -1.49 to +1.50 | +0.03 | 0.73 | 10 to 19 |
+| all | 400 | 0 | -9.4 to +13.7 | -1.42 | 4.21 | -1.49 to +1.50 | -0.00 | 0.72 | 8 to 19 |
 
-The error is against 12.8 mA, before trim at code 13. The sigmas are sample standard deviations. An earlier whole run, on the working tree before commit 3114759, had one failed sample (ff_cold, seed 75), on a solver warning that the search counted as a failure. The design notes give its cause and the change to the operating point's start.
+The error is against 12.8 mA, before trim at code 13. The sigmas are sample standard deviations.
 
-The range is thin at the slow corners. Code 0 reaches about -25% at ss_cold and -21% at ss_hot, while the lowest samples here sit at -19.2% and -16.4% and ended at code 2. A mean less 4 sigma is -25.2% at ss_cold and -20.8% at ss_hot, so with a normal spread about one die in 30 000 would reach code 0 there. This stands open in signoff/pending as trim_range.
+Every corner's mean before trim lies within 3.8% of the target. Code 0 reaches -28.6% at ss_hot and -31.9% to -34.4% elsewhere (bias_block), which is 13 points or more beyond the mean less 4 sigma (-15.6% to -17.2%). Before the input mirror's cascodes (commit a5e36fb) the slow corners sat about 10% low and code 0 only just covered the mean less 4 sigma there (design notes).
 
 ![trim spread](giadu_trim.png)
 
@@ -172,7 +179,7 @@ Records too long for CI come from the model at tt (`make records`, into build/re
 
 ## Not simulated
 
-- Wire resistance and inductance inside the core. The extraction is capacitance only. The coil routes are counted in the coil values, but the 10 to 18 pH along the node bars to the far branches are in no figure.
+- Wire resistance and inductance inside the core. The extraction is capacitance only. The coil routes are counted in the coil values. The 10 to 18 pH along the node bars to the far branches are in no CI figure. A review run with them inserted in the extracted netlist moved receive S21 by -0.17 dB and transmit S21 by +0.36 dB at ss_hot (doc/design_review.rst, RV-13).
 - Periodic noise. ngspice has no periodic noise analysis, and the macro has no clock, so the NF is from .noise at the DC operating point.
 - The coils beyond their lumped model with Q = 15, the pads and the package.
 - Temperatures outside -20 to 85 C and supplies outside 1.14 to 1.26 V, except the crossing runs in doc/design_review.rst.

@@ -287,3 +287,12 @@ The gain stays within 0.05 dB of its 200 ns value from 10.8 ns (tt) and 16.4 ns 
 | CPU time a record | about 714 s | 177 to 181 s | 743 s | 184 to 189 s |
 
 The old bench is the deck of commit 336c889 on the same extracted core, whose figures at tt equal that commit's CI run. At ss_cold it did not finish under signoff here, so its deck was run again by hand with ngspice and reduced with that commit's giadu.settle (1487 CPU seconds for both records, 24 min 53 s of wall time). The long record gave the same figures within 0.002 dB and 0.02 ns. The new bench at the two corners took 3 min 29 s of wall time and 13.2 CPU minutes, on a machine shared with three other simulations.
+
+## CI over its CPU budget after the repairs
+
+The first whole `.ci/run` with every repair in (commit 25ed26a, clean clone beside the shared documents, empty HOME) took 20 min 3 s and 107 CPU minutes, and failed: the function bench at ss_hot stopped on "Warning: singular matrix: check node q.xcore.x394.qnpn13g2#base" in the operating point of record A, which benches/function.py treats as a failure. From the run folders' file times, the benches cost about 23 CPU minutes for p1db_tx (0.5 ps step), 30 for function (30 ns hold), 17 for model and 17 more for its planted fault, 13 for trim and 8 for p1db_rx. Three changes followed:
+
+- The function decks start their operating point with gmin stepping (`.options noopiter`), as the other command benches do. With it, function ran at ss_hot and ff_cold without the warning (`signoff sim signoff/giadu.toml function --corner ss_hot,ff_cold`).
+- The function bench holds 24 ns after the edge instead of 30 ns. In the CI run's own records a cut at 24 ns read within 0.028 dB of the 30 ns figure at tt, ss_cold and ff_cold, and the long record puts it within 0.04 dB of 200 ns.
+- p1db_tx runs at a 1 ps largest step instead of 0.5 ps. Its output P1dB read +0.048 dB higher at tt, +0.042 dB at ss_hot and +0.011 dB at ff_cold, and TX2's least base current at ff_cold 1.69 uA instead of 1.79 uA (`signoff sim signoff/giadu.toml p1db_tx --corner ss_hot,ff_cold,tt` against the CI run).
+- The model bench's receive levels lost -30 dBm, so they are -40, -25, -20 and -15 dBm, which still bracket the 1 dB point at every corner (-22.7 to -18.7 dBm). Dropping the transmit level of -5 dBm was tried and undone, because a test of the fit then had no drive level at its output P1dB.
