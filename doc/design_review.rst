@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, then a second time by reading the plan and the specification, and once more when the core was to be drawn (RV and PR findings). The table keeps each finding, how the design answers it, and the run or test that covers it.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5).
+Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5). The rows RV-9 to RV-13 name their own runs. Their CI figures are from ``.ci/run`` at commit 0a6f23e, on the core with the input mirror's cascodes, so they differ slightly from the rows above.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +140,31 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - Rows of the project's own on the model's absolute figures: model_gain (model.rx_gain_db at least 12 dB), model_op1db (model.op1db_dbm at least 0 dBm) and model_nf (model.nf_db at most 4.5 dB). The planted fault tests/faults/le_decade.patch writes LE as 690 pH in giadu_coils.
      - faults in giadu.toml: with LE at 690 pH the model's receive gain falls to 11.26 dB at tt, 10.13 dB at ss_cold and 9.06 dB at ss_hot (12.98 dB at ff_cold), so model_gain fails. The model's NF rises to 8.85 dB at ss_hot. In the run of commit 3114759 the fault run at ss_hot stopped on a solver warning and the fault was not counted as caught, which the design notes record.
 
+   * - RV-9
+     - The function bench did not finish within its 30-minute time-out at any corner on a second machine, so giadu.toml ended SIGNOFF FAIL there. Each corner ran two 192 ns records in one ngspice process, three 64 ns states each, with every node saved.
+     - high
+     - The bench is a command bench that runs its two records as two ngspice processes at once. Each record holds its first mode 20 ns from the operating point, toggles DIR once and holds 24 ns, a hold set from a 200 ns long record (``make long-function``). Only the five probed vectors are saved. p1db_tx runs at a 1 ps step. No time-out was raised.
+     - The old bench at ss_cold did not finish within 30 minutes on this machine under load, and at tt took about 714 CPU seconds a record. The new records take 165 to 182 CPU seconds each in the CI run. On the same core, short records with a 30 ns hold gave the old bench's gains within 0.001 dB, its settling within 0.02 ns and its spur figure within 0.05 dB at tt and ss_cold, and a cut at 24 ns reads within 0.03 dB of the 30 ns figure at tt, ss_cold and ff_cold (design notes). ``.ci/run`` at commit 0a6f23e: 17 min 51 s and 93 CPU minutes, over the project's budget of 80 CPU minutes (README, Set-up).
+   * - RV-10
+     - model_rx_gain compared receive S21 at 24 GHz, where the fit is forced, so it read 0.0000 dB at every corner. Over 22 to 26 GHz the single band-pass model missed 1 dB at ff_cold (1.044 dB) and was off by up to 16.6 dB on a port match and 2.7 dB on the transmit NF.
+     - high
+     - The locked row compares the largest receive S21 difference from 22 to 26 GHz, and the model bench prints it at every corner with the same band figure for transmit S21, both modes' S11 and S22 and both NFs. The model has two band-pass sections a path, series branches at its ports and a band-pass part in its noise, fitted together over 21 to 27 GHz.
+     - model_rx_gain 0.11 to 0.14 dB at the four corners. Transmit S21 within 0.32 dB, every port match within 0.65 dB and both NFs within 0.34 dB (datasheet, Verilog-A model). test_model.py: two synthetic S21 curves with a known largest difference at a known frequency, in both orders, and a missing, short, shifted or garbled sweep fails.
+   * - RV-11
+     - No bench drove the receive path hard. The model's receive compression took the transmit path's limit, its transmit noise the receive noise current, and its transmit current against code the receive law.
+     - medium
+     - p1db_rx, 3 ns transients at five levels in receive on the extracted core, prints the input and output P1dB and the off stages' base swings, with a row of the project's own, receive input P1dB at least -25 dBm. The model bench fits its receive limit from receive transients of its own, its transmit noise from a transmit .noise run and its transmit current from operating points at codes 0, 13 and 31.
+     - rx_ip1db: -22.83 dBm at ff_cold to -18.81 dBm at ss_hot. The off TX2's VBE stays within 72 mV in receive up to -17 dBm. The model's receive input P1dB within 0.68 dB, transmit NF within 0.15 dB and transmit current within 0.37% of the transistors' (datasheet). test_compress.py (receive cubic in both level orders, bracketing, each mode refusing the other's files).
+   * - RV-12
+     - The slow corners' untrimmed receive current sat about 10% low (-10.75% at ss_cold, -9.57% at ss_hot over 100 seeds at commit a5e36fb), because the input PMOS ran at 0.29 to 0.31 V of VSD behind its level-shift resistor while the copy had VDD less VREF, 0.10 V at ss_hot and code 0. Code 0 only just covered the mean less 4 sigma.
+     - medium
+     - The level-shift resistor is gone. A PMOS cascode, gated one matched VSG under VREF, holds the input PMOS's drain at VREF, and an NMOS cascode biased from a replica of the pin holds the NMOS copy's drain, with a start-up resistor for its stack. The copy is 9.33:1, since the cascode's replica diode takes its current from VREF. The DAC is unchanged.
+     - ``make trim`` at commit 1eddcd0, 100 seeds at four corners: untrimmed means -1.07%, -2.29%, -3.72% and +1.41% at tt, ss_cold, ss_hot and ff_cold, mean less 4 sigma -15.6% to -17.2%, all 400 searches within -1.49% to +1.50%. bias_block's code 0 reach -33.1%, -31.9%, -28.6% and -34.4%, 13 points or more beyond it. trim in the CI run: -1.26% to +1.09% after trim, untrimmed -7.0% to +7.5%. trim_range has left the pending list.
+   * - RV-13
+     - The node bars' 10 to 18 pH between each coil pin and the far branches were in no figure.
+     - low
+     - None to the design.
+     - Review variant rv13_bars of ``make review`` at commit 353baa8, which inserts the bars into the extracted core (all twelve TX2 collectors behind 17.5 pH on A, TX2's CC behind 12.9 pH on M, TX1's CC behind 10.5 pH on B) against extracted_baseline: receive S21 18.35 to 18.18 dB and NF 4.390 to 4.375 dB at ss_hot, transmit S21 12.27 to 12.63 dB at ss_hot and 20.98 to 21.40 dB at ff_cold, receive S11 -8.09 to -8.40 dB at ss_hot, rx_loop_gain -12.18 to -12.02 dB at ff_cold, least K 1.564. The variant ran on the core before the input mirror's cascodes.
 
 Crossings
 ---------

@@ -26,11 +26,11 @@ from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli,
 #     set wr_vecnames
 #     op
 #     show n : r_dc > resistors.txt
-#     tran 0.5p 3n 0 0.5p
+#     tran 1p 3n 0 1p
 #     wrdata p1db_1.txt v(src) v(ant) tx2_vce tx2_rb_v rx1_vbe
 #     alterparam pin_dbm=-19
 #     reset
-#     tran 0.5p 3n 0 0.5p
+#     tran 1p 3n 0 1p
 #     wrdata p1db_2.txt v(src) v(ant) tx2_vce tx2_rb_v rx1_vbe
 #     ...
 #     .endc

@@ -13,7 +13,7 @@ Giadu is a 24 GHz bi-directional amplifier hard macro on IHP SG13G2 for the time
           pass switches, clamps and break-before-make drivers --> every base
 ```
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `.ci/run` in a clean clone on 2026-12-23 at commit 5dd68ca (the CI run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `.ci/run` in a clean clone on 2026-12-23 at commit 0a6f23e (the CI run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
 
 ## Pins
 
@@ -35,15 +35,15 @@ The macro is `giadu ANT TRX DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS` in c
 
 ### Receive
 
-With DIR low, the BRX line biases RX1 and RX2 and the clamps hold TX1's and TX2's bases at ground. RX1 has inductive emitter degeneration through LE. The receive gain peaks at 23.0 GHz at tt (22.25 to 23.5 GHz over the corners) with a 3 dB band of 21.2 to 26.1 GHz. The supply current at code 13 is 12.82 mA at tt (11.44 mA at ss_cold to 13.83 mA at ff_cold, model bench transistor runs).
+With DIR low, the BRX line biases RX1 and RX2 and the clamps hold TX1's and TX2's bases at ground. RX1 has inductive emitter degeneration through LE. The receive gain peaks at 23.0 GHz at tt (22.25 to 23.5 GHz over the corners) with a 3 dB band of 21.2 to 26.1 GHz. The supply current at code 13 is 12.68 mA at tt (12.34 mA at ss_hot to 13.00 mA at ff_cold, model bench transistor runs).
 
 ### Transmit
 
-With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.5 GHz at tt (23.0 to 24.0 GHz) with a 3 dB band of 21.6 to 26.6 GHz. The supply current is 18.84 mA at tt (power bench).
+With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.5 GHz at tt (23.0 to 24.0 GHz) with a 3 dB band of 21.7 to 26.6 GHz. The supply current at code 13 is 18.51 mA at tt (model bench transistor run).
 
 ### Direction change
 
-A DIR edge switches the bias lines break before make. The outgoing clamp closes at least 0.71 ns before the incoming pass switch opens (bias_block, schematic bias cell, ff_cold). The gain settles to within 1 dB of its final value in 8.4 to 9.8 ns, which is mostly the stage devices' thermal time constant. A receive edge carries a burst of up to 4.65 dB above the steady output (ss_hot). No two directions are biased at once (overlap 0 ns at every corner).
+A DIR edge switches the bias lines break before make. The outgoing clamp closes at least 0.71 ns before the incoming pass switch opens (bias_block, schematic bias cell, ff_cold). The gain settles to within 1 dB of its final value in 8.3 to 9.6 ns, which is mostly the stage devices' thermal time constant. It overshoots by up to 0.05 dB 12 to 16 ns after the edge and is within 0.05 dB of its value 200 ns later from 11 to 16 ns on (long record at tt and ss_cold, design notes). A receive edge carries a burst of up to 4.69 dB above the steady output (ss_hot). No two directions are biased at once (overlap 0 ns at every corner).
 
 ![direction change](giadu_direction.png)
 
@@ -68,30 +68,34 @@ Least and greatest over the four corners, with the tt figure as typical. Every l
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Receive S21 | 24 GHz | 18.35 | 22.20 | 25.81 | dB | extracted | sp_rx |
-| Receive gain, whole-macro transient | -40 dBm at 24 GHz | 18.11 | 21.97 | 25.61 | dB | extracted | function |
-| Receive NF | 24 GHz, source at 290 K | 2.71 | 3.39 | 4.39 | dB | extracted | noise_rx |
-| Receive S11 | 24 GHz | -8.86 | -8.26 | -8.09 | dB | extracted | sp_rx |
-| Receive S22 | 24 GHz | -11.01 | -9.71 | -8.97 | dB | extracted | sp_rx |
-| Receive off-direction gain (S12) | 24 GHz | -38.04 | -36.85 | -35.95 | dB | extracted | sp_rx |
+| Receive S21 | 24 GHz | 18.48 | 22.11 | 25.60 | dB | extracted | sp_rx |
+| Receive gain, whole-macro transient | -40 dBm at 24 GHz | 18.24 | 21.88 | 25.36 | dB | extracted | function |
+| Receive NF | 24 GHz, source at 290 K | 2.72 | 3.40 | 4.38 | dB | extracted | noise_rx |
+| Receive input P1dB | 24 GHz | -22.83 | -20.50 | -18.81 | dBm | extracted | p1db_rx |
+| Receive output P1dB | 24 GHz | -1.38 | 0.56 | 1.73 | dBm | extracted | p1db_rx |
+| Receive S11 | 24 GHz | -8.60 | -8.19 | -8.15 | dB | extracted | sp_rx |
+| Receive S22 | 24 GHz | -11.41 | -9.79 | -8.87 | dB | extracted | sp_rx |
+| Receive off-direction gain (S12) | 24 GHz | -37.79 | -36.75 | -36.08 | dB | extracted | sp_rx |
 | Receive gain peak | | 22.25 | 23.0 | 23.5 | GHz | extracted | sp_rx |
-| Transmit S21 (TRX to ANT) | 24 GHz | 12.27 | 16.67 | 20.98 | dB | extracted | sp_tx |
-| Transmit gain, whole-macro transient | -40 dBm at 24.25 GHz | 11.87 | 16.35 | 20.81 | dB | extracted | function |
-| Transmit output P1dB | 24 GHz | 1.99 | 4.03 | 5.35 | dBm | extracted | p1db_tx |
-| Transmit input return loss (TRX) | 24 GHz | 9.10 | 9.62 | 9.62 | dB | extracted | sp_tx |
-| Transmit output reflection (ANT) | 24 GHz | -5.77 | -5.27 | -4.97 | dB | extracted | sp_tx |
-| Transmit off-direction gain | 24 GHz | -37.61 | -35.99 | -34.80 | dB | extracted | sp_tx |
+| Transmit S21 (TRX to ANT) | 24 GHz | 12.42 | 16.55 | 20.65 | dB | extracted | sp_tx |
+| Transmit gain, whole-macro transient | -40 dBm at 24.25 GHz | 12.02 | 16.23 | 20.44 | dB | extracted | function |
+| Transmit output P1dB | 24 GHz | 2.26 | 4.03 | 5.47 | dBm | extracted | p1db_tx |
+| Transmit NF (TRX to ANT) | 24 GHz, source at 290 K | 6.47 | 7.92 | 9.87 | dB | extracted | model (transistor run) |
+| Transmit input return loss (TRX) | 24 GHz | 9.07 | 9.64 | 9.64 | dB | extracted | sp_tx |
+| Transmit output reflection (ANT) | 24 GHz | -5.72 | -5.33 | -5.13 | dB | extracted | sp_tx |
+| Transmit off-direction gain | 24 GHz | -37.31 | -35.88 | -34.94 | dB | extracted | sp_tx |
 | Transmit gain peak | | 23.0 | 23.5 | 24.0 | GHz | extracted | sp_tx |
-| Least K, 1 to 60 GHz | receive, transmit | 1.57, 1.59 | 2.03, 2.62 | | | extracted | sp_rx, sp_tx |
-| Largest \|S12 S21\|, 1 to 60 GHz | receive, transmit | | -14.21, -19.32 | -12.18, -16.51 | dB | extracted | sp_rx, sp_tx |
-| Strongest other line, 1 to 60 GHz | both tones on | | -45.98 | -43.06 | dBc | extracted | function |
-| Direction change to within 1 dB | either edge | 8.36 | 8.50 | 9.76 | ns | extracted | function |
-| Receive supply current | code 13, untrimmed | 11.44 | 12.82 | 13.83 | mA | extracted | model (transistor run) |
-| Receive supply current after trim | 8 samples a corner | -1.17 | | +1.05 | % of 12.8 mA | extracted | trim |
-| Receive power | VDD and IREF | | 15.62 | | mW | extracted | power (tt) |
-| Transmit power | VDD and IREF | | 22.84 | | mW | extracted | power (tt) |
+| Least K, 1 to 60 GHz | receive, transmit | 1.56, 1.60 | 2.02, 2.63 | | | extracted | sp_rx, sp_tx |
+| Largest \|S12 S21\|, 1 to 60 GHz | receive, transmit | | -14.22, -19.32 | -12.15, -16.50 | dB | extracted | sp_rx, sp_tx |
+| Strongest other line, 1 to 60 GHz | both tones on | | -45.47 | -41.54 | dBc | extracted | function |
+| Direction change to within 1 dB | either edge | 8.35 | 8.61 | 9.65 | ns | extracted | function |
+| Receive supply current | code 13, untrimmed | 12.34 | 12.68 | 13.00 | mA | extracted | model (transistor run) |
+| Transmit supply current | codes 0, 13, 31, untrimmed | 24.98, 17.75, 12.42 | 28.00, 18.51, 12.80 | 29.82, 19.29, 13.15 | mA | extracted | model (transistor run) |
+| Receive supply current after trim | 8 samples a corner | -1.26 | | +1.09 | % of 12.8 mA | extracted | trim |
+| Receive power | VDD and IREF | | 15.45 | | mW | extracted | power (tt) |
+| Transmit power | VDD and IREF | | 22.45 | | mW | extracted | power (tt) |
 | IREF pin voltage | codes 0, 13, 31 | 0.52 | 0.57 | 0.63 | V | schematic bias cell | bias_block |
-| Start-up | IREF on | 7.78 | 7.78 | 9.12 | ns | schematic bias cell | bias_block |
+| Start-up | IREF on | 9.30 | 9.30 | 17.09 | ns | schematic bias cell | bias_block |
 
 The transmit output reflection is not a limit of the specification. The transmit output is set by TX2's load line into 50 ohm, not by a conjugate match.
 
@@ -118,13 +122,17 @@ These are the peaks seen in the benches, for the integrator to hold against the 
 
 | Quantity | Conditions | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| TX2 peak VCE, V | transmit, up to -5 dBm in | 2.19 | 2.03 | 1.95 | 2.46 | p1db_tx |
-| TX2 least DC base current, uA | transmit, each of the five levels | 18.77 | 19.37 | 41.84 | 2.20 | p1db_tx |
-| Off RX1 greatest VBE, V | transmit, up to -5 dBm in | 0.77 | 0.70 | 0.63 | 0.87 | p1db_tx |
-| Off RX1 least VBE, V | transmit, up to -5 dBm in | -0.75 | -0.69 | -0.62 | -0.84 | p1db_tx |
-| Off TX2 VBE range, mV | receive, -40 dBm tones | -4 to +4 | -4 to +4 | -4 to +4 | -5 to +5 | function |
+| TX2 peak VCE, V | transmit, up to -5 dBm in | 2.20 | 2.05 | 1.97 | 2.45 | p1db_tx |
+| TX2 least DC base current, uA | transmit, each of the five levels | 18.03 | 21.22 | 44.02 | 1.69 | p1db_tx |
+| Off RX1 greatest VBE, V | transmit, up to -5 dBm in | 0.77 | 0.71 | 0.65 | 0.87 | p1db_tx |
+| Off RX1 least VBE, V | transmit, up to -5 dBm in | -0.76 | -0.70 | -0.62 | -0.84 | p1db_tx |
+| RX2 peak VCE, V | receive, up to -17 dBm in | 2.05 | 1.84 | 1.75 | 2.36 | p1db_rx |
+| RX1 VBE range, V | receive, up to -17 dBm in | 0.84 to 0.90 | 0.89 to 0.95 | 0.81 to 0.87 | 0.85 to 0.92 | p1db_rx |
+| Off TX2 VBE range, mV | receive, up to -17 dBm in | -61 to +61 | -54 to +54 | -50 to +50 | -72 to +70 | p1db_rx |
+| Off TX1 VBE range, mV | receive, up to -17 dBm in | -335 to +331 | -289 to +275 | -259 to +242 | -390 to +426 | p1db_rx |
+| Off TX2 VBE range, mV | receive, -40 dBm tones | -4 to +5 | -4 to +6 | -4 to +6 | -5 to +5 | function |
 
-TX2's collector swings past BVCEO at full drive, which its base network tolerates: the DC base current stays positive at every level, so the device does not enter avalanche with its real base impedance. The transmit P1dB at ff_cold relies on the kit's transistor model beyond its fitted range. At ff_cold the off RX1 is forward biased at 0.87 V on the peaks of the transmit swing. The receive bench's largest input is the function bench's -40 dBm tone, so the off TX2's range in receive is not a large-signal figure.
+TX2's collector swings past BVCEO at full drive, which its base network tolerates: the DC base current stays positive at every level, so the device does not enter avalanche with its real base impedance. The transmit P1dB at ff_cold relies on the kit's transistor model beyond its fitted range. At ff_cold the off RX1 is forward biased at 0.87 V on the peaks of the transmit swing. In receive, RX2's collector reaches 2.36 V at ff_cold at the top level of p1db_rx, 5 dB past the input P1dB, which is past BVCEO as TX2's is in transmit. The off TX2's base swings by at most 72 mV there, because its tap divides the swing at M, while the off TX1, whose base follows B, swings by up to 0.43 V, under its VBE at the bias of an on stage. The receive compression bench reads the last 1 ns of 3 ns transients at -40, -25, -22, -19.5 and -17 dBm, at a 1 ps step, which reads the input P1dB about 0.17 dB higher than 0.5 ps at tt (design notes).
 
 ## Production trim
 
@@ -152,7 +160,7 @@ The core is 200 x 198 um (0.0396 mm2), drawn by layout/giadu_core.py. `signoff r
 
 ## Verilog-A model
 
-model/giadu.va is a behavioural model of the whole macro with the same pins. Per mode it has the port admittances at ANT and TRX (parallel G, C and 1/L), a forward transconductance through a second-order band-pass with a tanh output limit, a reverse admittance for the off-direction gain, a shunt noise current at the input, a direction selector with a first-order lag, and the supply current against code from QREF = IREF / (1 + a x code).
+model/giadu.va is a behavioural model of the whole macro with the same pins. Each forward path is two second-order band-pass sections in cascade ahead of a tanh output limit. Each port, in each mode, is a parallel G, C and 1/L with a series R, L and C to VSS. A reverse admittance gives the off-direction gain, the input noise current has a white part and a band-pass part, a direction selector has a first-order lag, and the supply current follows the code through QREF = IREF / (1 + a x code).
 
 To use it:
 
@@ -160,22 +168,41 @@ To use it:
 2. Run the model bench at the wanted corner, `signoff sim signoff/giadu.toml model --corner tt`. It simulates the transistors, fits the parameters and writes them to params.inc in its run folder (build/signoff/giadu.sim.model/spec/model/tt/).
 3. In the deck, load the model with `pre_osdi build/model/giadu.osdi` in the .control section, include params.inc (a `.model giadu_fit giadu (...)` card) and place `Ndut ANT TRX DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS giadu_fit`.
 
-Agreement with the transistors at 24 GHz, from the model bench in the CI run:
+All small-signal parameters of a mode are fitted together to the four S-parameters from 21 to 27 GHz, with points every GHz from 15 to 35 GHz at a lower weight, and the forward gain is then matched exactly at 24 GHz. The noise is fitted to the NF over 22 to 26 GHz in each direction. Receive compression, transmit noise and transmit supply current against code are each fitted from a transistor run of their own: receive 3 ns transients at -40, -25, -20 and -15 dBm (2 ps step), a transmit .noise run from TRX to ANT, and operating points with DIR high at codes 0, 13 and 31.
 
-| Figure | Largest difference over the four corners |
-|---|---|
-| Receive S21 (the specification's 1 dB row) | 0.0000 dB |
-| Transmit S21, S11 and S22 of both modes | 0.0000 dB |
-| Receive NF | 0.0000 dB |
-| Transmit output P1dB | 0.030 dB (ss_cold) |
-| Receive supply current, code 13 | 0.0000% |
-| Direction lag | 0.069 ns (ss_cold) |
+Largest difference in dB between the model and the transistors from 22 to 26 GHz, with its frequency in GHz, from the model bench in the CI run:
 
-The S-parameters and the noise agree exactly at 24 GHz by construction of the fit, so these rows measure how faithfully the compiled model reproduces its parameters. Away from 24 GHz the model is a description of the band only. At tt its S21 is within 0.8 dB of the transistors' in receive and 1.1 dB in transmit from 21 to 27 GHz, and off by 3.5 dB or more below 20 GHz. The port reflections agree only near 24 GHz: receive S11 within 2.3 dB from 21 to 27 GHz, and the other three by several dB where one of the two has a sharp minimum. Its NF is flat at the 24 GHz value, while the transistors' NF is 3.2 to 3.8 dB from 23 to 30 GHz and rises to 4.3 dB at 22 GHz and 9.6 dB at 18 GHz (model records at tt against the model bench's transistor sweeps at tt and noise_rx, commit 5dd68ca). Three parts of the model are not fitted to a run of their own: receive compression has the transmit path's output current limit, the transmit input noise takes the receive noise current, and the transmit supply current follows the receive law scaled at code 13.
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Receive S21 (the specification's 1 dB row) | 0.12 (23) | 0.11 (22) | 0.11 (26) | 0.14 (22.25) |
+| Transmit S21 | 0.16 (23) | 0.20 (23) | 0.32 (22.25) | 0.18 (22.25) |
+| Receive S11 (ANT) | 0.54 (22.75) | 0.53 (22) | 0.52 (22) | 0.63 (23.25) |
+| Receive S22 (TRX) | 0.27 (23) | 0.25 (25) | 0.25 (25) | 0.24 (23.25) |
+| Transmit S11 (ANT) | 0.65 (23) | 0.30 (24.5) | 0.54 (25) | 0.23 (22.5) |
+| Transmit S22 (TRX) | 0.27 (22) | 0.42 (26) | 0.52 (24.5) | 0.32 (23.75) |
+| Receive NF | 0.03 (26) | 0.05 (26) | 0.07 (26) | 0.01 (26) |
+| Transmit NF | 0.16 (26) | 0.34 (26) | 0.33 (26) | 0.09 (26) |
 
-The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (18.35 dB at ss_hot), output P1dB at least 0 dBm (2.02 dBm at ss_hot) and NF at most 4.5 dB (4.39 dB at ss_hot). A slipped decimal in LE (690 pH) is the planted circuit fault that the receive gain row catches.
+The fitted figures against the transistors' own, same runs:
 
-Records too long for CI come from the model at tt (`make records`, into build/records): the compression curve over 30 levels from -40 to +5 dBm, S-parameters and NF from 18 to 30 GHz, and six DIR edges with tones on.
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Receive input P1dB, transistors, dBm | -20.17 | -19.01 | -18.64 | -22.66 |
+| Model error, dB | 0.46 | 0.68 | 0.65 | 0.42 |
+| Transmit output P1dB, transistors, dBm | 4.03 | 4.01 | 2.26 | 5.47 |
+| Model error, dB | 0.05 | 0.11 | 0.07 | 0.09 |
+| Transmit NF at 24 GHz, transistors, dB | 7.92 | 8.19 | 9.87 | 6.47 |
+| Model error, dB | 0.05 | 0.15 | 0.14 | 0.01 |
+| Transmit current at codes 0, 13, 31, model error, % | 0.03, 0.14, 0.12 | 0.02, 0.09, 0.08 | 0.11, 0.37, 0.30 | 0.03, 0.11, 0.10 |
+| Receive current at code 13, model error, % | 0.00 | 0.00 | 0.00 | 0.00 |
+| Direction lag, transistors, ns | 9.30 | 10.62 | 8.45 | 10.21 |
+| Model error, ns | 0.02 | 0.06 | 0.00 | 0.04 |
+
+The model bench's receive transients run at a 2 ps step, which reads the input P1dB about 0.4 dB higher than p1db_rx's 1 ps, so its transistor figure is not the p1db_rx row's. From 15 to 35 GHz the model's S21 stayed within 3.2 dB of the transistors' in the model bench runs at commit a742d43, on the core before the input mirror's cascodes. The NF is fitted only from 22 to 26 GHz, and outside that band the model's noise falls back towards its white part while the transistors' NF rises.
+
+The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (18.48 dB at ss_hot), output P1dB at least 0 dBm (2.32 dBm at ss_hot) and NF at most 4.5 dB (4.40 dB at ss_hot). A slipped decimal in LE (690 pH) is the planted circuit fault that the receive gain row catches.
+
+Records too long for CI come from the model at tt (`make records`, into build/records, run on commit 0a6f23e): the compression curve over 30 levels from -40 to +5 dBm, S-parameters and NF from 18 to 30 GHz, and six DIR edges with tones on.
 
 ## Not simulated
 
@@ -184,3 +211,4 @@ Records too long for CI come from the model at tt (`make records`, into build/re
 - The coils beyond their lumped model with Q = 15, the pads and the package.
 - Temperatures outside -20 to 85 C and supplies outside 1.14 to 1.26 V, except the crossing runs in doc/design_review.rst.
 - Mismatch in any bench other than the trim search.
+- Receive compression in the model beyond its fit: the model's receive limit is fitted to the input P1dB only.
