@@ -87,7 +87,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes).
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes).
 
 ## Ports
 
