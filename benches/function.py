@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from giadu import settle  # noqa: E402
 from giadu.spice import FAILURE, OPERATING_POINT, SimulationError  # noqa: E402
-from giadu.wrdata import MeasurementError  # noqa: E402
 from trim import check_cells, top_blocks  # noqa: E402
 
 TOP = ROOT / "cells" / "giadu.sp"
@@ -24,14 +23,14 @@ F_TRX_HZ = settle.F_TRX_HZ
 
 # RECORDS
 # Each record holds its first mode from the operating point, toggles DIR once
-# and holds the other mode. The first state holds the 16 ns spur window after
-# the tones' start. The hold after the edge comes from the long record (make
-# long-function): at tt and ss_cold a record cut 24 ns after the edge reads
-# within 0.04 dB of the same record held 200 ns.
-FIRST_S = 20e-9
-HOLD_S = 24e-9
+# and holds the other mode, each for the least that giadu.settle accepts. The
+# hold after the edge comes from the long record (make long-function): at tt
+# and ss_cold a record cut 24 ns after the edge reads within 0.04 dB of the
+# same record held 200 ns.
+FIRST_S = settle.MIN_FIRST_S
+HOLD_S = settle.MIN_HOLD_S
 EDGE_S = 0.1e-9
-RECORDS = (("function_a", "rx"), ("function_b", "tx"))
+RECORDS = [(Path(name).stem, mode) for name, mode in settle.RECORDS.items()]
 TRANSIENT = "tran 1p {stop:.6g} 0 2p"     # 2 ps keeps 20 points in a period of the faster tone
 
 
@@ -153,23 +152,15 @@ def main(argv=None):
         cpu = run_records(decks)
         for name, seconds in cpu.items():
             print(f"record {name}: {seconds:.1f} s of CPU")
-
-        drive = settle.Drive(TONE_EMF_V, TONE_EMF_V, F_ANT_HZ, F_TRX_HZ)
-        records = [(settle.read_record(folder / f"{name}.txt"), mode) for name, mode in RECORDS]
-        figures = settle.analyse(records, drive, temperature, vdd)
-        if arguments.tail:
-            band, hold = arguments.tail
-            for record, mode in records:
-                after = settle.split_states(record, mode, vdd, drive)[1]
-                figures[f"tail_{after.mode}_ns"] = settle.settle_time(after.start, after, drive.period, band) * 1e9
-                figures[f"drift_{after.mode}_db"] = settle.drift_db(after, hold, drive.period)
-    except (SimulationError, MeasurementError, ValueError) as error:
+    except (SimulationError, ValueError) as error:
         print(f"benches/function.py: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    reduction = [str(folder), "--e-ant", f"{TONE_EMF_V:g}", "--e-trx", f"{TONE_EMF_V:g}",
+                 "--f-ant", f"{F_ANT_HZ:g}", "--f-trx", f"{F_TRX_HZ:g}", "--vdd", f"{vdd:g}", "--temp", f"{temperature:g}"]
+    if arguments.tail:
+        reduction += ["--tail", *(f"{value:g}" for value in arguments.tail)]
+    return settle.main(reduction)
 
 
 if __name__ == "__main__":

@@ -435,6 +435,16 @@ def analyse(records, drive, temperature, vdd=None):
     return figures
 
 
+def tail_figures(records, drive, vdd, band_db, hold):
+    """Long record: when each edge's gain enters band_db of its final value, and how far a cut at hold reads from it."""
+    figures = {}
+    for record, start_mode in records:
+        after = split_states(record, start_mode, vdd, drive)[1]
+        figures[f"tail_{after.mode}_ns"] = settle_time(after.start, after, drive.period, band_db) * 1e9
+        figures[f"drift_{after.mode}_db"] = drift_db(after, hold, drive.period)
+    return figures
+
+
 def environment_value(name):
     text = os.environ.get(name)
     if text is None:
@@ -454,6 +464,9 @@ def main(argv=None):
     parser.add_argument("--f-trx", type=float, default=F_TRX_HZ, help="TRX tone, Hz")
     parser.add_argument("--vdd", type=float, help="supply, V (default: $SIGNOFF_VDD, else DIR's swing)")
     parser.add_argument("--temp", type=float, help="temperature, C (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--tail", type=float, nargs=2, metavar=("BAND_DB", "HOLD_S"),
+                        help="long record: also print when each edge's gain enters BAND_DB of its final value, and "
+                             "how far a record cut at HOLD_S after the edge reads from it")
     arguments = parser.parse_args(argv)
 
     try:
@@ -467,6 +480,8 @@ def main(argv=None):
         drive = Drive(arguments.e_ant, arguments.e_trx, arguments.f_ant, arguments.f_trx)
         records = [(read_record(folder / name), mode) for name, mode in RECORDS.items()]
         figures = analyse(records, drive, temperature, vdd)
+        if arguments.tail:
+            figures.update(tail_figures(records, drive, vdd, *arguments.tail))
     except MeasurementError as error:
         print(f"giadu.settle: {error}", file=sys.stderr)
         return 1

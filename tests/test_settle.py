@@ -365,6 +365,25 @@ def test_command_line(run_folder):
     assert set(figures) >= {"rx_gain_db", "tx_gain_db", "settle_ns", "burst_db", "spur_dbc", "overlap_ns"}
 
 
+def test_command_line_tail(run_folder):
+    # Both edges settle to 1 dB in 12 ns, so each reaches 3 dB after 1.20 time
+    # constants, and a cut 30 ns after the edge reads its known drift.
+    result = run_module("giadu.settle", "--e-ant", E_ANT, "--e-trx", E_TRX, "--vdd", VDD, "--temp", TEMP,
+                        "--tail", 3.0, 30e-9, run_folder)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    off = 10 ** (OFF_DB / 20)
+    for mode in ("rx", "tx"):
+        tau = settle_tau(12e-9, GAINS[mode])
+        assert figures[f"tail_{mode}_ns"] == pytest.approx(tau * math.log((1 - off) / (1 - 10 ** (-3 / 20))) * 1e9,
+                                                           abs=1.0)
+        cut, whole = window_envelope(12e-9, GAINS[mode], [30e-9, HOLD])
+        assert figures[f"drift_{mode}_db"] == pytest.approx(cut - whole, abs=0.01)
+    plain = parse_figures(run_module("giadu.settle", "--e-ant", E_ANT, "--e-trx", E_TRX, "--vdd", VDD,
+                                     "--temp", TEMP, run_folder).stdout)
+    assert "tail_rx_ns" not in plain
+
+
 def test_factor_of_two_in_emf_is_seen(run_folder):
     result = run_module("giadu.settle", "--e-ant", 2 * E_ANT, "--e-trx", E_TRX, "--vdd", VDD, "--temp", TEMP, run_folder)
     assert parse_figures(result.stdout)["rx_gain_db"] == pytest.approx(15.0 - 20 * math.log10(2), abs=0.05)
