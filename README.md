@@ -67,7 +67,7 @@ Along the bars the far branches sit up to 17.5 pH (TX2's second row on A), 12.9 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro) and giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both configurations ended SIGNOFF PASS, and signoff/pending was empty.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro) and giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both configurations ended SIGNOFF PASS, and signoff/pending was empty. It now lists only the four-element tile's parts, which are not built yet (tile_analog, tile_register, tile_whole, tile_shifter_layout).
 
 These targets run outside CI and record their results under build/:
 
