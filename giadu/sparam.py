@@ -45,9 +45,9 @@ FREQUENCY_TOLERANCE = 1e-7        # relative, for 24 GHz and the band edges
 
 # REDUCTION
 
-def read_sweep(path):
+def read_sweep(path, columns=SWEEP_COLUMNS):
     names, data = read_wrdata(path)
-    expected = ["frequency"] + [name for name in SWEEP_COLUMNS for _ in range(2)]
+    expected = ["frequency"] + [name for name in columns for _ in range(2)]
     if names != expected:
         raise MeasurementError(f"{path}: columns {' '.join(names)}, expected {' '.join(expected)}")
 
@@ -58,9 +58,12 @@ def read_sweep(path):
     return frequency, values
 
 
-def port_waves(values, ports=PORTS):
-    """Incident and reflected power waves, one column a port, ports given in port order."""
-    offsets = {"ant": 0, "trx": 2}
+def port_waves(values, ports=PORTS, nodes=PORTS):
+    """Incident and reflected power waves, one column a port, ports given in port order.
+
+    nodes names the ports in the order of the sweep's columns, each a voltage
+    and a source current."""
+    offsets = {node: 2 * k for k, node in enumerate(nodes)}
     incident = np.empty((values.shape[0], len(ports)), complex)
     reflected = np.empty_like(incident)
     for k, port in enumerate(ports):
@@ -71,22 +74,22 @@ def port_waves(values, ports=PORTS):
     return incident, reflected
 
 
-def reduce_sweeps(sweeps, ports=PORTS):
-    """Two-port network from two sweeps, each with a different port excited."""
-    if len(sweeps) != 2:
-        raise MeasurementError(f"{len(sweeps)} sweeps, a two-port needs 2")
+def reduce_sweeps(sweeps, ports=PORTS, nodes=PORTS):
+    """Network from one sweep a port, each with a different port excited."""
+    if len(sweeps) != len(ports):
+        raise MeasurementError(f"{len(sweeps)} sweeps, a {len(ports)}-port needs {len(ports)}")
     frequency = sweeps[0][0]
     for other, _ in sweeps[1:]:
         if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=FREQUENCY_TOLERANCE, atol=0):
-            raise MeasurementError("the two sweeps have different frequency points")
+            raise MeasurementError("the sweeps have different frequency points")
 
-    waves = [port_waves(values, ports) for _, values in sweeps]
+    waves = [port_waves(values, ports, nodes) for _, values in sweeps]
     incident = np.stack([a for a, _ in waves], axis=-1)
     reflected = np.stack([b for _, b in waves], axis=-1)
 
     # Each excitation is one column of A and B
     if np.any(np.linalg.cond(incident) > 1e6):
-        raise MeasurementError("the two sweeps do not excite independent ports")
+        raise MeasurementError("the sweeps do not excite independent ports")
     s = reflected @ np.linalg.inv(incident)
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
 
