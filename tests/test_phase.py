@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, assert_failed, parse_figures, run_module, run_ngspice
-from giadu.phase import (STEP_DEG, MeasurementError, gain_errors, phase_errors, rms, spread, states_figures,
-                         worst, wrap)
+from giadu.phase import (SPLIT_DB, STEP_DEG, MeasurementError, element_figures, gain_errors, phase_errors, rms,
+                         spread, states_figures, worst, wrap)
 
 
 def ideal(states=32, step=STEP_DEG, gain=0.5):
@@ -174,3 +174,99 @@ def test_swapped_columns_fail(lines, tmp_path):
     header, rest = text.split("\n", 1)
     target.write_text(header.replace("v(in)", "v(xx)").replace("v(out)", "v(in)").replace("v(xx)", "v(out)") + "\n" + rest)
     assert_failed(run_module("giadu.phase", "states", tmp_path))
+
+
+# ELEMENT
+
+def element_set(rx_errors, tx_errors, rx_gain=None, tx_gain=None):
+    frequency = np.array([22e9, 24e9, 26e9])
+    transmission = {}
+    for mode, errors, gains in (("rx", rx_errors, rx_gain), ("tx", tx_errors, tx_gain)):
+        response = with_errors(errors, gain=1.0)
+        if gains is not None:
+            response = response * 10 ** (np.asarray(gains) / 20)
+        transmission[mode] = np.repeat(response[:, None], 3, axis=1)
+    # 4 k T0 R (10^0.3 - 1) gives a 3 dB noise figure at 290 K from 50 ohm
+    density = np.sqrt(4 * 1.380649e-23 * 290 * 50 * (10 ** 0.3 - 1))
+    noise = np.full((32, 3), density)
+    noise[9, 1] *= 1.1
+    return frequency, transmission, frequency, noise
+
+
+def test_element_worst_of_either_mode():
+    rx, tx = np.zeros(32), np.zeros(32)
+    rx[4], tx[30] = 1.5, -2.5
+    figures = element_figures(*element_set(rx, tx))
+    assert figures["rx_phase_error_state"] == 4 and figures["tx_phase_error_state"] == 30
+    assert figures["phase_error_max_deg"] == pytest.approx(figures["tx_phase_error_max_deg"])
+    assert figures["phase_error_max_deg"] > 2.3
+
+    figures = element_figures(*element_set(tx, rx))
+    assert figures["rx_phase_error_state"] == 30 and figures["tx_phase_error_state"] == 4
+    assert figures["phase_error_max_deg"] == pytest.approx(figures["rx_phase_error_max_deg"])
+
+
+def test_element_gain_is_referred_by_the_split():
+    gains = np.full(32, -10.0)
+    gains[17] = -11.0
+    figures = element_figures(*element_set(np.zeros(32), np.zeros(32), gains, gains[::-1]))
+    assert figures["rx_gain_min_db"] == pytest.approx(-11 + SPLIT_DB, abs=1e-9)
+    assert figures["rx_gain_state"] == 17 and figures["tx_gain_state"] == 14
+    assert figures["rx_gain_max_db"] == pytest.approx(-10 + SPLIT_DB, abs=1e-9)
+    assert SPLIT_DB == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_element_noise_figure():
+    figures = element_figures(*element_set(np.zeros(32), np.zeros(32)))
+    assert figures["nf_min_db"] == pytest.approx(10 * np.log10(10 ** 0.3), abs=1e-9)
+    assert figures["nf_state"] == 9
+    assert figures["nf_max_db"] == pytest.approx(10 * np.log10(1 + 1.21 * (10 ** 0.3 - 1)), abs=1e-9)
+
+
+@pytest.fixture(scope="module")
+def element_lines(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("element_lines")
+    shutil.copy(CASES / "element_lines.sp", folder)
+    run_ngspice(folder / "element_lines.sp", folder)
+    return folder
+
+
+def test_element_cli_on_known_lines(element_lines):
+    result = run_module("giadu.phase", "element", element_lines)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["rx_gain_max_db"] == pytest.approx(-10 + SPLIT_DB, abs=1e-3)
+    assert figures["rx_gain_min_db"] == pytest.approx(-12 + SPLIT_DB, abs=1e-3)
+    assert figures["tx_gain_min_db"] == pytest.approx(-13 + SPLIT_DB, abs=1e-3)
+    assert (figures["rx_gain_state"], figures["tx_gain_state"]) == (12, 27)
+    assert figures["rx_phase_error_state"] == figures["tx_phase_error_state"] == 5
+    assert figures["phase_error_max_deg"] == pytest.approx(3 - 3 / 32, abs=0.01)
+    assert figures["nf_min_db"] == pytest.approx(10, abs=0.01)
+    assert figures["nf_max_db"] == pytest.approx(12, abs=0.01)
+    assert figures["nf_state"] == 12
+
+
+def copy_files(source, target):
+    for path in source.glob("*.txt"):
+        shutil.copy(path, target)
+
+
+def test_element_missing_noise_fails(element_lines, tmp_path):
+    copy_files(element_lines, tmp_path)
+    (tmp_path / "noise_31.txt").unlink()
+    assert_failed(run_module("giadu.phase", "element", tmp_path))
+
+
+def test_element_wrong_port_driven_fails(element_lines, tmp_path):
+    copy_files(element_lines, tmp_path)
+    shutil.copy(tmp_path / "element_tx_03.txt", tmp_path / "element_rx_03.txt")
+    result = run_module("giadu.phase", "element", tmp_path)
+    assert_failed(result)
+    assert "COM port is driven" in result.stderr
+
+
+def test_element_garbled_noise_fails(element_lines, tmp_path):
+    copy_files(element_lines, tmp_path)
+    target = tmp_path / "noise_08.txt"
+    target.write_text(target.read_text().replace("inoise_spectrum", "onoise_spectrum", 1))
+    assert_failed(run_module("giadu.phase", "element", tmp_path))
