@@ -49,6 +49,12 @@ from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli,
 # hold v(src) v(trx), and the optional vectors are RX1's base-emitter voltage,
 # RX2's collector-emitter voltage and the off TX2's and TX1's base-emitter
 # voltages (rx1_vbe rx2_vce tx2_vbe tx1_vbe).
+#
+# A phase shifter in place (--mode shifter) is driven from 50 ohm into its
+# input node, and its output node is loaded by the next block, so the files
+# hold v(src) shifter_in shifter_out. The gain is the output node's tone over
+# the input node's, and the input P1dB is the available power where it has
+# dropped by 1 dB.
 
 TONE_HZ = 24e9
 SOURCE_OHMS = 50.0
@@ -65,6 +71,7 @@ RAW_SAMPLES_PER_PERIOD = 16       # largest raw step is a period over this
 
 LEVEL_COLUMNS = ("v(src)", "v(ant)")
 RX_LEVEL_COLUMNS = ("v(src)", "v(trx)")
+SHIFTER_LEVEL_COLUMNS = ("v(src)", "shifter_in", "shifter_out")
 # The base current swings through its capacitances over each period, so its
 # figure is the mean over the analysed periods (the DC part), least over levels.
 WAVEFORM_FIGURES = [             # column, figure, reading, scale
@@ -86,6 +93,7 @@ WAVEFORM_COLUMNS = {column for column, *_ in WAVEFORM_FIGURES}
 MODES = {                        # level columns, waveform figures
     "tx": (LEVEL_COLUMNS, WAVEFORM_FIGURES),
     "rx": (RX_LEVEL_COLUMNS, RX_WAVEFORM_FIGURES),
+    "shifter": (SHIFTER_LEVEL_COLUMNS, []),
 }
 CURRENT_COLUMN = "tx2_rb_v"       # read as a voltage, reported as a current
 RESISTORS_FILE = "resistors.txt"
@@ -249,10 +257,14 @@ def read_level(path, frequency=TONE_HZ, periods=PERIODS, stop=STOP_S, mode="tx")
     traces = {name: data[:, index] for index, name in enumerate(names)}
 
     try:
-        level = {
-            "input_dbm": available_dbm(source_tone(time, traces[level_columns[0]], frequency, periods)),
-            "output_dbm": load_dbm(fundamental(time, traces[level_columns[1]], frequency, periods)),
-        }
+        input_dbm = available_dbm(source_tone(time, traces[level_columns[0]], frequency, periods))
+        if mode == "shifter":
+            ratio = (fundamental(time, traces[level_columns[2]], frequency, periods)
+                     / fundamental(time, traces[level_columns[1]], frequency, periods))
+            output_dbm = input_dbm + 20 * math.log10(max(abs(ratio), 1e-300))
+        else:
+            output_dbm = load_dbm(fundamental(time, traces[level_columns[1]], frequency, periods))
+        level = {"input_dbm": input_dbm, "output_dbm": output_dbm}
         for name, figure, reading, _ in waveform_figures:
             if name not in traces:
                 continue
@@ -276,7 +288,7 @@ def level_figures(levels, rb_ohms=None, mode="tx"):
     inputs = [level["input_dbm"] for level in levels]
     point = compression_point(inputs, [level["output_dbm"] for level in levels])
     result = {"op1db_dbm": point.output_dbm}
-    if mode == "rx":
+    if mode in ("rx", "shifter"):
         # A crossing below the second level is interpolated from the small-signal
         # level alone, which says little about the curve's shape there.
         second = sorted(inputs)[1]
@@ -285,6 +297,8 @@ def level_figures(levels, rb_ohms=None, mode="tx"):
                 f"the gain is already 1 dB down at {second:.2f} dBm, the second-lowest level: "
                 f"add a level between {min(inputs):.2f} and {second:.2f} dBm")
         result = {"ip1db_dbm": point.input_dbm, "op1db_dbm": point.output_dbm, "gain_db": point.gain_db}
+        if mode == "shifter":
+            del result["op1db_dbm"]
 
     for name, figure, reading, scale in waveform_figures:
         present = [figure in level for level in levels]
@@ -319,7 +333,8 @@ def base_resistor(folder, netlist, ends):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="giadu.compress", description="P1dB of a p1db bench run")
     parser.add_argument("--mode", choices=sorted(MODES), default="tx",
-                        help="tx: source at TRX, output at ANT; rx: source at ANT, output at TRX")
+                        help="tx: source at TRX, output at ANT; rx: source at ANT, output at TRX; "
+                             "shifter: a phase shifter in place, input node to output node")
     parser.add_argument("--levels", type=int, default=LEVELS, help="number of level files p1db_K.txt")
     parser.add_argument("--freq", type=float, default=TONE_HZ, help="tone frequency in Hz")
     parser.add_argument("--periods", type=int, default=PERIODS, help="periods analysed at the end of a record")

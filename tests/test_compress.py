@@ -389,3 +389,44 @@ def test_ngspice_receive_cubic(tmp_path):
     assert figures["op1db_dbm"] == pytest.approx(cubic_op1db(), abs=0.1)
     assert figures["ip1db_dbm"] == pytest.approx(10 * math.log10(0.02 / 400 / 1e-3), abs=0.1)
     assert figures["tx2_vbe_peak_v"] == pytest.approx(0.05 * math.sqrt(8 * 50 * 1e-3 * 10 ** (-1.0)), abs=1e-3)
+
+
+# PHASE SHIFTER IN PLACE
+
+SHIFTER_LEVELS = [-30.0, -12.0, -8.0, -4.0, 0.0]
+
+
+def write_shifter_levels(folder, levels, share=lambda level: 0.5 if level < -20 else 0.4):
+    """Input node at a share of the EMF, falling with drive, and a cubic from input node to output node."""
+    time = time_grid()
+    for k, level in enumerate(levels, start=1):
+        source = emf(level, time)
+        node = share(level) * source
+        write_record(folder / f"p1db_{k}.txt", time,
+                     {"v(src)": source, "shifter_in": node, "shifter_out": A1 * node - A3 * node ** 3})
+    return folder
+
+
+@pytest.mark.parametrize("levels", [SHIFTER_LEVELS, SHIFTER_LEVELS[::-1]])
+def test_cli_shifter_reads_node_to_node(tmp_path, levels):
+    # 1 dB down at 0.02 V^2 on the input node, 0.4 of the EMF there: 0.125 V^2 of EMF
+    result = run_module("giadu.compress", "--mode", "shifter", write_shifter_levels(tmp_path, levels))
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert list(figures) == ["ip1db_dbm", "gain_db"]
+    assert figures["ip1db_dbm"] == pytest.approx(10 * math.log10(0.125 / 400 / 1e-3), abs=0.1)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(A1), abs=0.01)
+
+
+def test_cli_shifter_point_below_second_level_fails(tmp_path):
+    write_shifter_levels(tmp_path, [-30.0, -2.0, 0.0, 2.0, 4.0], share=lambda level: 0.5)
+    result = run_module("giadu.compress", "--mode", "shifter", tmp_path)
+    assert_failed(result)
+    assert "second-lowest" in result.stderr
+
+
+def test_cli_shifter_refuses_receive_files(tmp_path):
+    write_rx_levels(tmp_path, LEVELS)
+    result = run_module("giadu.compress", "--mode", "shifter", tmp_path)
+    assert_failed(result)
+    assert "shifter_in" in result.stderr
