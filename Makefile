@@ -47,12 +47,14 @@ long-function: layout
 	signoff sim review/long_function.toml function_long --corner tt,ss_cold --out build/long-function
 
 # Datasheet plots and both modes' Touchstone files at the four corners, committed,
-# from the CI run's output (build/signoff/giadu), the trim run and the model records
+# from the CI run's output (build/signoff/giadu), the trim run and the model records.
+# The captions name the run by RUN_COMMIT, the commit that the run was made of.
 RUN ?= build/signoff/giadu
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/giadu_core.gds doc/giadu_core_layout.png
-	$(PYTHON) -m giadu.plots --run $(RUN) --trim build/trim --records build/records --out doc
+	$(PYTHON) -m giadu.plots --run $(RUN) --trim build/trim --records build/records --commit $(RUN_COMMIT) --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

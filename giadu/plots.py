@@ -18,6 +18,7 @@ from giadu.wrdata import MeasurementError, read_wrdata
 CORNERS = ("tt", "ss_hot", "ff_cold")
 TRIM_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TOUCHSTONE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNER_LIST = ", ".join(CORNERS[:-1]) + " and " + CORNERS[-1]
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#7b3fa0", "ss_hot": "#c0392b", "ff_cold": "#138a72"}
 
 TONE_HZ = 24e9
@@ -217,7 +218,7 @@ def direction_record(run):
 
 def trim_samples(trim):
     path = Path(trim) / "samples.csv"
-    source, rows = read_comment_csv(path, TRIM_COLUMNS, comment_required=False)
+    source, rows = read_comment_csv(path, TRIM_COLUMNS, comment_required=True)
     samples = {corner: {"untrimmed": [], "trimmed": [], "code": [], "failed": 0} for corner in TRIM_CORNERS}
     for line, row in rows:
         corner = row["corner"]
@@ -293,7 +294,7 @@ def png(figure):
     return buffer.getvalue()
 
 
-def sparameter_figure(networks, run):
+def sparameter_figure(networks, commit):
     figure = new_figure(9.6, 6)
     axes = figure.subplots(2, 3, sharex=True)
     panels = {
@@ -324,11 +325,11 @@ def sparameter_figure(networks, run):
                 ax.set_ylabel("dB")
     axes[0, 0].legend(fontsize=8, loc="lower right")
     figure.suptitle("Giadu S-parameters, 50 ohm ports", fontsize=11)
-    footer(figure, f"sp_rx and sp_tx runs in {run}, extracted core with schematic coils")
+    footer(figure, f"sp_rx and sp_tx runs of commit {commit} at {CORNER_LIST}, extracted core with schematic coils")
     return figure
 
 
-def noise_figure(sweeps, run):
+def noise_figure(sweeps, commit):
     figure = new_figure(7, 4.5)
     ax = figure.subplots()
     for corner in CORNERS:
@@ -342,11 +343,11 @@ def noise_figure(sweeps, run):
     ax.set_title("Giadu receive noise figure, 50 ohm source at 290 K", fontsize=11)
     ax.grid(True, color="0.9")
     ax.legend(fontsize=8)
-    footer(figure, f"noise_rx runs in {run}, extracted core with schematic coils")
+    footer(figure, f"noise_rx runs of commit {commit} at {CORNER_LIST}, extracted core with schematic coils")
     return figure
 
 
-def compression_figure(levels, model, run):
+def compression_figure(levels, model, commit):
     source, model_in, model_out = model
     figure = new_figure(7, 4.8)
     ax = figure.subplots()
@@ -361,12 +362,12 @@ def compression_figure(levels, model, run):
     ax.set_title("Giadu transmit output power at 24 GHz", fontsize=11)
     ax.grid(True, color="0.9")
     ax.legend(fontsize=8, loc="lower right")
-    footer(figure, f"p1db_tx runs in {run} (five levels, x marks P1dB), extracted core with schematic coils\n"
+    footer(figure, f"p1db_tx runs of commit {commit} at {CORNER_LIST} (five levels, x marks P1dB), extracted core with schematic coils\n"
                    f"model curve: {source}")
     return figure
 
 
-def direction_figure(record, run):
+def direction_figure(record, commit):
     time, direction, amplitudes = record
     figure = new_figure(9, 5.2)
     top, bottom = figure.subplots(2, 1, sharex=True, height_ratios=[1, 3])
@@ -383,12 +384,12 @@ def direction_figure(record, run):
     bottom.set_xlim(time[0] * 1e9, time[-1] * 1e9)
     bottom.grid(True, which="both", color="0.9")
     bottom.legend(fontsize=8, loc="lower right")
-    footer(figure, f"function run at tt in {run}, record {DIRECTION_FILE} (receive first), extracted core with "
+    footer(figure, f"function run of commit {commit} at tt, record {DIRECTION_FILE} (receive first), extracted core with "
                    "schematic coils\namplitude of the 24 GHz fundamental in each 24 GHz period")
     return figure
 
 
-def trim_figure(samples, source, trim):
+def trim_figure(samples, source):
     figure = new_figure(10, 4.2)
     axes = figure.subplots(1, 3)
     corners = list(TRIM_CORNERS)
@@ -423,16 +424,16 @@ def trim_figure(samples, source, trim):
                        + (f" ({samples[corner]['failed']} not trimmed)" if samples[corner]["failed"] else "")
                        for corner in corners)
     figure.suptitle("Giadu production trim of the receive supply current", fontsize=11)
-    footer(figure, f"samples.csv in {trim}: {counts}" + (f"\n{source}" if source else ""))
+    footer(figure, f"{source}: {counts}")
     return figure
 
 
 # TOUCHSTONE FILES
 
-def datasheet_touchstone(run, mode, corner):
+def datasheet_touchstone(run, mode, corner, commit):
     folder, network, comments = run_touchstone(run, mode, corner)
     comments = comments + [
-        f"Written by make plots (giadu.plots) from the sp_{mode} run at {corner} in {folder.parents[2]}",
+        f"Written by make plots (giadu.plots) from the sp_{mode} run of commit {commit} at {corner}",
         "The core is extracted (capacitance only) and the coils are their schematic models",
     ]
     return sparam.touchstone(network, comments)
@@ -440,7 +441,7 @@ def datasheet_touchstone(run, mode, corner):
 
 # OUTPUT
 
-def outputs(run, trim, records):
+def outputs(run, trim, records, commit):
     run = Path(run)
     if not (run / "spec").is_dir():
         raise MeasurementError(f"{run}: not a run folder (no spec/ in it)")
@@ -452,15 +453,15 @@ def outputs(run, trim, records):
     model = model_curve(records)
     record = direction_record(run)
     source, samples = trim_samples(trim)
-    touchstones = {f"giadu_{mode}_{corner}.s2p": datasheet_touchstone(run, mode, corner)
+    touchstones = {f"giadu_{mode}_{corner}.s2p": datasheet_touchstone(run, mode, corner, commit)
                    for mode in ("rx", "tx") for corner in TOUCHSTONE_CORNERS}
 
     files = {
-        "giadu_sparameters.png": png(sparameter_figure(networks, run)),
-        "giadu_noise.png": png(noise_figure(sweeps, run)),
-        "giadu_compression.png": png(compression_figure(levels, model, run)),
-        "giadu_direction.png": png(direction_figure(record, run)),
-        "giadu_trim.png": png(trim_figure(samples, source, trim)),
+        "giadu_sparameters.png": png(sparameter_figure(networks, commit)),
+        "giadu_noise.png": png(noise_figure(sweeps, commit)),
+        "giadu_compression.png": png(compression_figure(levels, model, commit)),
+        "giadu_direction.png": png(direction_figure(record, commit)),
+        "giadu_trim.png": png(trim_figure(samples, source)),
     }
     for name, data in files.items():
         if len(data) > MAX_PNG_BYTES:
@@ -474,11 +475,12 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="run folder whose spec/ holds the benches")
     parser.add_argument("--trim", required=True, help="production trim folder with samples.csv")
     parser.add_argument("--records", required=True, help="model records folder with compression.csv")
+    parser.add_argument("--commit", required=True, help="commit of the run, which the captions name")
     parser.add_argument("--out", required=True, help="folder for the plots and Touchstone files")
     args = parser.parse_args(argv)
 
     try:
-        files = outputs(args.run, args.trim, args.records)
+        files = outputs(args.run, args.trim, args.records, args.commit)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name, data in files.items():

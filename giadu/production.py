@@ -13,7 +13,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from giadu import revision
 from giadu.trim import BITS, NOMINAL_CODE, TARGET_A
+from giadu.wrdata import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/giadu.toml"
@@ -240,8 +242,9 @@ def csv_number(value):
     return "" if value is None else f"{value:g}"
 
 
-def write_samples(path, samples):
+def write_samples(path, samples, source):
     with open(path, "w", newline="") as stream:
+        stream.write(f"# {source}\n")
         table = csv.writer(stream)
         table.writerow(COLUMNS)
         for sample in samples:
@@ -390,20 +393,27 @@ def main(argv=None):
             out.mkdir(parents=True, exist_ok=True)
             started = datetime.datetime.now(datetime.timezone.utc)
             wall, cpu = time.monotonic(), cpu_seconds()
+            try:
+                commit = revision.head()
+            except MeasurementError as error:
+                raise ProductionError(str(error)) from None
             run = {"command": shlex.join(["python3", "-m", "giadu.production", *(sys.argv[1:] if argv is None else argv)]),
-                   "started": f"{started:%Y-%m-%d %H:%M:%S} UTC", "samples": args.samples, "jobs": args.jobs,
-                   "corners": {}}
+                   "commit": commit, "started": f"{started:%Y-%m-%d %H:%M:%S} UTC", "samples": args.samples,
+                   "jobs": args.jobs, "corners": {}}
             for corner in corners:
                 run["corners"][corner] = run_corner(corner, args.samples, out, args.jobs)
             run["wall_s"], run["cpu_s"] = time.monotonic() - wall, cpu_seconds() - cpu
             (out / RUN_FILE).write_text(json.dumps(run, indent=1) + "\n")
 
         samples = read_run(out, corners, run["samples"])
+        if not run.get("commit"):
+            raise ProductionError(f"{out / RUN_FILE} does not name the commit that it ran")
     except ProductionError as error:
         print(f"giadu.production: {error}", file=sys.stderr)
         return 2
 
-    write_samples(out / "samples.csv", samples)
+    write_samples(out / "samples.csv", samples,
+                  f"make trim at commit {run['commit']}, {run['samples']} fixed mismatch samples a corner")
     (out / "report.md").write_text(report_text(samples, corners, run))
     print(console_text(samples, corners))
     print(f"\nwall {clock(run['wall_s'])}, CPU {clock(run['cpu_s'])}; wrote {out / 'samples.csv'} and {out / 'report.md'}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from giadu import model
+from giadu import model, revision
 from giadu.noise import nf_db
 from giadu.sparam import read_sweep, reduce_sweeps
 from giadu.spice import Ngspice, SimulationError
@@ -159,7 +159,7 @@ def write_records(out, run_folder, vdd):
     work = out / "work"
     work.mkdir(parents=True, exist_ok=True)
     (work / bench.PARAMS_FILE).write_text((run_folder / bench.PARAMS_FILE).read_text())
-    source = f"from the Verilog-A model fitted by the model bench at {CORNER} in {run_folder}, not from transistors"
+    source = f"from the Verilog-A model fitted by the model bench at {CORNER} of commit {revision.head()}, not from transistors"
 
     deck = bench.model_deck(work, vdd, osdi)
     with Ngspice(deck) as spice:

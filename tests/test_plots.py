@@ -158,7 +158,7 @@ def copy(tree, tmp_path):
 
 def generate(root):
     return run_module("giadu.plots", "--run", root / "run", "--trim", root / "trim", "--records", root / "records",
-                      "--out", root / "out")
+                      "--commit", "0123abc", "--out", root / "out")
 
 
 # WHOLE RUN
@@ -194,8 +194,17 @@ def test_datasheet_touchstone_keeps_its_ports(generated, mode, corner):
     # each corner's run has its own gain, 8 dB at tt to 11 dB at ff_cold, so a swapped corner shows
     gain = sparam.at_frequency(written)[(1, 0) if mode == "rx" else (0, 1)]
     assert abs(gain) == pytest.approx(8.0 + plots.TOUCHSTONE_CORNERS.index(corner), rel=1e-6)
-    assert "make plots" in written.comments and f"sp_{mode} run at {corner} in {generated / 'run'}" in written.comments
+    assert "make plots" in written.comments and f"sp_{mode} run of commit 0123abc at {corner}" in written.comments
+    assert str(generated) not in written.comments
     assert "extracted" in written.comments and "port 1 ANT" in written.comments
+
+
+def test_captions_name_the_commit_and_no_folder(tree):
+    networks = plots.sparameter_networks(tree / "run")
+    figure = plots.sparameter_figure(networks, "0123abc")
+    caption = " ".join(text.get_text() for text in figure.texts)
+    assert "commit 0123abc at tt, ss_hot and ff_cold" in caption
+    assert str(tree) not in caption and "/" not in caption
 
 
 def test_trim_counts_failed_samples(tree):

@@ -30,7 +30,7 @@ def summary(corner, failed=0, count=2):
 
 def make_run(out, logs):
     """A finished run's folders: logs is {corner: [command.log text or None, ...]}, sample 1 first."""
-    run = {"command": "python3 -m giadu.production", "started": "test", "samples": None, "jobs": 1,
+    run = {"command": "python3 -m giadu.production", "commit": "0123abc", "started": "test", "samples": None, "jobs": 1,
            "wall_s": 12.0, "cpu_s": 50.0, "corners": {}}
     for corner, texts in logs.items():
         for number, text in enumerate(texts, start=1):
@@ -176,6 +176,7 @@ def test_report_of_a_run(tmp_path):
     assert production.main(["--out", str(tmp_path), "--corners", "tt,ss_cold", "--report-only"]) == 0
 
     with open(tmp_path / "samples.csv", newline="") as stream:
+        assert stream.readline().startswith("# make trim at commit 0123abc,")
         rows = list(csv.reader(stream))
     assert rows[0] == production.COLUMNS
     assert len(rows) == 7
@@ -206,6 +207,15 @@ def test_run_with_a_missing_corner_fails(tmp_path, capsys):
     assert production.main(["--out", str(tmp_path), "--corners", "tt,ss_hot", "--report-only"]) != 0
     assert "no such corner folder" in capsys.readouterr().err
     assert not (tmp_path / "report.md").exists()
+
+
+def test_run_without_its_commit_fails(tmp_path, capsys):
+    make_run(tmp_path, {"tt": [good(0.1, 1.0, 13), good(0.2, 2.0, 13)]})
+    run = json.loads((tmp_path / production.RUN_FILE).read_text())
+    del run["commit"]
+    (tmp_path / production.RUN_FILE).write_text(json.dumps(run))
+    assert production.main(["--out", str(tmp_path), "--corners", "tt", "--report-only"]) != 0
+    assert "commit" in capsys.readouterr().err
 
 
 def test_one_sample_refused(tmp_path, capsys):
