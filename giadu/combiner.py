@@ -3,17 +3,15 @@ import math
 import sys
 
 import numpy as np
-import skrf
 
-from giadu.sparam import FREQUENCY_TOLERANCE, Z0, at_frequency, db, in_band
-from giadu.wrdata import MeasurementError, format_figures, read_wrdata, run_cli, run_folder
+from giadu.sparam import at_frequency, db, in_band, read_sweep, reduce_sweeps
+from giadu.wrdata import format_figures, run_cli, run_folder
 
 # DECK CONVENTION
-# Port k is driven through its own 50 ohm resistor from the source vp<port>,
-# and the deck sweeps once with each port excited, in the order of PORTS. Every
-# sweep file holds the voltage and source current of all five ports, in that
-# order. ngspice counts a source's current from its + node through the source,
-# so the current into the network at a port is -i(vp<port>).
+# Each port is driven through its own 50 ohm resistor from the source
+# vp<port>, and the deck sweeps once with each port excited. Every sweep file
+# holds the voltage and source current of all five ports in the order of PORTS,
+# as giadu.sparam reads them.
 
 PORTS = ("com", "p0", "p1", "p2", "p3")
 OUTPUTS = PORTS[1:]
@@ -24,44 +22,10 @@ IDEAL_SPLIT_DB = 10 * math.log10(len(OUTPUTS))
 
 # REDUCTION
 
-def read_sweep(path):
-    names, data = read_wrdata(path)
-    expected = ["frequency"] + [name for name in SWEEP_COLUMNS for _ in range(2)]
-    if names != expected:
-        raise MeasurementError(f"{path}: columns {' '.join(names)}, expected {' '.join(expected)}")
-
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError(f"{path}: frequency does not rise")
-    values = data[:, 1::2] + 1j * data[:, 2::2]
-    return frequency, values
-
-
-def port_waves(values):
-    """Incident and reflected power waves of one sweep, one column a port."""
-    voltage = values[:, 0::2]
-    current = -values[:, 1::2]
-    incident = (voltage + Z0 * current) / (2 * math.sqrt(Z0))
-    reflected = (voltage - Z0 * current) / (2 * math.sqrt(Z0))
-    return incident, reflected
-
-
-def reduce_sweeps(sweeps):
-    """Five-port network from five sweeps, each with a different port excited."""
-    if len(sweeps) != len(PORTS):
-        raise MeasurementError(f"{len(sweeps)} sweeps, the combiner needs {len(PORTS)}")
-    frequency = sweeps[0][0]
-    for other, _ in sweeps[1:]:
-        if other.shape != frequency.shape or not np.allclose(other, frequency, rtol=FREQUENCY_TOLERANCE, atol=0):
-            raise MeasurementError("the sweeps have different frequency points")
-
-    waves = [port_waves(values) for _, values in sweeps]
-    incident = np.stack([a for a, _ in waves], axis=-1)
-    reflected = np.stack([b for _, b in waves], axis=-1)
-    if np.any(np.linalg.cond(incident) > 1e6):
-        raise MeasurementError("the sweeps do not excite independent ports")
-    s = reflected @ np.linalg.inv(incident)
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
+def read_network(folder):
+    """Five-port network of a run folder's sweeps."""
+    sweeps = [read_sweep(folder / name, SWEEP_COLUMNS) for name in SWEEP_FILES]
+    return reduce_sweeps(sweeps, PORTS, PORTS)
 
 
 # FIGURES
@@ -95,8 +59,7 @@ def main(argv=None):
 
     def measure():
         folder = run_folder(args.folder)
-        network = reduce_sweeps([read_sweep(folder / name) for name in SWEEP_FILES])
-        return format_figures(figures(network))
+        return format_figures(figures(read_network(folder)))
 
     return run_cli("giadu.combiner", measure)
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, assert_failed, parse_figures, run_module, run_ngspice
-from giadu.combiner import SWEEP_FILES, phase_spread, read_sweep, reduce_sweeps
+from giadu.combiner import SWEEP_FILES, phase_spread, read_network
 
 Z0 = 50.0
 FREQUENCIES = np.linspace(22e9, 26e9, 17)
@@ -73,7 +73,7 @@ def worst_path(name):
 
 @pytest.mark.parametrize("name", ["star_p0", "star_p3", "star_lines"])
 def test_five_port_against_hand_values(runs, name):
-    network = reduce_sweeps([read_sweep(runs[name] / file) for file in SWEEP_FILES])
+    network = read_network(runs[name])
     np.testing.assert_allclose(network.f, FREQUENCIES, rtol=1e-9)
     for k, f in enumerate(FREQUENCIES):
         np.testing.assert_allclose(network.s[k], star(name, f), atol=1e-6)
