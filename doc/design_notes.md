@@ -296,3 +296,67 @@ The first whole `.ci/run` with every repair in (commit 25ed26a, clean clone besi
 - The function bench holds 24 ns after the edge instead of 30 ns. In the CI run's own records a cut at 24 ns read within 0.028 dB of the 30 ns figure at tt, ss_cold and ff_cold, and the long record puts it within 0.04 dB of 200 ns.
 - p1db_tx runs at a 1 ps largest step instead of 0.5 ps. Its output P1dB read +0.048 dB higher at tt, +0.042 dB at ss_hot and +0.011 dB at ff_cold, and TX2's least base current at ff_cold 1.69 uA instead of 1.79 uA (`signoff sim signoff/giadu.toml p1db_tx --corner ss_hot,ff_cold,tt` against the CI run).
 - The model bench's receive levels lost -30 dBm, so they are -40, -25, -20 and -15 dBm, which still bracket the 1 dB point at every corner (-22.7 to -18.7 dBm). Dropping the transmit level of -5 dBm was tried and undone, because a test of the fit then had no drive level at its output P1dB.
+
+## Combiner loss at the wcs caps
+
+The first cut of the combiner had the plan's values in each divider: 469 pH coils, 94 fF at each output and the two input caps merged into 188 fF. Its excess loss was 1.42 dB at tt, 1.65 dB at ss_cold and ss_hot and 1.24 dB at ff_cold, against the 1.5 dB row (`signoff sim signoff/tile.toml combiner --corner tt,ss_cold,ss_hot,ff_cold`, working tree before commit f6d5aaa). At every corner the loss rose across the band and peaked at 26 GHz. At ss_hot it was 1.39 dB at 24 GHz and 1.65 dB at 26 GHz. The wcs caps are 10% high, which moves every pi section down in frequency, and the Q = 15 coils already cost about 0.6 dB a level at the centre (1.25 dB at 24 GHz at tt).
+
+We kept the coils and the output caps and scanned the merged cap at every divider's input, which sets both the loss slope and the isolation. The scan ran at tt, ss_hot and ff_cold, and the table gives the worst corner of each figure.
+
+| Merged cap | Excess loss | Isolation | Match |
+|---|---|---|---|
+| 188 fF | 1.65 dB (ss_hot) | 20.0 dB (ff_cold) | -19.2 dB (ss_hot) |
+| 170 fF | 1.47 dB (ss_hot) | 18.8 dB (ff_cold) | -23.3 dB (ss_hot) |
+| 150 fF | 1.32 dB (ss_hot) | 17.5 dB (ff_cold) | -20.2 dB (ff_cold) |
+| 140 fF | 1.26 dB (ss_hot) | 16.8 dB (ff_cold) | -18.1 dB (ff_cold) |
+
+Each divider now has 150 fF at its input (cap_cmim 9.95 x 9.95 um). That leaves 0.18 dB on the loss row, whose 1.5 dB the element rows count (TR-6), and 2.5 dB on isolation. With the combiner at commit 9211961 (`signoff sim signoff/tile.toml combiner --corner tt,ss_cold,ss_hot,ff_cold`) we get these figures:
+
+| Corner | Excess loss | Isolation | Match | Phase spread at 24 GHz |
+|---|---|---|---|---|
+| tt | 1.19 dB | 19.5 dB | -22.8 dB | 0 degrees |
+| ss_cold | 1.32 dB | 21.3 dB | -22.0 dB | 0 degrees |
+| ss_hot | 1.32 dB | 21.3 dB | -22.0 dB | 0 degrees |
+| ff_cold | 1.07 dB | 17.5 dB | -20.2 dB | 0 degrees |
+
+The four paths are identical without mismatch, so the phase spread is zero. The bench took 2.2 CPU seconds for the four corners.
+
+## tile_bias copies moved with the supply
+
+The first cut of tile_bias used plain mirrors: an NMOS diode of 10/2 um on IREF, a 1:1 NMOS copy into a PMOS diode, and PMOS copies of 38 against 10 fingers at 0.5 um. The copies came out at 204.5 uA at tt and 217.3 uA at ff_cold, +7.6% and +14.4% against 190 uA (tile_bias bench, `signoff sim signoff/tile.toml tile_bias --corner tt,ss_hot,ff_cold,ss_cold`, working tree before commit 9211961). The NMOS copy sat at 0.71 V of drain voltage against its diode's 0.46 V, and the PMOS copies at 0.61 V against 0.48 V. The supply and the macro's pin voltage move the copies' drains by another 0.2 V between the corners. Narrower and longer devices only traded the error between corners, and the variants we tried ranged from -9.3% (ss_hot) to +5.3% (ff_cold). Self-cascodes on both mirrors still left the ratio 3.2% off at ss_cold.
+
+Both mirrors are now low-voltage cascodes. Each cascode gate sits one resistor drop from its main gates (4 kohm at 50 uA on the NMOS side, 1 kohm at 100 uA on the PMOS side), so every main device stays near 0.2 V of drain voltage at every corner and supply. The copies are then within 0.9% of 3.8 times the current that reaches IREF. The rest of the error against 190 uA comes from the bench's PMOS source, whose output falls to 49.2 uA at ss_cold with the pin at 0.69 V.
+
+## tile_bias woke up in 25 to 40 ns
+
+With the cascodes in place and 50 uA in the PMOS diode, a copy took 25 to 41 ns to come within 1% after its EN rose from standby. The copy gate starts at VDD and is pulled down only through the 4 kohm drop resistor by the diode current. We doubled that current to 100 uA (NMOS 1:2, PMOS copies of 38 against 20 fingers), quartered the drop resistor to 1 kohm and shortened the PMOS main devices to 0.25 um. The cascode holds their drains, so their length does not cost accuracy. The PMOS cascodes at 0.13 um woke up in at most 10.9 ns, but their DIBL left a 1.3% ratio error at ff_cold. At 0.25 um they leave 0.9% and take at most 15.2 ns (ss_hot). We kept 0.25 um, because the copies must hold 3% and the wake-up has no bound of its own inside the tile's 50 ns.
+
+## Standby current read as 8.6 uA
+
+The first tile_bias bench read 8.4 uA of VDD current in standby at tt. The same circuit at its operating point drew 3 nA, and device by device no transistor carried more than 4 nA. With trapezoidal integration the supply current rang from step to step, to -28 uA and +28 uA in a longer run, while the node voltages moved by a few millivolts. The bench now runs with gear integration, which reads 5 nA in the same state. Note that any bench that reads a leakage current from a transient needs the same setting.
+
+## A copy switching on kicked the others
+
+When EN1 rose while the other copies were on, copy 0 dipped by 21.7% for a few nanoseconds at tt. Each switch sat in its copy's source, so an off copy's source sagged by about 0.4 V, and closing the switch pulled charge from the shared gates. A switch between the cascode and IOUT made it worse (42%), because the off copy's inner nodes then rose to VDD. The switch now sits between each copy's main device and its cascode, with a replica in the diode branch. The dip is 15.8 to 17.8% over the four corners, and copy 0 is back within 1% 8.6 ns after the edge at tt. The steady change of the other copies is under 0.01%. Larger gate decoupling would reduce the dip and slow the wake-up, so we left it for the standby bench in place.
+
+## tile_bias at four corners
+
+The figures below come from `signoff sim signoff/tile.toml tile_bias --corner tt,ss_hot,ff_cold,ss_cold` at commit 9211961. The bench took 9.4 CPU seconds for the four corners.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| Copies, every EN high | 190.4 uA | 187.0 uA | 193.6 uA | 186.2 uA |
+| Error against 190 uA | 0.20% | 1.57% | 1.90% | 1.98% |
+| Current into IREF | 49.92 uA | 49.35 uA | 50.50 uA | 49.17 uA |
+| Error against 3.8 times IREF | 0.36% | 0.28% | 0.90% | 0.33% |
+| Copy off, its current | -2 pA | -1 pA | -5 pA | -1 pA |
+| Other copies' change | 0.006% | 0.006% | 0.005% | 0.005% |
+| VDD current, every EN low | 9 nA | 13 nA | 10 nA | 6 nA |
+| IREF pin, every EN low | 1.20 V | 1.14 V | 1.26 V | 1.14 V |
+| IREF pin, on | 0.62 V | 0.68 V | 0.57 V | 0.69 V |
+| Macro pin, on | 0.57 V | 0.64 V | 0.52 V | 0.61 V |
+| VDD current, every EN high | 862 uA | 847 uA | 876 uA | 843 uA |
+| EN0 to within 1%, from standby | 12.4 ns | 15.2 ns | 10.0 ns | 14.2 ns |
+| EN1 to within 1%, the others on | 8.6 ns | 9.6 ns | 7.8 ns | 8.4 ns |
+
+An off copy's pin sits within 7 uV of VSS. With every EN low the input branch is open, so IREF rises to its source's supply and the source delivers no current into the tile. At tt and ff_cold with VDD at 1.14 V the copies are 189.0 and 191.2 uA (`--at vdd=1.14`).
