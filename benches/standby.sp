@@ -59,29 +59,32 @@ Rload p 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(EN0) v(src) v(p) i(Vdd) i(Vbias) i(Vsource) v(IREF) v(IREF0)
-tran 1p 65n 0 2p
+save v(EN0) v(src) v(p) i(Vdd) i(Vbias) v(IREF) v(IREF0)
 
 * STANDBY, every EN low
+* Trapezoidal integration rings on the idle nodes by several uA, so the
+* leakage is read in a short run of its own with gear integration.
+option method=gear
+tran 10p 5n
 meas tran element_a avg i(Vdd) from=3n to=5n
 meas tran bias_a avg i(Vbias) from=3n to=5n
-meas tran reference_a avg i(Vsource) from=3n to=5n
 meas tran pin_v avg v(IREF) from=3n to=5n
 meas tran macro_pin_v avg v(IREF0) from=3n to=5n
 let element_standby_ua = -1e6*element_a
 let tile_bias_standby_ua = -1e6*bias_a
-let reference_standby_ua = -1e6*reference_a
+echo "element_standby_ua = $&element_standby_ua"
+echo "tile_bias_standby_ua = $&tile_bias_standby_ua"
+echo "reference_pin_v = $&pin_v"
+echo "macro_pin_standby_v = $&macro_pin_v"
 
-* AWAKE
+* WAKE-UP
+option method=trap
+reset
+tran 1p 65n 0 2p
 meas tran element_on_a avg i(Vdd) from=60n to=65n
 let element_on_ma = -1e3*element_on_a
 
 wrdata wake.txt v(EN0) v(src) v(p)
-echo "element_standby_ua = $&element_standby_ua"
-echo "tile_bias_standby_ua = $&tile_bias_standby_ua"
-echo "reference_standby_ua = $&reference_standby_ua"
-echo "reference_pin_v = $&pin_v"
-echo "macro_pin_standby_v = $&macro_pin_v"
 echo "element_on_ma = $&element_on_ma"
 .endc
 .end
