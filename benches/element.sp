@@ -11,14 +11,13 @@ Rrefout refsup IREF 100k
 
 * CONTROL LINES
 * Trim code 13, EN high, direction and phase state set by the control section
-.param dir=0 ph4=0 ph3=0 ph2=0 ph1=0 ph0=0
-Vdir dirsrc 0 {dir*vdd}
+Vdir dirsrc 0 0
 Ven ensrc 0 {vdd}
-Vph4 ph4src 0 {ph4*vdd}
-Vph3 ph3src 0 {ph3*vdd}
-Vph2 ph2src 0 {ph2*vdd}
-Vph1 ph1src 0 {ph1*vdd}
-Vph0 ph0src 0 {ph0*vdd}
+Vph4 ph4src 0 0
+Vph3 ph3src 0 0
+Vph2 ph2src 0 0
+Vph1 ph1src 0 0
+Vph0 ph0src 0 0
 Vtrim4 t4src 0 0
 Vtrim3 t3src 0 {vdd}
 Vtrim2 t2src 0 {vdd}
@@ -45,10 +44,9 @@ Xcombiner com p other1 other2 other3 0 combiner
 * The other combiner inputs stand for the other elements. Their noise is
 * uncorrelated with this element's, so they and both ports are noiseless and
 * the reduction adds the source's noise at 290 K.
-.param e1=1 e2=0
-Vpant srcant 0 dc 0 ac {e1}
+Vpant srcant 0 dc 0 ac 1
 Rpant srcant ant 50 noisy=0
-Vpcom srccom 0 dc 0 ac {e2}
+Vpcom srccom 0 dc 0 ac 0
 Rpcom srccom com 50 noisy=0
 Rother1 other1 0 50 noisy=0
 Rother2 other2 0 50 noisy=0
@@ -58,33 +56,37 @@ Rother3 other3 0 50 noisy=0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) i(vpant) v(com) i(vpcom)
 
 * RECEIVE, gain and noise; then TRANSMIT
+* The lines change by alter, without a reset, so that each operating point
+* starts from the last one.
+op
+let supply = v(VDD)
+set supply = "$&supply"
 foreach mode 0 1
-  alterparam dir = $mode
   if $mode = 0
     set name = rx
-    alterparam e1 = 1
-    alterparam e2 = 0
+    alter vdir dc = 0
+    alter vpant acmag = 1
+    alter vpcom acmag = 0
   else
     set name = tx
-    alterparam e1 = 0
-    alterparam e2 = 1
+    alter vdir dc = $supply
+    alter vpant acmag = 0
+    alter vpcom acmag = 1
   end
   foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     let state = $code
-    let bit4 = floor(state/16)
-    let bit3 = floor(state/8) - 2*floor(state/16)
-    let bit2 = floor(state/4) - 2*floor(state/8)
-    let bit1 = floor(state/2) - 2*floor(state/4)
-    let bit0 = state - 2*floor(state/2)
-    alterparam ph4 = $&bit4
-    alterparam ph3 = $&bit3
-    alterparam ph2 = $&bit2
-    alterparam ph1 = $&bit1
-    alterparam ph0 = $&bit0
-    reset
+    let line4 = $supply*floor(state/16)
+    let line3 = $supply*(floor(state/8) - 2*floor(state/16))
+    let line2 = $supply*(floor(state/4) - 2*floor(state/8))
+    let line1 = $supply*(floor(state/2) - 2*floor(state/4))
+    let line0 = $supply*(state - 2*floor(state/2))
+    alter vph4 dc = $&line4
+    alter vph3 dc = $&line3
+    alter vph2 dc = $&line2
+    alter vph1 dc = $&line1
+    alter vph0 dc = $&line0
     ac lin 5 22e9 26e9
     wrdata element_{$name}_{$code}.txt v(ant) i(vpant) v(com) i(vpcom)
     if $mode = 0
