@@ -42,8 +42,9 @@ XMB0P ph0_buf ph0_b VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u
 
 * GATE RESISTORS
 * Each switch has its own resistor, sized to 1.8 ns with its on-state gate
-* capacitance of 1.63 fF/um, which floats the gate at 24 GHz. A shared gate
-* net would couple the drains through Cgd.
+* capacitance of 1.63 fF/um, so that it stays under 2 ns with wcs resistors
+* and floats the gate at 24 GHz. A shared gate net would couple the drains
+* through Cgd.
 XRG11A ph0_buf g11a VSS rppd w=0.5u l=39.11u b=0        ; 20 kohm, 91 fF gate
 XRG11B ph0_buf g11b VSS rppd w=0.5u l=39.11u b=0
 XRG22A ph1_buf g22a VSS rppd w=0.5u l=6.62u b=0         ; 3.5 kohm, 509 fF gate

@@ -296,3 +296,89 @@ The first whole `.ci/run` with every repair in (commit 25ed26a, clean clone besi
 - The function bench holds 24 ns after the edge instead of 30 ns. In the CI run's own records a cut at 24 ns read within 0.028 dB of the 30 ns figure at tt, ss_cold and ff_cold, and the long record puts it within 0.04 dB of 200 ns.
 - p1db_tx runs at a 1 ps largest step instead of 0.5 ps. Its output P1dB read +0.048 dB higher at tt, +0.042 dB at ss_hot and +0.011 dB at ff_cold, and TX2's least base current at ff_cold 1.69 uA instead of 1.79 uA (`signoff sim signoff/giadu.toml p1db_tx --corner ss_hot,ff_cold,tt` against the CI run).
 - The model bench's receive levels lost -30 dBm, so they are -40, -25, -20 and -15 dBm, which still bracket the 1 dB point at every corner (-22.7 to -18.7 dBm). Dropping the transmit level of -5 dBm was tried and undone, because a test of the fit then had no drive level at its output P1dB.
+
+## Phase shifter: topologies of the sections
+
+The shifter was sized with a scratch nodal model in build/, which takes the switch's admittance from ngspice tables of sg13_lv_nmos (4 um fingers, tt, on at 1.2 V on the gate and off with 0.55 V on the drain), and each section was then tuned in a scratch AC deck of that section alone between 50 ohm ports. Neither is committed. The kit's switch gave 628 ohm um on and 0.407 fF/um off, so Ron times Coff is 0.26 ps at tt, under the 0.4 to 0.7 ps that the plan assumed.
+
+The first plan for the 90 degree section was a low-pass pi with both port shunts switched, like the small sections. Such a pi is matched in both states only when its two lags are theta and 180 - theta, so 90 degrees needs 45 and 135 degrees and a port shunt of 48 mS in the lagging state. In the model that state lost about 2.3 dB more than the other. Two 45 degree pi sections in cascade instead gave a step error of about +-13 degrees at 22 and 26 GHz, because a switched capacitor in a low-pass pi moves the step roughly with the square of the frequency.
+
+Two paths between shared nodes, each with one switched middle node, can only give 0 or 180 degrees. Each half of such a path must be an inverter seen from its shared node, and two inverters with a shunt between them are a series reactance with a sign of +1 or -1, so the two states' matched phases differ by 0 or 180 degrees whatever the shared shunts are. A 45 degree path (two switched nodes) with the shared nodes' switched shunts took 4 coils but lost 1.58 and 2.54 dB in the model, with a step error of 6 degrees at 26 GHz.
+
+We took, for the 90 degree section, two paths with two switched nodes each. The lagging path is three coils in cascade (LAG1 and LAG2 between them), and the leading path is a coil, a 506 fF series MIM and a coil (LEAD1 and LEAD2 on either side of the MIM). The shorted nodes of the idle path turn it into an open at both shared nodes. The 180 degree section keeps the plan's two paths with one switched node each: two low-pass pi sections in the lagging path, and a low-pass pi and a high-pass T in the leading one. The three small sections are low-pass pi sections with both port shunts switched. The shifter has 12 coils, against about 10 in the plan.
+
+| Section | Coils | Switches | Loss, reference / stepped state | Step error, 22 and 26 GHz |
+|---|---|---|---|---|
+| 180 | 4 | 2 | 2.26 / 2.42 dB | -2.0 to 0.0 degrees |
+| 90 | 5 | 4 | 1.94 / 1.73 dB | -1.9 to +0.1 degrees |
+| 45 | 1 | 2 | 0.39 / 1.42 dB | +5.9 / -6.7 degrees |
+| 22.5 | 1 | 2 | 0.43 / 0.85 dB | +2.8 / -3.3 degrees |
+| 11.25 | 1 | 2 | 0.40 / 0.64 dB | +1.3 / -1.3 degrees |
+
+These are the tuning decks' figures at tt. A lossy coil alone leaves a pi section's match at about -26 dB at 24 GHz, and the 45 degree section's stepped state at -19.7 dB.
+
+## Phase shifter: the 180 degree section's middle node swung too far
+
+The first sizing of the 180 degree section chose coils of about 650 pH, so its inverters ran near 100 ohm and the middle node near 200 ohm. The off switch's drain then swung 1.6 times the incident wave, which at +8 dBm (0.79 V) takes a drain biased at 0.55 V to about -0.7 V, past the junction and the channel's turn-on. The sizing now bounds every off drain's swing against the incident wave, at 0.9 in the small sections, 1.0 in the 90 degree section and 1.25 in the 180 degree section. The 180 degree section sits last, at OUT, so at least 3 dB of the other sections' loss comes before it in every state. The same sizing also bounds every drain's MIM block to 0.5 pF (see below). Together the two bounds took the 180 degree section from 1.81 and 1.96 dB of loss to 2.26 and 2.42 dB.
+
+The leading path of the 90 degree section swings 1.8 times the incident wave at LEAD1 and LEAD2. Its 114 fF blocks against 111 fF of Coff halve that at the drains, and the on switches' remaining reactance is taken into the shared nodes' match.
+
+A scratch transient (3 ns at 24 GHz, from 50 ohm into 50 ohm, on the committed cells) read the input compression below. The phase_p1db bench, which drives the extracted macro's TRX port, is built elsewhere.
+
+| Corner | State | Compression at +8 dBm | at +12 dBm | at +14 dBm |
+|---|---|---|---|---|
+| tt | 0 | 0.02 dB | 0.37 dB | 1.30 dB |
+| tt | 16 | 0.04 dB | 0.65 dB | 1.73 dB |
+| tt | 8 | 0.04 dB | 0.62 dB | 1.86 dB |
+| tt | 31 | 0.03 dB | 0.30 dB | 1.23 dB |
+| ss_hot | 16 | 0.05 dB | 0.76 dB | 1.66 dB |
+| ss_hot | 8 | 0.05 dB | 0.74 dB | 1.87 dB |
+| ss_hot | 23 | 0.03 dB | 0.16 dB | 0.62 dB |
+
+## Phase shifter: drain blocks of several picofarads
+
+With no bound on the blocks, the sizing put 2.7 pF and 4.2 pF under the 180 degree section's switches, since a larger block makes a better short. Through its 10 kohm drain resistor such a drain recharges in 27 to 42 ns, against about 5 ns in the plan. Every block is now at most 0.5 pF, so the slowest drains (the 180 degree section's, about 0.6 pF with Coff) recharge in about 6 ns. The gate resistors are sized to 1.8 ns with 1.63 fF/um of on-state gate capacitance, 2.9 kohm on the largest switch (384 um), so they stay under 2 ns with wcs resistors.
+
+## Phase shifter: output files of the bench loop
+
+The first state loop wrote `wrdata in_$s.txt`, and ngspice read `$s.txt` as the name of a variable, so no file was written. The bench builds the two-digit tag in a variable of its own and writes `phase_in_{$tag}.txt`.
+
+## Phase shifter: steps moved in the whole shifter
+
+Each section's step was exact at 24 GHz in its own tuning deck, but in the whole shifter the small sections lagged 0.58, 0.75 and 0.59 degrees too far (11.25, 22.5 and 45 degrees), and the worst state was 1.13 degrees off. The tuning decks had gate resistors at 2 ns and an ideal 0.55 V drain bias, where the core has 1.8 ns and the follower, and the sections load each other. A first trim of the blocks (39, 108 and 186 fF) overshot to +0.17 to +0.36 degrees. With 40, 110 and 188 fF the steps are within -0.20 to +0.22 degrees (bench phase_states, `signoff sim signoff/tile.toml phase_states --corner tt`, commit 62dd883, reduced by a scratch script in build/, since giadu.phase is not yet in the tree).
+
+| Figure at tt | Budget | Value |
+|---|---|---|
+| Loss at 24 GHz, mean of 32 states | <= 9.5 dB | 6.25 dB |
+| Lossiest state | <= 10.4 dB | 7.29 dB (state 23) |
+| RMS gain error | <= 0.8 dB | 0.59 dB |
+| Worst phase error at 24 GHz, common offset removed | +-2 degrees | 0.54 degrees |
+| Worst RMS phase error, 22 to 26 GHz | <= 8 degrees | 4.20 degrees (26 GHz) |
+| Worst return loss at 24 GHz, both ports | >= 14 dB | 18.5 dB |
+| Supply current, state 0 / state 31 | | 179.5 / 460.7 uA |
+| Supply current with EN low, state 31 | a few uA | 0.08 uA |
+
+The 45 degree section sets most of the gain error (1.05 dB between its states) and of the band error. The drain bias follower holds 0.60 V with 3 switches on and 0.51 V with 9 on at tt, and 0.54 and 0.45 V at ss_hot (scratch operating points). The bench costs about 6 CPU seconds a corner (`/usr/bin/time` around `signoff sim` at tt, 6.3 s of user time with the failing post script included).
+
+## Phase shifter: the switched-capacitor sections move with the MIM corner
+
+The kit's wcs and bcs corners scale the MIM capacitance by +10% and -10%. A switched pi's step follows its blocks, so at ss_hot the three small sections lag too far and at ff_cold too little, while the two-path sections move by 2.2 degrees at most (`signoff sim signoff/tile.toml phase_states --corner ss_hot,ff_cold -j 2`, commit 62dd883, 11.7 CPU seconds for both corners).
+
+| Step error at 24 GHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 11.25 degrees | -0.20 | -1.20 | +0.77 |
+| 22.5 degrees | -0.15 | -2.73 | +2.49 |
+| 45 degrees | -0.16 | -5.07 | +5.06 |
+| 90 degrees | +0.22 | +1.57 | -2.22 |
+| 180 degrees | +0.21 | +1.33 | -2.07 |
+
+| Figure | Budget | ss_hot | ff_cold |
+|---|---|---|---|
+| Loss, mean / lossiest state | 9.5 / 10.4 dB | 6.92 / 8.35 dB | 5.89 / 6.72 dB |
+| RMS gain error | 0.8 dB | 0.83 dB | 0.46 dB |
+| Worst phase error at 24 GHz | +-2 degrees | 5.69 degrees | 7.22 degrees |
+| Worst RMS phase error, 22 to 26 GHz | 8 degrees | 7.49 degrees | 7.03 degrees |
+| Worst return loss at 24 GHz | 14 dB | 17.8 dB | 15.4 dB |
+| Supply current, state 0 / 31 / EN low | | 145 / 368 / 0.02 uA | 222 / 577 / 0.31 uA |
+
+The phase error at 24 GHz misses at both corners and the gain error at ss_hot. Both come mostly from the 45 degree pi, which would need the two-path form (5 more coils) or a step that depends on a ratio of capacitors rather than on one block. These misses are open.
