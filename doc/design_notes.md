@@ -323,17 +323,17 @@ The first sizing of the 180 degree section chose coils of about 650 pH, so its i
 
 The leading path of the 90 degree section swings 1.8 times the incident wave at LEAD1 and LEAD2. Its 114 fF blocks against 111 fF of Coff halve that at the drains, and the on switches' remaining reactance is taken into the shared nodes' match.
 
-A scratch transient (3 ns at 24 GHz, from 50 ohm into 50 ohm, on the committed cells) read the input compression below. The phase_p1db bench, which drives the extracted macro's TRX port, is built elsewhere.
+A scratch transient (3 ns at 24 GHz, from 50 ohm into 50 ohm, on the cells of commit 62dd883, about 10 CPU seconds for four levels) read the input compression below. The input P1dB is about +13 dBm at tt and +12.5 dBm at ss_hot in these states. The phase_p1db bench, which drives the extracted macro's TRX port, is built elsewhere.
 
 | Corner | State | Compression at +8 dBm | at +12 dBm | at +14 dBm |
 |---|---|---|---|---|
 | tt | 0 | 0.02 dB | 0.37 dB | 1.30 dB |
 | tt | 16 | 0.04 dB | 0.65 dB | 1.73 dB |
 | tt | 8 | 0.04 dB | 0.62 dB | 1.86 dB |
-| tt | 31 | 0.03 dB | 0.30 dB | 1.23 dB |
+| tt | 31 | 0.03 dB | 0.31 dB | 1.26 dB |
 | ss_hot | 16 | 0.05 dB | 0.76 dB | 1.66 dB |
 | ss_hot | 8 | 0.05 dB | 0.74 dB | 1.87 dB |
-| ss_hot | 23 | 0.03 dB | 0.16 dB | 0.62 dB |
+| ss_hot | 23 | 0.03 dB | 0.17 dB | 0.65 dB |
 
 ## Phase shifter: drain blocks of several picofarads
 
