@@ -345,15 +345,15 @@ The first state loop wrote `wrdata in_$s.txt`, and ngspice read `$s.txt` as the 
 
 ## Phase shifter: steps moved in the whole shifter
 
-Each section's step was exact at 24 GHz in its own tuning deck, but in the whole shifter the small sections lagged 0.58, 0.75 and 0.59 degrees too far (11.25, 22.5 and 45 degrees), and the worst state was 1.13 degrees off. The tuning decks had gate resistors at 2 ns and an ideal 0.55 V drain bias, where the core has 1.8 ns and the follower, and the sections load each other. A first trim of the blocks (39, 108 and 186 fF) overshot to +0.17 to +0.36 degrees. With 40, 110 and 188 fF the steps are within -0.20 to +0.22 degrees (bench phase_states, `signoff sim signoff/tile.toml phase_states --corner tt`, commit 62dd883, reduced by a scratch script in build/, since giadu.phase is not yet in the tree).
+Each section's step was exact at 24 GHz in its own tuning deck, but in the whole shifter the small sections lagged 0.58, 0.75 and 0.59 degrees too far (11.25, 22.5 and 45 degrees), and the worst state was 1.13 degrees off. The tuning decks had gate resistors at 2 ns and an ideal 0.55 V drain bias, where the core has 1.8 ns and the follower, and the sections load each other. A first trim of the blocks (39, 108 and 186 fF) overshot to +0.17 to +0.36 degrees. With 40, 110 and 188 fF the steps are within -0.20 to +0.22 degrees (bench phase_states, `signoff sim signoff/tile.toml phase_states --corner tt`, commit 62dd883). Under signoff the bench's post step stops, because the python3 it runs has no scikit-rf, so the figures below are from `python3 -m giadu.phase states` in the project's venv on the same run folder.
 
 | Figure at tt | Budget | Value |
 |---|---|---|
 | Loss at 24 GHz, mean of 32 states | <= 9.5 dB | 6.25 dB |
 | Lossiest state | <= 10.4 dB | 7.29 dB (state 23) |
 | RMS gain error | <= 0.8 dB | 0.59 dB |
-| Worst phase error at 24 GHz, common offset removed | +-2 degrees | 0.54 degrees |
-| Worst RMS phase error, 22 to 26 GHz | <= 8 degrees | 4.20 degrees (26 GHz) |
+| Worst phase error at 24 GHz, common offset removed | +-2 degrees | 0.54 degrees (state 29) |
+| Worst RMS phase error, 22 to 26 GHz | <= 8 degrees | 4.18 degrees (26 GHz) |
 | Worst return loss at 24 GHz, both ports | >= 14 dB | 18.5 dB |
 | Supply current, state 0 / state 31 | | 179.5 / 460.7 uA |
 | Supply current with EN low, state 31 | a few uA | 0.08 uA |
@@ -362,7 +362,7 @@ The 45 degree section sets most of the gain error (1.05 dB between its states) a
 
 ## Phase shifter: the switched-capacitor sections move with the MIM corner
 
-The kit's wcs and bcs corners scale the MIM capacitance by +10% and -10%. A switched pi's step follows its blocks, so at ss_hot the three small sections lag too far and at ff_cold too little, while the two-path sections move by 2.2 degrees at most (`signoff sim signoff/tile.toml phase_states --corner ss_hot,ff_cold -j 2`, commit 62dd883, 11.7 CPU seconds for both corners).
+The kit's wcs and bcs corners scale the MIM capacitance by +10% and -10%. A switched pi's step follows its blocks, so at ss_hot the three small sections lag too far and at ff_cold too little, while the two-path sections move by 2.2 degrees at most (`signoff sim signoff/tile.toml phase_states --corner ss_hot,ff_cold -j 2`, commit 62dd883, 11.7 CPU seconds for both corners, reduced by giadu.phase in the venv). The step errors are those of the single-section states against state 0.
 
 | Step error at 24 GHz | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -376,8 +376,8 @@ The kit's wcs and bcs corners scale the MIM capacitance by +10% and -10%. A swit
 |---|---|---|---|
 | Loss, mean / lossiest state | 9.5 / 10.4 dB | 6.92 / 8.35 dB | 5.89 / 6.72 dB |
 | RMS gain error | 0.8 dB | 0.83 dB | 0.46 dB |
-| Worst phase error at 24 GHz | +-2 degrees | 5.69 degrees | 7.22 degrees |
-| Worst RMS phase error, 22 to 26 GHz | 8 degrees | 7.49 degrees | 7.03 degrees |
+| Worst phase error at 24 GHz | +-2 degrees | 5.94 degrees (state 24) | 7.06 degrees (state 7) |
+| Worst RMS phase error, 22 to 26 GHz | 8 degrees | 7.42 degrees | 7.02 degrees |
 | Worst return loss at 24 GHz | 14 dB | 17.8 dB | 15.4 dB |
 | Supply current, state 0 / 31 / EN low | | 145 / 368 / 0.02 uA | 222 / 577 / 0.31 uA |
 
