@@ -31,12 +31,13 @@ XMN2 IREF2 IREF2 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=1
 XMN3 IREF3 IREF3 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * ELEMENT
-* Receive, trim code 13, in the state with the most switches on (code 0)
-Vph4 PH4 0 0
-Vph3 PH3 0 0
-Vph2 PH2 0 0
-Vph1 PH1 0 0
-Vph0 PH0 0 0
+* Receive, trim code 13, in the state with the most switches on (code 31,
+* nine of ten)
+Vph4 PH4 0 {vdd}
+Vph3 PH3 0 {vdd}
+Vph2 PH2 0 {vdd}
+Vph1 PH1 0 {vdd}
+Vph0 PH0 0 {vdd}
 Vtrim4 t4src 0 0
 Vtrim3 t3src 0 {vdd}
 Vtrim2 t2src 0 {vdd}
