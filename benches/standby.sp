@@ -15,8 +15,8 @@ XMSO IREF source_gate source_vdd source_vdd sg13_lv_pmos w=20u l=1u ng=2 as=3.4p
 Isink source_gate 0 50u
 
 * ENABLES
-* Every EN low, then EN0 rises at 5 ns with the tone
-.param wake=5n
+* Every EN low, then EN0 rises at 1 ns with the tone
+.param wake=1n
 Ven0 en0src 0 PWL(0 0 {wake} 0 {wake+100p} {vdd})
 Ren0 en0src EN0 1k
 Ren1 EN1 0 1k
@@ -66,11 +66,11 @@ save v(EN0) v(src) v(p) i(Vdd) i(Vbias) v(IREF) v(IREF0)
 * Trapezoidal integration rings on the idle nodes by several uA, so the
 * leakage is read in a short run of its own with gear integration.
 option method=gear
-tran 10p 5n
-meas tran element_a avg i(Vdd) from=3n to=5n
-meas tran bias_a avg i(Vbias) from=3n to=5n
-meas tran pin_v avg v(IREF) from=3n to=5n
-meas tran macro_pin_v avg v(IREF0) from=3n to=5n
+tran 10p 0.9n
+meas tran element_a avg i(Vdd) from=0.5n to=0.9n
+meas tran bias_a avg i(Vbias) from=0.5n to=0.9n
+meas tran pin_v avg v(IREF) from=0.5n to=0.9n
+meas tran macro_pin_v avg v(IREF0) from=0.5n to=0.9n
 let element_standby_ua = -1e6*element_a
 let tile_bias_standby_ua = -1e6*bias_a
 echo "element_standby_ua = $&element_standby_ua"
@@ -81,8 +81,8 @@ echo "macro_pin_standby_v = $&macro_pin_v"
 * WAKE-UP
 option method=trap
 reset
-tran 1p 65n 0 2p
-meas tran element_on_a avg i(Vdd) from=60n to=65n
+tran 1p 61n 0 2p
+meas tran element_on_a avg i(Vdd) from=56n to=61n
 let element_on_ma = -1e3*element_on_a
 
 wrdata wake.txt v(EN0) v(src) v(p)
