@@ -446,3 +446,36 @@ The kit's wcs and bcs corners scale the MIM capacitance by +10% and -10%. A swit
 | Supply current, state 0 / 31 / EN low | | 145 / 368 / 0.02 uA | 222 / 577 / 0.31 uA |
 
 The phase error at 24 GHz misses at both corners and the gain error at ss_hot. Both come mostly from the 45 degree pi, which would need the two-path form (5 more coils) or a step that depends on a ratio of capacitors rather than on one block. These misses are open.
+
+## The shifter's input P1dB in place reads the macro's input
+
+phase_p1db drives the shifter's combiner port from 50 ohm in its lossiest state (code 23) with the extracted macro on its other port in transmit, and reads the tone at the shifter's output node over the tone at its input node. At tt this ratio is 1 dB down at +4.44 dBm against the +8 dBm row (`signoff sim signoff/tile.toml phase_p1db --corner tt`, commit 2667d17 with the shifter of e336085). The shifter itself is not what compresses:
+
+| Load on the shifter's TRX side, tt | Input P1dB |
+|---|---|
+| Extracted macro in transmit (the bench) | +4.44 dBm |
+| Extracted macro in receive (RX2's output network) | +9.68 dBm |
+| 54.1 ohm and 239 pH, the macro's transmit TRX impedance at 24 GHz from sp_tx | +10.08 dBm |
+
+In transmit the TRX port is TX1's base network, and its impedance falls with drive. Driven alone from 50 ohm, the macro's TRX voltage is 1.51 dB above the half-EMF at -20 dBm and 0.10 dB above it at 0 dBm, so the port voltage of any matched source compresses by 1.4 dB there. The shifter's output impedance is 50 ohm by design, so its output node follows the macro's input. At the +2.9 dBm that the shifter sees when the macro reaches its own output P1dB (ss_hot), the in-place ratio is 0.6 dB down at tt. The row is kept as it is measured and stands in signoff/pending with this figure. A larger shifter loss would raise it, which is no fix. The runs with other loads were scratch copies of the bench, not committed.
+
+A largest step of 2 ps instead of 1 ps read the same bench at +3.67 dBm, with a small-signal ratio 0.12 dB off and a longer run (297 CPU s against 237 s), so the bench keeps 1 ps, as p1db_tx does.
+
+## Element bench operating points
+
+The element bench needs an operating point for each of the 32 states in each mode, and ngspice falls back to dynamic gmin stepping for every one of them on the extracted macro. Changing the lines with alterparam and a reset cost 122 CPU s at tt; changing the sources with alter and no reset costs 84 to 90 s, with the same figures to four digits (`signoff sim signoff/tile.toml element --corner tt`, a stand-in shifter and then the first cut).
+
+## Bench CPU times of the tile
+
+One run at tt, `time signoff sim signoff/tile.toml BENCH --corner tt` on this 8-core machine with the helpers' runs beside it:
+
+| Bench | CPU time at tt |
+|---|---|
+| phase_states | 8 s |
+| combiner | under 1 s |
+| tile_bias | 2.4 s |
+| element | 84 to 90 s |
+| phase_p1db | 237 s |
+| standby | 351 to 391 s |
+
+The standby run's wake-up transient holds 60 ns of tone after the EN edge. ngspice's own step control keeps its steps at 1.5 ps (median) there, so a largest step of 4 ps instead of 2 ps changed neither its figures nor its time.
