@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(p) v(xelement.trx)
 let level = 0
-foreach pin -20 0 4 8 12
+foreach pin -20 -6 0 4 8
   alterparam pin_dbm = $pin
   reset
   tran 1p 3n 0 1p
