@@ -5,7 +5,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp_rx sp_tx noise_rx p1db_tx p1db_rx power bias_block function trim model
+BENCHES := sp_rx sp_tx noise_rx p1db_tx p1db_rx power bias_block standby function trim model
+TILE_BENCHES := phase_states combiner tile_bias element phase_p1db standby
 
 .PHONY: all benches test check signoff layout model trim records long-function plots clean
 
@@ -15,6 +16,9 @@ all: benches
 benches: layout model
 	@set -e; for bench in $(BENCHES); do \
 		signoff sim signoff/giadu.toml $$bench --corner tt; \
+	done; \
+	for bench in $(TILE_BENCHES); do \
+		signoff sim signoff/tile.toml $$bench --corner tt; \
 	done
 
 # Drawn core, for DRC, LVS and extraction
