@@ -8,6 +8,8 @@
 + PH4 PH3 PH2 PH1 PH0 EN VDD VSS
 
 * SECTIONS, smallest step at IN
+* The small sections' blocks are trimmed to the steps in place, behind the
+* macro's TRX port, so between 50 ohm ports a state is up to 1 degree off.
 X11 IN N1 g11a g11b vbias VSS phase_11
 X22 N1 N2 g22a g22b vbias VSS phase_22
 X45 N2 N3 g45a g45b vbias VSS phase_45
