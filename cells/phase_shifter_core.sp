@@ -4,15 +4,15 @@
 .include phase_90.sp
 .include phase_180.sp
 
-.subckt phase_shifter_core IN OUT N1 N2 N3 N4 LAG90A LAG90B LEAD90A LEAD90B LAG180 LEAD180 SHUNT180
+.subckt phase_shifter_core IN OUT N1 N2 N3 N4 TAP45A TAP45B LAG90A LAG90B LEAD90A LEAD90B LAG180 LEAD180 SHUNT180
 + PH4 PH3 PH2 PH1 PH0 EN VDD VSS
 
 * SECTIONS, smallest step at IN
-* The small sections' blocks are trimmed to the steps in place, behind the
-* macro's TRX port, so between 50 ohm ports a state is up to 1 degree off.
+* The small sections are trimmed to the steps in place, behind the macro's
+* TRX port, so between 50 ohm ports a state is up to 1 degree off.
 X11 IN N1 g11a g11b vbias VSS phase_11
 X22 N1 N2 g22a g22b vbias VSS phase_22
-X45 N2 N3 g45a g45b vbias VSS phase_45
+X45 N2 N3 TAP45A TAP45B g45a g45b vbias VSS phase_45
 X90 N3 N4 LAG90A LAG90B LEAD90A LEAD90B g90lag1 g90lag2 g90lead1 g90lead2 vbias VSS phase_90
 X180 N4 OUT LAG180 LEAD180 SHUNT180 g180lag g180lead vbias VSS phase_180
 
@@ -51,8 +51,8 @@ XRG11A ph0_buf g11a VSS rppd w=0.5u l=39.11u b=0        ; 20 kohm, 91 fF gate
 XRG11B ph0_buf g11b VSS rppd w=0.5u l=39.11u b=0
 XRG22A ph1_buf g22a VSS rppd w=0.5u l=6.62u b=0         ; 3.5 kohm, 509 fF gate
 XRG22B ph1_buf g22b VSS rppd w=0.5u l=6.62u b=0
-XRG45A ph2_buf g45a VSS rppd w=0.5u l=6.22u b=0         ; 3.3 kohm, 548 fF gate
-XRG45B ph2_buf g45b VSS rppd w=0.5u l=6.22u b=0
+XRG45A ph2_b g45a VSS rppd w=0.5u l=39.11u b=0          ; 20 kohm, 91 fF gate
+XRG45B ph2_b g45b VSS rppd w=0.5u l=39.11u b=0
 XRG90LAG1 ph3_b g90lag1 VSS rppd w=0.5u l=6.03u b=0     ; 3.2 kohm, 561 fF gate
 XRG90LAG2 ph3_b g90lag2 VSS rppd w=0.5u l=6.03u b=0
 XRG90LEAD1 ph3_buf g90lead1 VSS rppd w=0.5u l=7.80u b=0  ; 4.1 kohm, 443 fF gate
