@@ -446,3 +446,61 @@ The kit's wcs and bcs corners scale the MIM capacitance by +10% and -10%. A swit
 | Supply current, state 0 / 31 / EN low | | 145 / 368 / 0.02 uA | 222 / 577 / 0.31 uA |
 
 The phase error at 24 GHz misses at both corners and the gain error at ss_hot. Both come mostly from the 45 degree pi, which would need the two-path form (5 more coils) or a step that depends on a ratio of capacitors rather than on one block. These misses are open.
+
+## Phase shifter: steps pulled by the macro's TRX port
+
+In place the shifter missed its phase row. The element bench at commit e336085 gave 2.14 degrees in receive and 1.96 degrees in transmit, both in state 5, against 2 degrees (`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/tile.toml element --corner tt`, 95 CPU seconds), while phase_states gave 0.54 degrees between 50 ohm ports. The macro's TRX port reflects about 0.4, and the shifter's reflection at IN changes with the state by up to 0.09 from its mean. Almost all of that change comes from the three small sections, since the two-path sections change it by less than 0.003. Each state is then pulled by its own phase.
+
+A scratch cascade in build/ of the phase_states S-parameters, the macro's Touchstone files in doc/ and the combiner bench's P0 branch gives the element bench's per-state errors within 0.001 degrees, at tt and also at ss_hot and ff_cold. We trimmed against it with phase_states runs of 7 CPU seconds each. The small sections' blocks went from 40, 110 and 188 fF to 38, 113 and 187 fF at commit f490a7a, which leaves each state up to 1 degree off between 50 ohm ports. Both columns below come from the element command above and `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/tile.toml phase_states --corner tt` (7 CPU seconds), run at each commit.
+
+| Figure at tt | Budget | e336085 | f490a7a |
+|---|---|---|---|
+| Element phase error, receive | 2 degrees | 2.14 (state 5) | 1.32 (state 24) |
+| Element phase error, transmit | 2 degrees | 1.96 (state 5) | 1.06 (state 5) |
+| Element gain, receive / transmit, least | 6 / 0 dB | 13.60 / 8.27 dB | 13.60 / 8.26 dB |
+| Element NF, largest | 3.8 dB | 3.53 dB | 3.53 dB |
+| Shifter loss, mean / lossiest state | 9.5 / 10.4 dB | 6.25 / 7.29 dB | 6.25 / 7.29 dB |
+| RMS gain error | 0.8 dB | 0.59 dB | 0.59 dB |
+| Phase error between 50 ohm ports | | 0.54 degrees | 0.98 degrees |
+| Worst RMS phase error, 22 to 26 GHz | 8 degrees | 4.18 degrees | 4.27 degrees |
+| Worst return loss | 14 dB | 18.5 dB | 18.6 dB |
+
+## Phase shifter: the 45 degree section with coils in its shunts
+
+In a shunt branch made of a block and a switch, the two states differ by Cb^2 / (Cb + Coff), which moves by (Cb + 2 Coff) / (Cb + Coff) times the MIM change. For the old 45 degree section that factor was 1.4, and its step moved by 5.1 degrees at ss_hot and ff_cold. Each switched shunt of the section is now a 626 pH coil from its port to a tap, a 500 fF block and a 56 um switch, with 164 fF fixed at each port and a 307.5 pH series coil. With the switch on the branch is inductive, and with it off the branch is capacitive, so the step comes from the coil and Coff. The block moves both states' susceptance by nearly the same amount. The switches are on in the reference state, so PH2 drives their gates inverted.
+
+The section costs two coils (14 in the shifter). An off drain swings about 1.4 times the incident wave, against 0.6 before, and the supply current in state 0 rises from 180 to 280 uA. Its new reflections took the in-place error at tt back to 1.89 degrees in the scratch cascade, so we trimmed the three small sections' port shunts, blocks and series coils again against the in-place error at tt. During that trim the return loss was held above 15 dB at tt, ss_hot and ff_cold in scratch decks of the same netlist.
+
+The step errors of the single-section states against state 0 at 24 GHz, from phase_states between 50 ohm ports, are below. The first three columns are the earlier entry's figures at commit 62dd883.
+
+| Section | tt | ss_hot | ff_cold | tt, d66f13c | ss_hot, d66f13c | ff_cold, d66f13c |
+|---|---|---|---|---|---|---|
+| 11.25 degrees | -0.20 | -1.20 | +0.77 | +1.03 | +0.00 | +2.07 |
+| 22.5 degrees | -0.15 | -2.73 | +2.49 | -0.54 | -2.98 | +1.87 |
+| 45 degrees | -0.16 | -5.07 | +5.06 | +0.06 | +0.30 | -0.70 |
+| 90 degrees | +0.22 | +1.57 | -2.22 | +0.03 | +1.39 | -2.60 |
+| 180 degrees | +0.21 | +1.33 | -2.07 | +0.03 | +1.12 | -2.26 |
+
+The figures of commit d66f13c come from `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/tile.toml phase_states --corner tt,ss_hot,ff_cold -j 2` (21 CPU seconds for the three corners) and `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/tile.toml element --corner tt,ss_hot,ff_cold -j 2` (359 CPU seconds, about 2 minutes a corner).
+
+| Figure | Budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Element phase error, receive | 2 degrees | 1.02 (state 6) | 4.16 (state 28) | 5.73 (state 3) |
+| Element phase error, transmit | 2 degrees | 1.01 (state 8) | 5.12 (state 28) | 5.45 (state 24) |
+| Element gain, receive, least | 6 dB | 13.71 dB | 9.20 dB | 17.58 dB |
+| Element gain, transmit, least | 0 dB | 8.00 dB | 3.14 dB | 12.25 dB |
+| Element NF, largest | 5.0 dB (3.8 dB at tt) | 3.53 dB | 4.75 dB | 2.78 dB |
+| Shifter loss, mean | 9.5 dB | 6.68 dB | 7.28 dB | 6.39 dB |
+| Shifter loss, lossiest state | 10.4 dB | 7.49 dB | 8.24 dB | 7.13 dB |
+| RMS gain error | 0.8 dB | 0.41 dB | 0.47 dB | 0.43 dB |
+| Phase error between 50 ohm ports | | 0.94 (state 18) | 3.61 (state 28) | 4.95 (state 3) |
+| Worst RMS phase error, 22 to 26 GHz | 8 degrees | 2.95 degrees | 4.78 degrees | 5.35 degrees |
+| Worst return loss | 14 dB | 19.5 dB | 17.4 dB | 15.2 dB |
+| Supply current, state 0 / state 31 | | 280 / 373 uA | 226 / 300 uA | 349 / 466 uA |
+| Supply current with EN low, state 31 | | 0.06 uA | 0.02 uA | 0.22 uA |
+
+For the design of commit e336085 the scratch cascade gives 6.96 and 6.61 degrees at ss_hot and 6.24 and 7.01 degrees at ff_cold (receive and transmit), and phase_states gave an RMS gain error of 0.83 dB at ss_hot. Every phase_states row now holds at the three corners, but the element's phase error still misses at ss_hot and ff_cold. The 22.5 degree step (-3.0 and +1.9 degrees) and the two-path sections (+1.4 and +1.1 degrees at ss_hot, -2.6 and -2.3 degrees at ff_cold) now set it, and the 22.5 degree section would need the same two coils. A scratch trim of the small and two-path sections against the in-place error at both corners stopped at about 4.2 degrees, with the band error at ss_hot up to 5.9 degrees, so we did not keep it.
+
+## Phase shifter: compression in place
+
+phase_p1db misses its row at tt, at 3.75 dBm for commit e336085 and 3.24 dBm for the cells of commit d66f13c, against +8 dBm (`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/tile.toml phase_p1db --corner tt`, 260 CPU seconds a run). The bench drives the shifter at OUT, so the 180 degree section meets the full drive. The first sizing bounded that section's swing as if the drive came through the other sections first. A scratch copy of the bench's deck at +8 dBm in state 31 that also saves the drains (66 CPU seconds) shows DA of the 180 degree section swinging from -0.78 to +1.34 V for commit e336085 and from -0.79 to +1.37 V now, past the drain junction. The 45 degree section's drains stay between -0.06 and +1.28 V. This is open and needs the 180 degree section's swing reduced or the section moved away from OUT.
