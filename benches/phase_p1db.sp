@@ -10,12 +10,12 @@ Rrefout refsup IREF 100k
 
 * CONTROL LINES
 * Transmit, trim code 13, EN high, the lossiest state of phase_states at tt
-* (code 23)
+* (code 19)
 Vdir dirsrc 0 {vdd}
 Ven ensrc 0 {vdd}
 Vph4 ph4src 0 {vdd}
 Vph3 ph3src 0 0
-Vph2 ph2src 0 {vdd}
+Vph2 ph2src 0 0
 Vph1 ph1src 0 {vdd}
 Vph0 ph0src 0 {vdd}
 Vtrim4 t4src 0 0

@@ -31,11 +31,11 @@ XMN2 IREF2 IREF2 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=1
 XMN3 IREF3 IREF3 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * ELEMENT
-* Receive, trim code 13, in the state with the most switches on (code 31,
-* nine of ten)
+* Receive, trim code 13, in a state with the most switches on (codes 3, 11,
+* 19 and 27 draw 461 uA of drain bias at tt, the others 373 uA or less)
 Vph4 PH4 0 {vdd}
 Vph3 PH3 0 {vdd}
-Vph2 PH2 0 {vdd}
+Vph2 PH2 0 0
 Vph1 PH1 0 {vdd}
 Vph0 PH0 0 {vdd}
 Vtrim4 t4src 0 0
