@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp_rx sp_tx noise_rx p1db_tx p1db_rx power bias_block standby function trim model
+BENCHES := sp_rx sp_tx noise_rx p1db_tx p1db_rx power bias_block function trim model
 TILE_BENCHES := phase_states combiner tile_bias element phase_p1db standby
 
 .PHONY: all benches test check signoff layout model trim records long-function plots clean
