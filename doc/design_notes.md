@@ -537,3 +537,13 @@ For the design of commit e336085 the scratch cascade gives 6.96 and 6.61 degrees
 ## Phase shifter: compression in place
 
 phase_p1db misses its row at tt, at 3.75 dBm for commit e336085 and 3.24 dBm for the cells of commit d66f13c, against +8 dBm (`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/tile.toml phase_p1db --corner tt`, 260 CPU seconds a run). The bench drives the shifter at OUT, so the 180 degree section meets the full drive. The first sizing bounded that section's swing as if the drive came through the other sections first. A scratch copy of the bench's deck at +8 dBm in state 31 that also saves the drains (66 CPU seconds) shows DA of the 180 degree section swinging from -0.78 to +1.34 V for commit e336085 and from -0.79 to +1.37 V now, past the drain junction. The 45 degree section's drains stay between -0.06 and +1.28 V. This is open and needs the 180 degree section's swing reduced or the section moved away from OUT. The junction is not the main part of the miss, though: with the macro replaced by its small-signal TRX impedance, the cells of commit e336085 read +10.08 dBm (see the shifter's input P1dB in place, above).
+
+## The macro off with IREF at VSS, not closed
+
+With IREF pulled to VSS the macro still draws 24 to 31 uA through the start-up resistor XRKS (24.1 uA at tt and 31.2 uA at ff_cold in the tile's standby bench, `signoff sim signoff/tile.toml standby --corner tt,ff_cold`), so RV-14 stays open and the element's standby row misses. One attempt was built and run, and is not in the tree:
+
+- XMNSTART, a 10 um / 0.5 um sg13_lv_nmos from the mirror node to nout with its gate on IREF, starts the loop from the pin and turns itself off once the cascode lifts nout. XRKS moved behind a PMOS gated by the mirror node (XMPKS), so it still feeds kgate while the macro runs and is off with the mirror. The core was redrawn and `signoff run signoff/giadu_core.toml` ended SIGNOFF PASS with it (DRC, LVS, extraction, the current row and the planted via fault).
+- A macro standby bench that takes its operating point with IREF pulled to VSS through 1 kohm gave 0.22 uA at tt, 0.032 uA at ss_cold and 0.15 uA at ff_cold, and woke from an IREF step within 1% in 21.4, 21.2 and 24.2 ns. At ss_hot its operating point gave NaN on every node, and the same happened to a bias_block transient started from that state. The tile's standby bench, whose operating point holds the macro's pin at VSS through tile_bias, converged at ss_cold and ss_hot with the same cell (element 0.050 and 0.159 uA, wake-up 21.6 and 25.3 ns).
+- Powering VDD up with IREF held down instead of taking that operating point, the macro drew 0.18 to 1.95 uA 2 us after the ramp (ss_hot the highest, still falling) and woke in 18.3 to 21.7 ns. With the IREF step moved to 6 us or 20 us the measures after the step failed at tt, ss_hot and ff_cold, and whether the macro or the run stopped there was not resolved.
+
+Until the start-up is shown from a settled standby at every corner, the bias cell and the drawn core stay as they were, and the pending list holds RV-14 and the tile's standby rows. `make trim` was not rerun, since the copy did not change.
