@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, then a second time by reading the plan and the specification, and once more when the core was to be drawn (RV and PR findings). The table keeps each finding, how the design answers it, and the run or test that covers it.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5). The rows RV-9 to RV-13 name their own runs. Their CI figures are from ``.ci/run`` at commit 0a6f23e, on the core with the input mirror's cascodes, so they differ slightly from the rows above.
+Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5). The rows RV-9 to RV-13 name their own runs. The rows RV-14, RV-15 and TR-1 to TR-10 take their figures from ``.ci/run`` in a clean clone at commit d7b4880 on 2026-12-24, whose tile.toml run simulated the macro's extracted core with the schematic shifter, combiner and tile_bias; the findings on parts not built yet say so. Their CI figures are from ``.ci/run`` at commit 0a6f23e, on the core with the input mirror's cascodes, so they differ slightly from the rows above.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,66 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - low
      - None to the design.
      - Review variant rv13_bars of ``make review`` at commit 353baa8, which inserts the bars into the extracted core (all twelve TX2 collectors behind 17.5 pH on A, TX2's CC behind 12.9 pH on M, TX1's CC behind 10.5 pH on B) against extracted_baseline: receive S21 18.35 to 18.18 dB and NF 4.390 to 4.375 dB at ss_hot, transmit S21 12.27 to 12.63 dB at ss_hot and 20.98 to 21.40 dB at ff_cold, receive S11 -8.09 to -8.40 dB at ss_hot, rx_loop_gain -12.18 to -12.02 dB at ff_cold, least K 1.564. The variant ran on the core before the input mirror's cascodes.
+   * - RV-14
+     - With IREF pulled to VSS the macro drew 15 to 31 uA through the start-up resistor XRKS, and the extracted core's operating point failed at ss_hot.
+     - high
+     - Not closed. A start-up NMOS from the mirror node to nout, gated by IREF, in place of the resistor's direct feed was drawn and passed giadu_core.toml, but its operating point with IREF at VSS gave NaN at ss_hot and its wake-up from a long standby was not shown, so it is not in the tree (design notes).
+     - Open, in signoff/pending (macro_standby). standby in tile.toml reads the element at 15.1 to 31.1 uA with EN low, almost all of it the macro's XRKS, and its operating point with the macro off converged at all four corners in the CI run of d7b4880, through ngspice's transient fallback.
+   * - RV-15
+     - A plot's caption named the run folder of the machine that made it.
+     - low
+     - giadu.plots takes the run's commit (``make plots RUN_COMMIT=``) and every caption and Touchstone comment names the commit and corners. The trim samples and the model records carry the commit that made them.
+     - test_plots.py (captions name the commit, no folder), test_production.py (the trim run records its commit, and a run without one fails). The committed plots and Touchstone files were drawn before the change and still name a folder; they are redrawn with the next CI run of the macro.
+   * - TR-1
+     - The element rows did not close at the macro's real port, whose return loss is held only to 7 dB.
+     - high
+     - The shifter's return loss is at least 14 dB at both ports in every state, and every element figure is taken in place, the shifter between the extracted macro and a combiner branch.
+     - phase_states: return loss 15.2 dB at ff_cold, the least. element at four corners, every state (gains and NF below, TR-6).
+   * - TR-2
+     - With the RF nodes at 0 V an off switch turns on near twice Vt of swing, so the shifter compressed near +4 dBm.
+     - high
+     - Every switch has its source on VSS, its drain biased at about 0.55 V through its own 10 kohm rppd behind a MIM block, its off capacitance resonated by its section's coil, and its gate at VSS when off.
+     - phase_p1db in place, lossiest state (code 19): +4.52 dBm at tt against +8 dBm, unmet at every corner and listed as pending. The same cells with the macro's small-signal TRX impedance as their load read +10.08 dBm at tt, so the in-place figure is set by the macro's transmit input, whose port voltage compresses by 1.4 dB from -20 to 0 dBm (design notes). The 180 degree section's off drain swings from -0.79 to +1.37 V at +8 dBm (scratch run).
+   * - TR-3
+     - tile_function could not meet the CPU limit with tones through the wake-up.
+     - medium
+     - Frames shift and elements wake with the tones off, tones only in short windows, gate RC under 2 ns (1.8 ns on the largest switch).
+     - Not built yet: tile_function comes with the register (signoff/pending, tile_whole).
+   * - TR-4
+     - The gate-line fault could not fail a row, because phase_states drives one shifter's pins itself.
+     - medium
+     - The PH lines pass through the element netlist, which is never drawn, and the fault swaps the 180 and 90 degree lines there.
+     - Fault tests/faults/element_ph_swap.patch on element_phase_error_tt. Caught in the CI run of d7b4880 (1 of 1 faults). The beam's pointing rows come with tile_array.
+   * - TR-5
+     - Element-to-element spread was measured on the shifter alone.
+     - medium
+     - The element and beam benches run 8 mismatch samples at ss_hot and ff_cold.
+     - Not built yet (signoff/pending, tile_mismatch).
+   * - TR-6
+     - The element rows left out the combiner's excess loss and the 6.02 dB split, and .noise counted the other inputs' terminations.
+     - high
+     - Element gain is S(COM, ANT) or S(ANT, COM) plus 6.02 dB, every state; the other three combiner inputs are noiseless 50 ohm terminations; the lossiest state is at most 10.4 dB.
+     - element at four corners: least receive gain 9.20 dB and transmit gain 3.14 dB at ss_hot (rows 6 and 0 dB), NF at most 4.75 dB at ss_hot and 3.53 dB at tt (rows 5.0 and 3.8 dB). phase_states: lossiest state 8.24 dB at ss_hot. test_phase.py (split, noise figure on known pads). The array gain comes with the beam bench.
+   * - TR-7
+     - Standby could not meet 10 uA, because EN reached only tile_bias.
+     - high
+     - EN also turns off the shifter's drain-bias follower, and tile_bias's input branch opens when every EN is low. The macro is off with its IREF at VSS (RV-14).
+     - standby at four corners: tile_bias 0.0004 to 0.007 uA and the shifter under 0.4 uA with every EN low (phase_states standby_ua); the element misses at 15.1 to 31.1 uA through the macro until RV-14 closes. The whole tile's standby current comes with tile_array.
+   * - TR-8
+     - The pointing budget gave all 2 degrees to mismatch.
+     - high
+     - Quantisation 0.54, state errors within +-2 degrees (0.33 e), spread 1.4 degrees RMS (0.56 sigma).
+     - element's in-place phase error: 1.02 degrees at tt (row 2 degrees), 5.08 to 5.73 degrees at the other corners, unmet and pending. The spread half comes with the mismatch runs.
+   * - TR-9
+     - tile_function could not measure its settling row, and nothing measured the wake-up to 1 dB.
+     - medium
+     - One tone from EN's rising edge for 60 ns in the standby bench; tile_function's three windows come with the register.
+     - standby: wake-up to 1 dB 15.6 to 20.0 ns at the four corners against 50 ns (giadu.wake, test_wake.py). tile_function is not built yet.
+   * - TR-10
+     - The beam bench could not set a steering state in the tile netlist.
+     - medium
+     - tile_array with every EN, PH and TRIM line a port.
+     - Not built yet (signoff/pending, tile_whole).
 
 Crossings
 ---------

@@ -65,9 +65,65 @@ Each coil tap pin sits on its node bar. The external coil is the value below les
 
 Along the bars the far branches sit up to 17.5 pH (TX2's second row on A), 12.9 pH (TX2's CC on M) and 10.5 pH (TX1's CC on B) from the pin. That inductance is not in any simulated figure.
 
+## Four-element tile
+
+Giadu's next product is a time-division phased-array tile: four antenna ports, one common port COM to the transceiver, and a phase shifter and a Giadu macro in each element. Between the antennas and COM every part is either a Giadu or passive and reciprocal, so one DIR pin turns the whole tile and one phase state serves both directions. The shifter follows the macro in receive, so the macro's gain sets the noise, and precedes it in transmit, so the shifter handles only small signals.
+
+```
+ ANT0 --[giadu]-- TRX0 --[phase_shifter]-- P0 --+
+                                                [W1]--+
+ ANT1 --[giadu]-- TRX1 --[phase_shifter]-- P1 --+     |
+                                                     [W0]-- COM
+ ANT2 --[giadu]-- TRX2 --[phase_shifter]-- P2 --+     |
+                                                [W2]--+
+ ANT3 --[giadu]-- TRX3 --[phase_shifter]-- P3 --+
+
+ IREF (50 uA) --> tile_bias --> four gated 190 uA references, one per element
+```
+
+The analog blocks are built as first cuts sized at tt. The register (tile_ctrl), tile_array and giadu_tile are not built yet, so the tile does not steer through a register yet.
+
+| Block | File | Contents |
+|---|---|---|
+| phase_shifter | cells/phase_shifter.sp, phase_shifter_core.sp, phase_180.sp to phase_11.sp | five sections (180, 90, 45, 22.5, 11.25 degrees), sg13_lv_nmos shunt switches with their sources on VSS, drains biased at about 0.55 V through 10 kohm rppd behind MIM blocks, gate inverters and rppd gate resistors, 12 coils outside the core, EN turns the drain bias off |
+| combiner | cells/combiner.sp, wilkinson.sp | three lumped Wilkinson dividers with rppd isolation resistors, six coils |
+| tile_bias | cells/tile_bias.sp | NMOS diode on IREF, cascoded PMOS copies of 190 uA, each switched by its EN with a pull-down on the macro's IREF pin, input branch open when every EN is low |
+| element | cells/element.sp | one giadu and one phase_shifter with their coils, the EN, PH and TRIM lines passing through, never drawn |
+
+State k of PH4..PH0 (PH4 the 180 degree bit) lags state 0 by k x 11.25 degrees. The element gain below is S(COM, ANT) or S(ANT, COM) plus the ideal 6.02 dB four-way split, and its NF is taken with the other three combiner inputs terminated in noiseless 50 ohm. Every state is judged, so the worst state sets each figure.
+
+The figures below come from `signoff run signoff/tile.toml`, run by `.ci/run` in a clean clone beside shared/ at commit d7b4880 on 2026-12-24, with the macro's extracted core and the schematic shifter, combiner, tile_bias and coils. That run ended SIGNOFF FAIL only because two of its pending rows had nothing left to fail, and they were removed after it. The rows are the project's own, from the tile plan's budgets, and hold at all four corners unless they say otherwise.
+
+| Figure | Bound | Worst | Corner | tt | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| Shifter loss, mean of 32 states | <= 9.5 dB | 7.28 dB | ss_hot | 6.68 dB | schematic | phase_states |
+| Shifter loss, lossiest state | <= 10.4 dB | 8.24 dB | ss_hot | 7.49 dB | schematic | phase_states |
+| Shifter RMS gain error | <= 0.8 dB | 0.47 dB | ss_hot | 0.41 dB | schematic | phase_states |
+| Shifter RMS phase error, 22 to 26 GHz | <= 8 deg | 5.35 deg | ff_cold | 2.95 deg | schematic | phase_states |
+| Shifter return loss, both ports | >= 14 dB | 15.2 dB | ff_cold | 19.5 dB | schematic | phase_states |
+| Shifter input P1dB in place, lossiest state | >= +8 dBm | -3.08 dBm (unmet, pending) | ff_cold | +4.52 dBm (unmet) | extracted macro | phase_p1db |
+| Combiner excess loss, 22 to 26 GHz | <= 1.5 dB | 1.32 dB | ss_hot | 1.19 dB | schematic | combiner |
+| Combiner isolation | >= 15 dB | 17.5 dB | ff_cold | 19.5 dB | schematic | combiner |
+| Combiner match | <= -12 dB | -20.2 dB | ff_cold | -22.8 dB | schematic | combiner |
+| Element receive gain, every state | >= 6 dB | 9.20 dB | ss_hot | 13.71 dB | extracted macro | element |
+| Element transmit gain, every state | >= 0 dB | 3.14 dB | ss_hot | 8.00 dB | extracted macro | element |
+| Element NF, every state | <= 5.0 dB (3.8 dB at tt) | 4.75 dB | ss_hot | 3.53 dB | extracted macro | element |
+| Element phase error, every state, in place | <= 2 deg | 5.73 deg (unmet, pending) | ff_cold | 1.02 deg | extracted macro | element |
+| Element standby current | <= 10 uA | 31.1 uA (unmet, pending) | ff_cold | 24.1 uA | extracted macro | standby |
+| tile_bias current, every EN low | <= 40 uA | 0.007 uA | ss_hot | 0.003 uA | schematic | standby |
+| Element wake-up to 1 dB from EN | <= 50 ns | 20.0 ns | ss_hot | 17.7 ns | extracted macro | standby |
+
+Three rows miss, and each stands in signoff/pending with its figures:
+
+- The shifter's in-place input P1dB reads the macro's transmit input as much as the shifter. The macro's TRX voltage, driven from 50 ohm, compresses by 1.4 dB from -20 to 0 dBm, and the same shifter with the macro's small-signal TRX impedance as its load reads +10.08 dBm at tt (design notes).
+- The element's phase error meets its row at tt, where the first cut is sized, and misses at the other corners, where the 22.5, 90 and 180 degree steps move with the MIM corner.
+- The element's standby current is the macro's own, 15 to 31 uA through its start-up resistor with IREF at VSS, because RV-14 is not closed yet (design notes). The shifter draws under 0.4 uA and tile_bias under 0.01 uA with EN low.
+
+The planted fault swaps the 180 and 90 degree PH lines in cells/element.sp, and the element's phase error row at tt catches it. The register, tile_array and giadu_tile, the beam and tile_function benches, the mismatch runs, the shifter's drawn core, the register's flow, the tile's model and its datasheet are not built yet, and stand in signoff/pending.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro) and giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both configurations ended SIGNOFF PASS, and signoff/pending was empty. It now lists only the four-element tile's parts, which are not built yet (tile_analog, tile_register, tile_whole, tile_shifter_layout).
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). The three runs go side by side, each into its own log under build/logs. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
 
 These targets run outside CI and record their results under build/:
 
@@ -87,7 +143,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes).
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes). The run at commit d7b4880 (2026-12-24, clean clone, empty HOME), the first with the tile, took 34 minutes 36 seconds and 154.5 CPU minutes, with two cores busy with other simulations beside it and the three configurations still run one after another. That is over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The tile's benches cost about 6 CPU minutes a corner for standby, 4 for phase_p1db and 1.5 for element.
 
 ## Ports
 
@@ -109,12 +165,12 @@ The coils are the subcircuit giadu_coils in cells/giadu.sp, which the benches pl
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: rx_stage1, rx_stage2, tx_stage1, tx_stage2, bias, giadu_core, coil, giadu |
+| cells/ | one subcircuit a file: rx_stage1, rx_stage2, tx_stage1, tx_stage2, bias, giadu_core, coil, giadu, and the tile's phase_180 to phase_11, phase_shifter_core, phase_shifter, wilkinson, combiner, tile_bias and element |
 | layout/ | the klayout.db script of giadu_core and its plot |
 | benches/ | the ngspice decks, the function, trim and model commands, and core.inc, the core with its supply, reference and trim code |
-| giadu/ | Python measurement code: S-parameters, noise figure, compression, settling, trim search, production trim, model fit and records, plots |
+| giadu/ | Python measurement code: S-parameters, noise figure, compression, settling, trim search, production trim, model fit and records, plots, phase states and the element in place, the combiner, wake-up |
 | model/ | giadu.va, the Verilog-A model |
-| signoff/ | the two configurations, the locked limits copy, pending |
+| signoff/ | the three configurations, the locked limits copy, pending |
 | review/ | the crossings configuration, the review's variant patches and their driver, outside CI |
 | tests/ | pytest, with cases/ and faults/ |
 | doc/ | datasheet.md with its plots and the Touchstone files at tt, design_review.rst, design_notes.md |
