@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, then a second time by reading the plan and the specification, and once more when the core was to be drawn (RV and PR findings). The table keeps each finding, how the design answers it, and the run or test that covers it.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5). The rows RV-9 to RV-13 name their own runs. The rows RV-14, RV-15 and TR-1 to TR-10 take their figures from ``.ci/run`` in a clean clone at commit d7b4880 on 2026-12-24, whose tile.toml run simulated the macro's extracted core with the schematic shifter, combiner and tile_bias; the findings on parts not built yet say so. Their CI figures are from ``.ci/run`` at commit 0a6f23e, on the core with the input mirror's cascodes, so they differ slightly from the rows above.
+Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5). The rows RV-9 to RV-13 name their own runs. Their CI figures are from ``.ci/run`` at commit 0a6f23e, on the core with the input mirror's cascodes, so they differ slightly from the rows above. The rows RV-14, RV-15 and TR-1 to TR-10 take their figures from ``.ci/run`` in a clean clone at commit d7b4880 on 2026-12-24, whose tile.toml run simulated the macro's extracted core with the schematic shifter, combiner and tile_bias. The findings on parts not built yet say so.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
    * - TR-7
      - Standby could not meet 10 uA, because EN reached only tile_bias.
      - high
-     - EN also turns off the shifter's drain-bias follower, and tile_bias's input branch opens when every EN is low. The macro is off with its IREF at VSS (RV-14).
+     - EN also turns off the shifter's drain-bias follower, and tile_bias's input branch opens when every EN is low. The macro must be off with its IREF at VSS, which RV-14 has not closed yet.
      - standby at four corners: tile_bias 0.0004 to 0.007 uA and the shifter under 0.4 uA with every EN low (phase_states standby_ua); the element misses at 15.1 to 31.1 uA through the macro until RV-14 closes. The whole tile's standby current comes with tile_array.
    * - TR-8
      - The pointing budget gave all 2 degrees to mismatch.
