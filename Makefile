@@ -63,25 +63,13 @@ plots: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed
-# whole once all have ended, so that CI's wall time is the longest of them.
 signoff: layout model
-	@mkdir -p build/logs; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; \
-	wait; \
-	status=0; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
+	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		cat build/logs/$$name.log; \
-		[ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
-	done; \
-	echo "== open items, signoff/pending"; \
-	cat signoff/pending; \
-	exit $$status
+		signoff run $$config; \
+	done
+	@echo "== open items, signoff/pending"
+	@cat signoff/pending
 
 check: test signoff
 

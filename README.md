@@ -123,7 +123,7 @@ The planted fault swaps the 180 and 90 degree PH lines in cells/element.sp, and 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). The three runs go side by side, each into its own log under build/logs. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
 
 These targets run outside CI and record their results under build/:
 
@@ -143,7 +143,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes). The run at commit d7b4880 (2026-12-24, clean clone, empty HOME), the first with the tile, took 34 minutes 36 seconds and 154.5 CPU minutes, with two cores busy with other simulations beside it and the three configurations still run one after another. That is over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The tile's benches cost about 6 CPU minutes a corner for standby, 4 for phase_p1db and 1.5 for element. The run at commit e3b3e04, with the three configurations side by side, passed in 33 minutes 21 seconds and 181 CPU minutes (10789 s user, 74 s system), with the same helper load beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. Side by side cost CPU without saving wall time here, so the budget gap is open.
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes). The run at commit d7b4880 (2026-12-24, clean clone, empty HOME), the first with the tile, took 34 minutes 36 seconds and 154.5 CPU minutes, with two cores busy with other simulations beside it and the three configurations still run one after another. That is over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The tile's benches cost about 6 CPU minutes a corner for standby, 4 for phase_p1db and 1.5 for element. The run at commit e3b3e04, with the three configurations side by side, passed in 33 minutes 21 seconds and 181 CPU minutes (10789 s user, 74 s system), with the same helper load beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. Side by side cost CPU without saving wall time here, so `make signoff` went back to running them one after another, as at d7b4880, and the budget gap is open.
 
 ## Ports
 
