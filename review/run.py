@@ -165,7 +165,7 @@ def table(header, lines):
 
 # CROSSINGS
 
-CROSSING_CORNERS = ["ff_hot_low", "ss_passive_bcs", "ff_passive_wcs"]
+CROSSING_CORNERS = ["ff_hot_low", "ss_passive_bcs", "ss_hot_passive_bcs", "ff_passive_wcs"]
 CROSSING_BENCHES = ["sp_rx", "sp_tx", "noise_rx", "p1db_tx", "power", "bias_block", "trim"]
 TRIM_SAMPLES = 2                 # signoff refuses a single sample
 TABLE_FIGURES = {
