@@ -1,6 +1,6 @@
 .subckt rx_stage1 IN OUT E BIAS VSS
 * INPUT BRANCH
-XCC IN base cap_cmim w=8.95u l=8.95u          ; 121 fF, noise match with LE
+XCC IN base cap_cmim w=13u l=13u              ; 251 fF, holds the noise match over the MIM corner
 XRB BIAS base VSS rppd w=0.5u l=10.22u        ; 5.3 kohm, 32 kohm per emitter
 
 * DEVICE, 6 single-emitter instances at 1 mA each
