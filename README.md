@@ -19,49 +19,49 @@ The core is drawn by one klayout.db script and signed off with DRC, LVS and extr
 
 ## Results
 
-The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `.ci/run` on 2026-12-23 at commit 0a6f23e. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
+The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `make signoff` on 2026-12-24 at commit 7b67884. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
 
 | Figure | Specification | Worst | Margin | Corner | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Receive gain, whole-macro transient | >= 12 dB | 18.2 dB (21.9 dB at tt) | 6.2 dB | ss_hot | extracted | function |
-| Transmit gain, whole-macro transient | >= 10 dB | 12.0 dB (16.2 dB at tt) | 2.0 dB | ss_hot | extracted | function |
-| Receive S21 at 24 GHz | >= 12 dB | 18.5 dB | 6.5 dB | ss_hot | extracted | sp_rx |
-| Transmit S21 at 24 GHz | >= 10 dB | 12.4 dB | 2.4 dB | ss_hot | extracted | sp_tx |
-| Receive NF at 24 GHz | <= 4.5 dB | 4.38 dB | 0.12 dB | ss_hot | extracted | noise_rx |
-| Receive NF at tt (stretch) | <= 3.5 dB | 3.40 dB | 0.10 dB | tt | extracted | noise_rx |
-| Transmit output P1dB | >= 0 dBm | 2.3 dBm | 2.3 dB | ss_hot | extracted | p1db_tx |
-| Off-direction gain, receive | <= -20 dB | -36.1 dB | 16.1 dB | ss_hot | extracted | sp_rx |
-| Off-direction gain, transmit | <= -20 dB | -34.9 dB | 14.9 dB | ss_hot | extracted | sp_tx |
-| Receive S11 | <= -7 dB | -8.15 dB | 1.15 dB | ss_hot | extracted | sp_rx |
-| Receive S22 | <= -7 dB | -8.87 dB | 1.87 dB | ss_cold | extracted | sp_rx |
-| Transmit input return loss | >= 7 dB | 9.07 dB | 2.07 dB | ss_cold | extracted | sp_tx |
-| Least K, 1 to 60 GHz, receive | > 1 | 1.56 | 0.56 | ff_cold | extracted | sp_rx |
-| Least K, 1 to 60 GHz, transmit | > 1 | 1.60 | 0.60 | ff_cold | extracted | sp_tx |
-| Receive supply current after trim, 8 mismatch samples a corner | target +-5% | -1.26% (untrimmed -7.0% to +7.5%) | 3.7% | ff_cold | extracted | trim |
-| The same, 100 samples a corner, outside CI | target +-5% | +1.50% (untrimmed -9.4% to +13.7%) | 3.5% | ff_cold | extracted | make trim at 1eddcd0 |
+| Receive gain, whole-macro transient | >= 12 dB | 18.7 dB (22.2 dB at tt) | 6.7 dB | ss_hot | extracted | function |
+| Transmit gain, whole-macro transient | >= 10 dB | 12.2 dB (16.5 dB at tt) | 2.2 dB | ss_hot | extracted | function |
+| Receive S21 at 24 GHz | >= 12 dB | 18.9 dB | 6.9 dB | ss_hot | extracted | sp_rx |
+| Transmit S21 at 24 GHz | >= 10 dB | 12.6 dB | 2.6 dB | ss_hot | extracted | sp_tx |
+| Receive NF at 24 GHz | <= 4.5 dB | 4.15 dB | 0.35 dB | ss_hot | extracted | noise_rx |
+| Receive NF at tt (stretch) | <= 3.5 dB | 3.19 dB | 0.31 dB | tt | extracted | noise_rx |
+| Transmit output P1dB | >= 0 dBm | 2.5 dBm | 2.5 dB | ss_hot | extracted | p1db_tx |
+| Off-direction gain, receive | <= -20 dB | -35.5 dB | 15.5 dB | ss_hot | extracted | sp_rx |
+| Off-direction gain, transmit | <= -20 dB | -34.0 dB | 14.0 dB | ss_hot | extracted | sp_tx |
+| Receive S11 | <= -7 dB | -8.92 dB | 1.92 dB | ff_cold | extracted | sp_rx |
+| Receive S22 | <= -7 dB | -8.52 dB | 1.52 dB | ss_cold | extracted | sp_rx |
+| Transmit input return loss | >= 7 dB | 9.02 dB | 2.02 dB | ss_cold | extracted | sp_tx |
+| Least K, 1 to 60 GHz, receive | > 1 | 1.43 | 0.43 | ff_cold | extracted | sp_rx |
+| Least K, 1 to 60 GHz, transmit | > 1 | 1.50 | 0.50 | ff_cold | extracted | sp_tx |
+| Receive supply current after trim, 8 mismatch samples a corner | target +-5% | -1.29% (untrimmed -7.1% to +8.3%) | 3.7% | ss_hot | extracted | trim |
+| The same, 100 samples a corner, outside CI | target +-5% | +1.36% (untrimmed -11.9% to +9.7%) | 3.6% | ss_hot | extracted | make trim at 5300d0f |
 | Receive power | <= 17 mW | 15.4 mW | 1.6 mW | tt | extracted | power |
 | Transmit power | <= 25 mW | 22.4 mW | 2.6 mW | tt | extracted | power |
-| Direction change to within 1 dB (stretch) | <= 50 ns | 9.6 ns | 40 ns | ss_cold | extracted | function |
-| Model against transistors, largest receive S21 difference from 22 to 26 GHz | <= 1 dB | 0.14 dB | 0.86 dB | ff_cold | model against extracted | model |
+| Direction change to within 1 dB (stretch) | <= 50 ns | 9.7 ns | 40 ns | ss_cold | extracted | function |
+| Model against transistors, largest receive S21 difference from 22 to 26 GHz | <= 1 dB | 0.18 dB | 0.82 dB | ff_cold | model against extracted | model |
 
-The model follows the transistors within 0.15 dB on receive S21 and 0.32 dB on transmit S21, 0.65 dB on every port match and 0.34 dB on the NF of either direction from 22 to 26 GHz at every corner, and its own rows bound its absolute figures (receive gain 18.48 dB, output P1dB 2.32 dBm and NF 4.40 dB at ss_hot, against 12 dB, 0 dBm and 4.5 dB). The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (17.1 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-41.5 dBc at ff_cold), |S12 S21| at -10 dB or less over 1 to 60 GHz (-12.2 dB in receive at ff_cold) and a receive input P1dB of at least -25 dBm (-22.8 dBm at ff_cold, p1db_rx), extracted. The transmit P1dB at ff_cold (5.5 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.45 V there. TX2's DC base current stays positive at every drive level, 1.69 uA at least (ff_cold). In receive RX2's collector reaches 2.36 V at ff_cold at 5 dB past the input P1dB, and the off TX2's base swings by 72 mV at most. The datasheet has the safe operating table.
+The model follows the transistors within 0.18 dB on receive S21 and 0.21 dB on transmit S21, 0.77 dB on every port match and 0.34 dB on the NF of either direction from 22 to 26 GHz at every corner, and its own rows bound its absolute figures (receive gain 18.92 dB, output P1dB 2.55 dBm and NF 4.16 dB at ss_hot, against 12 dB, 0 dBm and 4.5 dB). The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (17.3 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-41.2 dBc at ff_cold), |S12 S21| at -10 dB or less over 1 to 60 GHz (-11.2 dB in receive at ff_cold) and a receive input P1dB of at least -25 dBm (-23.1 dBm at ff_cold, p1db_rx), extracted. The transmit P1dB at ff_cold (6.6 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.43 V there. At ff_cold TX2 is in avalanche near -15 dBm in. Once its bias settles its DC base current falls to 1.4 uA there, most of it taken by avalanche current, and from -14.8 to -14 dBm in the collector envelope relaxes with a period of 3 to 6 ns (design notes, and signoff/pending as tx2_avalanche). In receive RX2's collector reaches 2.36 V at ff_cold at 5 dB past the input P1dB, and the off TX2's base swings by 75 mV at most. The datasheet has the safe operating table.
 
-The receive gain peaks at 22.25 to 23.5 GHz and the transmit gain at 23.0 to 24.0 GHz over the four corners, with 3 dB bands of 21.2 to 26.1 GHz in receive and 21.7 to 26.6 GHz in transmit at tt (sp_rx and sp_tx, same run).
+The receive gain peaks at 22.25 to 23.5 GHz and the transmit gain at 23.0 to 24.25 GHz over the four corners, with 3 dB bands of 21.1 to 26.2 GHz in receive and 21.7 to 26.7 GHz in transmit at tt (sp_rx and sp_tx, same run).
 
 ## Drawn core
 
 ![giadu_core](doc/giadu_core_layout.png)
 
-The core is 200 x 198 um (0.0396 mm2), drawn by layout/giadu_core.py (`make layout`, into build/layout/) and plotted by layout/plot.py (`make plots`). `signoff run signoff/giadu_core.toml` gives zero DRC errors, an LVS match of 182 devices and 15 ports, 1.21 pF of extracted wiring and SIGNOFF PASS, with its own row on the core alone: the receive supply current at code 13 within +-20% of 12.8 mA, from a transient of the extracted core with the coils' DC resistance (12.34 mA at ss_hot, 12.68 mA at tt and 13.00 mA at ff_cold in the same CI run). ANT is on the west edge and TRX on the east, the coil taps A, M, B and E1 on the north edge, the supply caps across the middle and the bias block along the south edge. The 31 DAC units and a dummy sit in a 4 x 8 common-centroid array with dummy rows and columns around it, the PMOS mirror is one interdigitated row with its two cascode rows beside it in the same orientation, and QREF and QDAC are the stage transistors' fixed npn13G2 cell, side by side in the same orientation, in the bias block, away from TX2.
+The core is 200 x 198 um (0.0396 mm2), drawn by layout/giadu_core.py (`make layout`, into build/layout/) and plotted by layout/plot.py (`make plots`). `signoff run signoff/giadu_core.toml` gives zero DRC errors, an LVS match of 182 devices and 15 ports, 1.21 pF of extracted wiring and SIGNOFF PASS, with its own row on the core alone: the receive supply current at code 13 within +-20% of 12.8 mA, from a transient of the extracted core with the coils' DC resistance (12.32 mA at ss_hot, 12.65 mA at tt and 12.94 mA at ff_cold in the same run). ANT is on the west edge and TRX on the east, the coil taps A, M, B and E1 on the north edge, the supply caps across the middle and the bias block along the south edge. The 31 DAC units and a dummy sit in a 4 x 8 common-centroid array with dummy rows and columns around it, the PMOS mirror is one interdigitated row with its two cascode rows beside it in the same orientation, and QREF and QDAC are the stage transistors' fixed npn13G2 cell, side by side in the same orientation, in the bias block, away from TX2.
 
 Each coil tap pin sits on its node bar. The external coil is the value below less its route, which extraction does not see (Grover's formula for a straight bar, from the drawn geometry).
 
 | Coil | Value at the node | Route from the pin | External coil |
 |---|---|---|---|
-| LA | 254 pH | 0.8 pH (pin to RX1's CC) | 253 pH |
+| LA | 239 pH | 0.4 pH (pin to RX1's CC) | 239 pH |
 | LM | 135 pH | 0.4 pH (pin to RX1's collectors) | 135 pH |
 | LB | 351 pH | 0.4 pH (pin to RX2's collectors) | 351 pH |
-| LE | 69 pH | 3.2 pH (lead from RX1's emitter plane) | 66 pH |
+| LE | 80 pH | 3.2 pH (lead from RX1's emitter plane) | 77 pH |
 
 Along the bars the far branches sit up to 17.5 pH (TX2's second row on A), 12.9 pH (TX2's CC on M) and 10.5 pH (TX1's CC on B) from the pin. That inductance is not in any simulated figure.
 
@@ -92,7 +92,7 @@ The analog blocks are built as first cuts sized at tt. The register (tile_ctrl),
 
 State k of PH4..PH0 (PH4 the 180 degree bit) lags state 0 by k x 11.25 degrees. The element gain below is S(COM, ANT) or S(ANT, COM) plus the ideal 6.02 dB four-way split, and its NF is taken with the other three combiner inputs terminated in noiseless 50 ohm. Every state is judged, so the worst state sets each figure.
 
-The figures below come from `signoff run signoff/tile.toml`, run by `.ci/run` in a clean clone beside shared/ at commit d7b4880 on 2026-12-24, with the macro's extracted core and the schematic shifter, combiner, tile_bias and coils. That run ended SIGNOFF FAIL only because two of its pending rows had nothing left to fail, and they were removed after it. The rows are the project's own, from the tile plan's budgets, and hold at all four corners unless they say otherwise.
+The figures below come from `signoff run signoff/tile.toml`, run by `make signoff` in a clean clone beside shared/ at commit 7b67884 on 2026-12-24, with the macro's extracted core and the schematic shifter, combiner, tile_bias and coils. That run ended SIGNOFF OPEN. The rows are the project's own, from the tile plan's budgets, and hold at all four corners unless they say otherwise.
 
 | Figure | Bound | Worst | Corner | tt | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -101,21 +101,21 @@ The figures below come from `signoff run signoff/tile.toml`, run by `.ci/run` in
 | Shifter RMS gain error | <= 0.8 dB | 0.47 dB | ss_hot | 0.41 dB | schematic | phase_states |
 | Shifter RMS phase error, 22 to 26 GHz | <= 8 deg | 5.35 deg | ff_cold | 2.95 deg | schematic | phase_states |
 | Shifter return loss, both ports | >= 14 dB | 15.2 dB | ff_cold | 19.5 dB | schematic | phase_states |
-| Shifter input P1dB in place, lossiest state | >= +8 dBm | -3.08 dBm (unmet, pending) | ff_cold | +4.52 dBm (unmet) | extracted macro | phase_p1db |
+| Shifter input P1dB in place, lossiest state | >= +8 dBm | -1.46 dBm (unmet, pending) | ff_cold | +4.55 dBm (unmet) | extracted macro | phase_p1db |
 | Combiner excess loss, 22 to 26 GHz | <= 1.5 dB | 1.32 dB | ss_hot | 1.19 dB | schematic | combiner |
 | Combiner isolation | >= 15 dB | 17.5 dB | ff_cold | 19.5 dB | schematic | combiner |
 | Combiner match | <= -12 dB | -20.2 dB | ff_cold | -22.8 dB | schematic | combiner |
-| Element receive gain, every state | >= 6 dB | 9.20 dB | ss_hot | 13.71 dB | extracted macro | element |
-| Element transmit gain, every state | >= 0 dB | 3.14 dB | ss_hot | 8.00 dB | extracted macro | element |
-| Element NF, every state | <= 5.0 dB (3.8 dB at tt) | 4.75 dB | ss_hot | 3.53 dB | extracted macro | element |
-| Element phase error, every state, in place | <= 2 deg | 5.73 deg (unmet, pending) | ff_cold | 1.02 deg | extracted macro | element |
+| Element receive gain, every state | >= 6 dB | 9.63 dB | ss_hot | 14.06 dB | extracted macro | element |
+| Element transmit gain, every state | >= 0 dB | 3.33 dB | ss_hot | 8.24 dB | extracted macro | element |
+| Element NF, every state | <= 5.0 dB (3.8 dB at tt) | 4.50 dB | ss_hot | 3.32 dB | extracted macro | element |
+| Element phase error, every state, in place | <= 2 deg | 5.81 deg (unmet, pending) | ff_cold | 1.07 deg | extracted macro | element |
 | Element standby current | <= 10 uA | 31.1 uA (unmet, pending) | ff_cold | 24.1 uA | extracted macro | standby |
 | tile_bias current, every EN low | <= 40 uA | 0.007 uA | ss_hot | 0.003 uA | schematic | standby |
-| Element wake-up to 1 dB from EN | <= 50 ns | 20.0 ns | ss_hot | 17.7 ns | extracted macro | standby |
+| Element wake-up to 1 dB from EN | <= 50 ns | 20.1 ns | ss_hot | 17.7 ns | extracted macro | standby |
 
 Three rows miss, and each stands in signoff/pending with its figures:
 
-- The shifter's in-place input P1dB reads the macro's transmit input as much as the shifter. The macro's TRX voltage, driven from 50 ohm, compresses by 1.4 dB from -20 to 0 dBm, and the same shifter with the macro's small-signal TRX impedance as its load reads +10.08 dBm at tt (design notes).
+- The shifter's in-place input P1dB reads the macro's transmit input as much as the shifter. On the macro before its input network change, its TRX voltage, driven from 50 ohm, compressed by 1.4 dB from -20 to 0 dBm, and the same shifter with that macro's small-signal TRX impedance as its load read +10.08 dBm at tt (design notes).
 - The element's phase error meets its row at tt, where the first cut is sized, and misses at the other corners, where the 22.5, 90 and 180 degree steps move with the MIM corner.
 - The element's standby current is the macro's own, 15 to 31 uA through its start-up resistor with IREF at VSS, because RV-14 is not closed yet (design notes). The shifter draws under 0.4 uA and tile_bias under 0.01 uA with EN low.
 
@@ -123,7 +123,7 @@ The planted fault swaps the 180 and 90 degree PH lines in cells/element.sp, and 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), TX2's avalanche at ff_cold (tx2_avalanche, which no row covers), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
 
 These targets run outside CI and record their results under build/:
 

@@ -13,7 +13,7 @@ Giadu is a 24 GHz bi-directional amplifier hard macro on IHP SG13G2 for the time
           pass switches, clamps and break-before-make drivers --> every base
 ```
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `.ci/run` in a clean clone on 2026-12-23 at commit 0a6f23e (the CI run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `make signoff` in a clean clone on 2026-12-24 at commit 7b67884 (the sign-off run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
 
 ## Pins
 
@@ -29,21 +29,21 @@ Unless a line says otherwise, every figure here comes from `signoff run signoff/
 | A, M, B | coil taps | LA, LM and LB to VDD (core only) |
 | E1 | coil tap | LE to VSS, RX1's emitter (core only) |
 
-The macro is `giadu ANT TRX DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS` in cells/giadu.sp, which holds the drawn core `giadu_core` and its coil set `giadu_coils`. The coils are LA 254 pH, LM 135 pH, LB 351 pH and LE 69 pH at the node, with a Q of 15 at 24 GHz. The route from each pin to its node is inside those values, so the external coils are 253, 135, 351 and 66 pH (README, Drawn core).
+The macro is `giadu ANT TRX DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS` in cells/giadu.sp, which holds the drawn core `giadu_core` and its coil set `giadu_coils`. The coils are LA 239 pH, LM 135 pH, LB 351 pH and LE 80 pH at the node, with a Q of 15 at 24 GHz. The route from each pin to its node is inside those values, so the external coils are 239, 135, 351 and 77 pH (README, Drawn core).
 
 ## Operation
 
 ### Receive
 
-With DIR low, the BRX line biases RX1 and RX2 and the clamps hold TX1's and TX2's bases at ground. RX1 has inductive emitter degeneration through LE. The receive gain peaks at 23.0 GHz at tt (22.25 to 23.5 GHz over the corners) with a 3 dB band of 21.2 to 26.1 GHz. The supply current at code 13 is 12.68 mA at tt (12.34 mA at ss_hot to 13.00 mA at ff_cold, model bench transistor runs).
+With DIR low, the BRX line biases RX1 and RX2 and the clamps hold TX1's and TX2's bases at ground. RX1 has inductive emitter degeneration through LE. The receive gain peaks at 22.75 GHz at tt (22.25 to 23.5 GHz over the corners) with a 3 dB band of 21.1 to 26.2 GHz. The supply current at code 13 is 12.65 mA at tt (12.32 mA at ss_hot to 12.94 mA at ff_cold, model bench transistor runs).
 
 ### Transmit
 
-With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.5 GHz at tt (23.0 to 24.0 GHz) with a 3 dB band of 21.7 to 26.6 GHz. The supply current at code 13 is 18.51 mA at tt (model bench transistor run).
+With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.75 GHz at tt (23.0 to 24.25 GHz) with a 3 dB band of 21.7 to 26.7 GHz. The supply current at code 13 is 18.51 mA at tt (model bench transistor run).
 
 ### Direction change
 
-A DIR edge switches the bias lines break before make. The outgoing clamp closes at least 0.71 ns before the incoming pass switch opens (bias_block, schematic bias cell, ff_cold). The gain settles to within 1 dB of its final value in 8.3 to 9.6 ns, which is mostly the stage devices' thermal time constant. It overshoots by up to 0.05 dB 12 to 16 ns after the edge and is within 0.05 dB of its value 200 ns later from 11 to 16 ns on (long record at tt and ss_cold, design notes). A receive edge carries a burst of up to 4.69 dB above the steady output (ss_hot). No two directions are biased at once (overlap 0 ns at every corner).
+A DIR edge switches the bias lines break before make. The outgoing clamp closes at least 0.71 ns before the incoming pass switch opens (bias_block, schematic bias cell, ff_cold). The gain settles to within 1 dB of its final value in 8.4 to 9.7 ns, which is mostly the stage devices' thermal time constant. It overshoots by up to 0.05 dB 12 to 16 ns after the edge and is within 0.05 dB of its value 200 ns later from 11 to 16 ns on (long record at tt and ss_cold, design notes). A receive edge carries a burst of up to 4.94 dB above the steady output (ss_hot). No two directions are biased at once (overlap 0 ns at every corner).
 
 ![direction change](giadu_direction.png)
 
@@ -60,7 +60,7 @@ In production the code is set once per die. The procedure that `make trim` runs 
 
 ### Start-up
 
-With IREF present, the receive current is within 1% of its final value 9.3 to 17.1 ns after VDD rises (bias_block, schematic bias cell).
+With IREF present, the receive current is within 1% of its final value 9.9 to 17.3 ns after VDD rises (bias_block, schematic bias cell).
 
 ## Electrical characteristics
 
@@ -68,40 +68,40 @@ Least and greatest over the four corners, with the tt figure as typical. Every l
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Receive S21 | 24 GHz | 18.48 | 22.11 | 25.60 | dB | extracted | sp_rx |
-| Receive gain, whole-macro transient | -40 dBm at 24 GHz | 18.24 | 21.88 | 25.36 | dB | extracted | function |
-| Receive NF | 24 GHz, source at 290 K | 2.72 | 3.40 | 4.38 | dB | extracted | noise_rx |
-| Receive input P1dB | 24 GHz | -22.83 | -20.50 | -18.81 | dBm | extracted | p1db_rx |
-| Receive output P1dB | 24 GHz | -1.38 | 0.56 | 1.73 | dBm | extracted | p1db_rx |
-| Receive S11 | 24 GHz | -8.60 | -8.19 | -8.15 | dB | extracted | sp_rx |
-| Receive S22 | 24 GHz | -11.41 | -9.79 | -8.87 | dB | extracted | sp_rx |
-| Receive off-direction gain (S12) | 24 GHz | -37.79 | -36.75 | -36.08 | dB | extracted | sp_rx |
-| Receive gain peak | | 22.25 | 23.0 | 23.5 | GHz | extracted | sp_rx |
-| Transmit S21 (TRX to ANT) | 24 GHz | 12.42 | 16.55 | 20.65 | dB | extracted | sp_tx |
-| Transmit gain, whole-macro transient | -40 dBm at 24.25 GHz | 12.02 | 16.23 | 20.44 | dB | extracted | function |
-| Transmit output P1dB | 24 GHz | 2.26 | 4.03 | 5.47 | dBm | extracted | p1db_tx |
-| Transmit NF (TRX to ANT) | 24 GHz, source at 290 K | 6.47 | 7.92 | 9.87 | dB | extracted | model (transistor run) |
-| Transmit input return loss (TRX) | 24 GHz | 9.07 | 9.64 | 9.64 | dB | extracted | sp_tx |
-| Transmit output reflection (ANT) | 24 GHz | -5.72 | -5.33 | -5.13 | dB | extracted | sp_tx |
-| Transmit off-direction gain | 24 GHz | -37.31 | -35.88 | -34.94 | dB | extracted | sp_tx |
-| Transmit gain peak | | 23.0 | 23.5 | 24.0 | GHz | extracted | sp_tx |
-| Least K, 1 to 60 GHz | receive, transmit | 1.56, 1.60 | 2.02, 2.63 | | | extracted | sp_rx, sp_tx |
-| Largest \|S12 S21\|, 1 to 60 GHz | receive, transmit | | -14.22, -19.32 | -12.15, -16.50 | dB | extracted | sp_rx, sp_tx |
-| Strongest other line, 1 to 60 GHz | both tones on | | -45.47 | -41.54 | dBc | extracted | function |
-| Direction change to within 1 dB | either edge | 8.35 | 8.61 | 9.65 | ns | extracted | function |
-| Receive supply current | code 13, untrimmed | 12.34 | 12.68 | 13.00 | mA | extracted | model (transistor run) |
-| Transmit supply current | codes 0, 13, 31, untrimmed | 24.98, 17.75, 12.42 | 28.00, 18.51, 12.80 | 29.82, 19.29, 13.15 | mA | extracted | model (transistor run) |
-| Receive supply current after trim | 8 samples a corner | -1.26 | | +1.09 | % of 12.8 mA | extracted | trim |
-| Receive power | VDD and IREF | | 15.45 | | mW | extracted | power (tt) |
+| Receive S21 | 24 GHz | 18.92 | 22.45 | 25.85 | dB | extracted | sp_rx |
+| Receive gain, whole-macro transient | -40 dBm at 24 GHz | 18.68 | 22.23 | 25.61 | dB | extracted | function |
+| Receive NF | 24 GHz, source at 290 K | 2.51 | 3.19 | 4.15 | dB | extracted | noise_rx |
+| Receive input P1dB | 24 GHz | -23.05 | -20.82 | -19.19 | dBm | extracted | p1db_rx |
+| Receive output P1dB | 24 GHz | -1.32 | 0.58 | 1.75 | dBm | extracted | p1db_rx |
+| Receive S11 | 24 GHz | -10.02 | -9.20 | -8.92 | dB | extracted | sp_rx |
+| Receive S22 | 24 GHz | -10.79 | -9.28 | -8.52 | dB | extracted | sp_rx |
+| Receive off-direction gain (S12) | 24 GHz | -37.12 | -36.14 | -35.50 | dB | extracted | sp_rx |
+| Receive gain peak | | 22.25 | 22.75 | 23.5 | GHz | extracted | sp_rx |
+| Transmit S21 (TRX to ANT) | 24 GHz | 12.61 | 16.79 | 20.96 | dB | extracted | sp_tx |
+| Transmit gain, whole-macro transient | -40 dBm at 24.25 GHz | 12.22 | 16.49 | 20.76 | dB | extracted | function |
+| Transmit output P1dB | 24 GHz | 2.51 | 4.78 | 6.58 | dBm | extracted | p1db_tx |
+| Transmit NF (TRX to ANT) | 24 GHz, source at 290 K | 6.47 | 7.91 | 9.87 | dB | extracted | model (transistor run) |
+| Transmit input return loss (TRX) | 24 GHz | 9.02 | 9.50 | 9.50 | dB | extracted | sp_tx |
+| Transmit output reflection (ANT) | 24 GHz | -6.63 | -6.07 | -5.81 | dB | extracted | sp_tx |
+| Transmit off-direction gain | 24 GHz | -36.25 | -34.89 | -34.02 | dB | extracted | sp_tx |
+| Transmit gain peak | | 23.0 | 23.75 | 24.25 | GHz | extracted | sp_tx |
+| Least K, 1 to 60 GHz | receive, transmit | 1.43, 1.50 | 1.87, 2.48 | | | extracted | sp_rx, sp_tx |
+| Largest \|S12 S21\|, 1 to 60 GHz | receive, transmit | | -13.28, -18.10 | -11.22, -15.10 | dB | extracted | sp_rx, sp_tx |
+| Strongest other line, 1 to 60 GHz | both tones on | | -45.13 | -41.21 | dBc | extracted | function |
+| Direction change to within 1 dB | either edge | 8.41 | 8.69 | 9.71 | ns | extracted | function |
+| Receive supply current | code 13, untrimmed | 12.32 | 12.65 | 12.94 | mA | extracted | model (transistor run) |
+| Transmit supply current | codes 0, 13, 31, untrimmed | 24.98, 17.75, 12.42 | 28.00, 18.51, 12.80 | 29.82, 19.30, 13.15 | mA | extracted | model (transistor run) |
+| Receive supply current after trim | 8 samples a corner | -1.29 | | +1.25 | % of 12.8 mA | extracted | trim |
+| Receive power | VDD and IREF | | 15.42 | | mW | extracted | power (tt) |
 | Transmit power | VDD and IREF | | 22.45 | | mW | extracted | power (tt) |
 | IREF pin voltage | codes 0, 13, 31 | 0.52 | 0.57 | 0.63 | V | schematic bias cell | bias_block |
-| Start-up | IREF on | 9.30 | 9.30 | 17.09 | ns | schematic bias cell | bias_block |
+| Start-up | IREF on | 9.89 | 9.89 | 17.34 | ns | schematic bias cell | bias_block |
 
 The transmit output reflection is not a limit of the specification. The transmit output is set by TX2's load line into 50 ohm, not by a conjugate match.
 
 ![S-parameters](giadu_sparameters.png)
 
-The S-parameters of both modes at the four corners, 1 to 60 GHz, are in the Touchstone files below, with port 1 at ANT in both. `make plots` copies them from the sp_rx and sp_tx runs of the CI run, which write them through giadu.sparam.
+The S-parameters of both modes at the four corners, 1 to 60 GHz, are in the Touchstone files below, with port 1 at ANT in both. `make plots` copies them from the sp_rx and sp_tx runs of the sign-off run, which write them through giadu.sparam.
 
 | Corner | Receive | Transmit |
 |---|---|---|
@@ -122,33 +122,33 @@ These are the peaks seen in the benches, for the integrator to hold against the 
 
 | Quantity | Conditions | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| TX2 peak VCE, V | transmit, up to -5 dBm in | 2.20 | 2.05 | 1.97 | 2.45 | p1db_tx |
-| TX2 least DC base current, uA | transmit, each of the five levels | 18.03 | 21.22 | 44.02 | 1.69 | p1db_tx |
-| Off RX1 greatest VBE, V | transmit, up to -5 dBm in | 0.77 | 0.71 | 0.65 | 0.87 | p1db_tx |
-| Off RX1 least VBE, V | transmit, up to -5 dBm in | -0.76 | -0.70 | -0.62 | -0.84 | p1db_tx |
-| RX2 peak VCE, V | receive, up to -17 dBm in | 2.05 | 1.84 | 1.75 | 2.36 | p1db_rx |
-| RX1 VBE range, V | receive, up to -17 dBm in | 0.84 to 0.90 | 0.89 to 0.95 | 0.81 to 0.87 | 0.85 to 0.92 | p1db_rx |
-| Off TX2 VBE range, mV | receive, up to -17 dBm in | -61 to +61 | -54 to +54 | -50 to +50 | -72 to +70 | p1db_rx |
-| Off TX1 VBE range, mV | receive, up to -17 dBm in | -335 to +331 | -289 to +275 | -259 to +242 | -390 to +426 | p1db_rx |
-| Off TX2 VBE range, mV | receive, -40 dBm tones | -4 to +5 | -4 to +6 | -4 to +6 | -5 to +5 | function |
+| TX2 peak VCE, V | transmit, up to -5 dBm in | 2.16 | 2.01 | 1.91 | 2.43 | p1db_tx |
+| TX2 least DC base current, uA | transmit, each of the five levels, mean over 2 to 3 ns of 3 ns runs, which have not settled (settled at ff_cold near -15 dBm in: 1.4 uA) | 18.36 | 21.22 | 44.03 | 3.32 | p1db_tx |
+| Off RX1 greatest VBE, V | transmit, up to -5 dBm in | 0.82 | 0.80 | 0.69 | 0.91 | p1db_tx |
+| Off RX1 least VBE, V | transmit, up to -5 dBm in | -0.85 | -0.77 | -0.68 | -1.07 | p1db_tx |
+| RX2 peak VCE, V | receive, up to -17 dBm in | 2.06 | 1.85 | 1.77 | 2.36 | p1db_rx |
+| RX1 VBE range, V | receive, up to -17 dBm in | 0.83 to 0.90 | 0.89 to 0.95 | 0.81 to 0.87 | 0.85 to 0.92 | p1db_rx |
+| Off TX2 VBE range, mV | receive, up to -17 dBm in | -65 to +65 | -57 to +58 | -53 to +54 | -75 to +73 | p1db_rx |
+| Off TX1 VBE range, mV | receive, up to -17 dBm in | -336 to +332 | -292 to +278 | -266 to +247 | -391 to +426 | p1db_rx |
+| Off TX2 VBE range, mV | receive, -40 dBm tones | -4 to +5 | -4 to +7 | -4 to +6 | -5 to +5 | function |
 
-TX2's collector swings past BVCEO at full drive, which its base network tolerates: the DC base current stays positive at every level, so the device does not enter avalanche with its real base impedance. The transmit P1dB at ff_cold relies on the kit's transistor model beyond its fitted range. At ff_cold the off RX1 is forward biased at 0.87 V on the peaks of the transmit swing. In receive, RX2's collector reaches 2.36 V at ff_cold at the top level of p1db_rx, 5 dB past the input P1dB, which is past BVCEO as TX2's is in transmit. The off TX2's base swings by at most 72 mV there, because its tap divides the swing at M, while the off TX1, whose base follows B, swings by up to 0.43 V, under its VBE at the bias of an on stage. The receive compression bench reads the last 1 ns of 3 ns transients at -40, -25, -22, -19.5 and -17 dBm, at a 1 ps step, which reads the input P1dB about 0.17 dB higher than 0.5 ps at tt (design notes).
+TX2's collector swings past BVCEO at full drive, and TX2 is driven into avalanche at ff_cold near -15 dBm in. Once its bias settles its DC base current falls to 1.4 uA there, most of it taken by avalanche current, and from -14.8 to -14 dBm in the collector envelope relaxes with a period of 3 to 6 ns and a line 0.5 GHz from the tone at -28 to -42 dBc (16 ns runs, design notes). Whether that swing is safe over the product's life is for the kit's reliability rules. The transmit P1dB at ff_cold relies on the kit's transistor model beyond its fitted range. At ff_cold the off RX1 is forward biased at 0.91 V on the peaks of the transmit swing. In receive, RX2's collector reaches 2.36 V at ff_cold at the top level of p1db_rx, 5 dB past the input P1dB, which is past BVCEO as TX2's is in transmit. The off TX2's base swings by at most 75 mV there, because its tap divides the swing at M, while the off TX1, whose base follows B, swings by up to 0.43 V, under its VBE at the bias of an on stage. The receive compression bench reads the last 1 ns of 3 ns transients at -40, -25, -22, -19.5 and -17 dBm, at a 1 ps step, which reads the input P1dB about 0.17 dB higher than 0.5 ps at tt (design notes).
 
 ## Production trim
 
-`make trim` ran the trim search on the extracted core at each corner with 100 fixed mismatch seeds (signoff's samples 1 to 100), starting 2026-12-23 21:00 UTC at commit 1eddcd0, whose circuit and layout are those of the CI run, with 3 jobs on this 8-core machine. It took 46 min 40 s of wall time and 138 min 36 s of CPU, about 21 s of CPU a search. All 400 searches ended inside the window. No sample failed, and none ended at code 0 or 31.
+`make trim` ran the trim search on the extracted core at each corner with 100 fixed mismatch seeds (signoff's samples 1 to 100), starting 2026-12-24 19:06 UTC at commit 5300d0f, whose circuit and layout are those of the sign-off run, with 4 jobs on this 8-core machine beside other simulations. It took 52 min 15 s of wall time and 156 min 38 s of CPU, about 23 s of CPU a search. All 400 searches ended inside the window. No sample failed, and none ended at code 0 or 31.
 
 | Corner | Samples | Failed | Error before trim, % | Mean | Sigma | Error after trim, % | Mean | Sigma | Codes |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100 | 0 | -8.0 to +8.3 | -1.07 | 3.68 | -1.39 to +1.36 | +0.01 | 0.74 | 9 to 17 |
-| ss_cold | 100 | 0 | -9.0 to +6.9 | -2.29 | 3.60 | -1.34 to +1.29 | -0.08 | 0.71 | 9 to 16 |
-| ss_hot | 100 | 0 | -9.4 to +3.2 | -3.72 | 2.96 | -1.36 to +1.41 | +0.04 | 0.70 | 8 to 14 |
-| ff_cold | 100 | 0 | -7.2 to +13.7 | +1.41 | 4.65 | -1.49 to +1.50 | +0.03 | 0.73 | 10 to 19 |
-| all | 400 | 0 | -9.4 to +13.7 | -1.42 | 4.21 | -1.49 to +1.50 | -0.00 | 0.72 | 8 to 19 |
+| tt | 100 | 0 | -9.9 to +6.1 | -1.28 | 3.68 | -1.26 to +1.25 | +0.05 | 0.69 | 8 to 15 |
+| ss_cold | 100 | 0 | -11.4 to +4.9 | -2.45 | 3.67 | -1.30 to +1.16 | -0.05 | 0.70 | 7 to 15 |
+| ss_hot | 100 | 0 | -11.9 to +2.7 | -3.80 | 3.15 | -1.29 to +1.36 | +0.05 | 0.74 | 6 to 14 |
+| ff_cold | 100 | 0 | -9.0 to +9.7 | +0.97 | 4.42 | -1.30 to +1.31 | +0.07 | 0.72 | 9 to 17 |
+| all | 400 | 0 | -11.9 to +9.7 | -1.64 | 4.13 | -1.30 to +1.36 | +0.03 | 0.71 | 6 to 17 |
 
 The error is against 12.8 mA, before trim at code 13. The sigmas are sample standard deviations.
 
-Every corner's mean before trim lies within 3.8% of the target. Code 0 reaches -28.6% at ss_hot and -31.9% to -34.4% elsewhere (bias_block), which is 13 points or more beyond the mean less 4 sigma (-15.6% to -17.2%). Before the input mirror's cascodes (commit a5e36fb) the slow corners sat about 10% low and code 0 only just covered the mean less 4 sigma there (design notes).
+Every corner's mean before trim lies within 3.8% of the target. Code 0 reaches -28.6% at ss_hot and -31.9% to -34.4% elsewhere (bias_block), which is 12 points or more beyond the mean less 4 sigma (-16.0% to -17.1%). Before the input mirror's cascodes (commit a5e36fb) the slow corners sat about 10% low and code 0 only just covered the mean less 4 sigma there (design notes).
 
 ![trim spread](giadu_trim.png)
 
@@ -170,39 +170,39 @@ To use it:
 
 All small-signal parameters of a mode are fitted together to the four S-parameters from 21 to 27 GHz, with points every GHz from 15 to 35 GHz at a lower weight, and the forward gain is then matched exactly at 24 GHz. The noise is fitted to the NF over 22 to 26 GHz in each direction. Receive compression, transmit noise and transmit supply current against code are each fitted from a transistor run of their own: receive 3 ns transients at -40, -25, -20 and -15 dBm (2 ps step), a transmit .noise run from TRX to ANT, and operating points with DIR high at codes 0, 13 and 31.
 
-Largest difference in dB between the model and the transistors from 22 to 26 GHz, with its frequency in GHz, from the model bench in the CI run:
+Largest difference in dB between the model and the transistors from 22 to 26 GHz, with its frequency in GHz, from the model bench in the sign-off run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Receive S21 (the specification's 1 dB row) | 0.12 (23) | 0.11 (22) | 0.11 (26) | 0.14 (22.25) |
-| Transmit S21 | 0.16 (23) | 0.20 (23) | 0.32 (22.25) | 0.18 (22.25) |
-| Receive S11 (ANT) | 0.54 (22.75) | 0.53 (22) | 0.52 (22) | 0.63 (23.25) |
-| Receive S22 (TRX) | 0.27 (23) | 0.25 (25) | 0.25 (25) | 0.24 (23.25) |
-| Transmit S11 (ANT) | 0.65 (23) | 0.30 (24.5) | 0.54 (25) | 0.23 (22.5) |
-| Transmit S22 (TRX) | 0.27 (22) | 0.42 (26) | 0.52 (24.5) | 0.32 (23.75) |
-| Receive NF | 0.03 (26) | 0.05 (26) | 0.07 (26) | 0.01 (26) |
+| Receive S21 (the specification's 1 dB row) | 0.16 (22.25) | 0.08 (22.25) | 0.13 (22.25) | 0.18 (23.25) |
+| Transmit S21 | 0.08 (22) | 0.17 (22.25) | 0.21 (22.25) | 0.20 (22.25) |
+| Receive S11 (ANT) | 0.43 (24.5) | 0.26 (22.25) | 0.57 (22) | 0.58 (25.5) |
+| Receive S22 (TRX) | 0.61 (22.25) | 0.23 (22.25) | 0.26 (24.75) | 0.44 (26) |
+| Transmit S11 (ANT) | 0.09 (25.75) | 0.77 (22.75) | 0.51 (22.75) | 0.27 (24.5) |
+| Transmit S22 (TRX) | 0.50 (23) | 0.39 (23.5) | 0.30 (23) | 0.32 (25) |
+| Receive NF | 0.02 (26) | 0.03 (26) | 0.04 (26) | 0.01 (26) |
 | Transmit NF | 0.16 (26) | 0.34 (26) | 0.33 (26) | 0.09 (26) |
 
 The fitted figures against the transistors' own, same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Receive input P1dB, transistors, dBm | -20.17 | -19.01 | -18.64 | -22.66 |
-| Model error, dB | 0.46 | 0.68 | 0.65 | 0.42 |
-| Transmit output P1dB, transistors, dBm | 4.03 | 4.01 | 2.26 | 5.47 |
-| Model error, dB | 0.05 | 0.11 | 0.07 | 0.09 |
-| Transmit NF at 24 GHz, transistors, dB | 7.92 | 8.19 | 9.87 | 6.47 |
-| Model error, dB | 0.05 | 0.15 | 0.14 | 0.01 |
-| Transmit current at codes 0, 13, 31, model error, % | 0.03, 0.14, 0.12 | 0.02, 0.09, 0.08 | 0.11, 0.37, 0.30 | 0.03, 0.11, 0.10 |
+| Receive input P1dB, transistors, dBm | -20.63 | -19.26 | -19.00 | -22.80 |
+| Model error, dB | 0.04 | 0.39 | 0.67 | 0.25 |
+| Transmit output P1dB, transistors, dBm | 4.78 | 4.31 | 2.51 | 6.59 |
+| Model error, dB | 0.04 | 0.08 | 0.04 | 0.07 |
+| Transmit NF at 24 GHz, transistors, dB | 7.91 | 8.19 | 9.87 | 6.47 |
+| Model error, dB | 0.05 | 0.14 | 0.14 | 0.01 |
+| Transmit current at codes 0, 13, 31, model error, % | 0.04, 0.15, 0.13 | 0.03, 0.10, 0.09 | 0.11, 0.36, 0.30 | 0.03, 0.12, 0.11 |
 | Receive current at code 13, model error, % | 0.00 | 0.00 | 0.00 | 0.00 |
-| Direction lag, transistors, ns | 9.30 | 10.62 | 8.45 | 10.21 |
+| Direction lag, transistors, ns | 9.29 | 10.61 | 8.44 | 10.18 |
 | Model error, ns | 0.02 | 0.06 | 0.00 | 0.04 |
 
 The model bench's receive transients run at a 2 ps step, which reads the input P1dB about 0.4 dB higher than p1db_rx's 1 ps, so its transistor figure is not the p1db_rx row's. From 15 to 35 GHz the model's S21 stayed within 3.2 dB of the transistors' in the model bench runs at commit a742d43, on the core before the input mirror's cascodes. The NF is fitted only from 22 to 26 GHz, and outside that band the model's noise falls back towards its white part while the transistors' NF rises.
 
-The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (18.48 dB at ss_hot), output P1dB at least 0 dBm (2.32 dBm at ss_hot) and NF at most 4.5 dB (4.40 dB at ss_hot). A slipped decimal in LE (690 pH) is the planted circuit fault that the receive gain row catches.
+The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (18.92 dB at ss_hot), output P1dB at least 0 dBm (2.55 dBm at ss_hot) and NF at most 4.5 dB (4.16 dB at ss_hot). A slipped decimal in LE (800 pH) is the planted circuit fault that the receive gain row catches.
 
-Records too long for CI come from the model at tt (`make records`, into build/records, run on commit 0a6f23e): the compression curve over 30 levels from -40 to +5 dBm, S-parameters and NF from 18 to 30 GHz, and six DIR edges with tones on.
+Records too long for CI come from the model at tt (`make records`, into build/records, run on commit 7b67884): the compression curve over 30 levels from -40 to +5 dBm, S-parameters and NF from 18 to 30 GHz, and six DIR edges with tones on.
 
 ## Not simulated
 

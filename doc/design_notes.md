@@ -547,3 +547,54 @@ With IREF pulled to VSS the macro still draws 24 to 31 uA through the start-up r
 - Powering VDD up with IREF held down instead of taking that operating point, the macro drew 0.18 to 1.95 uA 2 us after the ramp (ss_hot the highest, still falling) and woke in 18.3 to 21.7 ns. With the IREF step moved to 6 us or 20 us the measures after the step failed at tt, ss_hot and ff_cold, and whether the macro or the run stopped there was not resolved.
 
 Until the start-up is shown from a settled standby at every corner, the bias cell and the drawn core stay as they were, and the pending list holds RV-14 and the tile's standby rows. `make trim` was not rerun, since the copy did not change.
+
+## Receive NF at slow transistors with fast passives, 85 C
+
+The crossing run took passives against transistors at 27 C and 1.2 V only, the mildest point of the slow corner. At ss with wcs HBT, bcs resistors and caps, 85 C and 1.14 V, noise_rx read 4.689 dB against the 4.5 dB row on the extracted core of commit 58db6c5, with 4.380 dB at ss_hot in the same run (`signoff sim review/crossings.toml noise_rx --corner ss_hot_passive_bcs,ss_hot`). That crossing is now ss_hot_passive_bcs in review/crossings.toml, where `make crossings` judges every row.
+
+The cause is the MIM corner. At ss, 85 C and 1.14 V the NF was 4.732 dB with bcs caps and wcs resistors, and 4.341 dB with bcs resistors and wcs caps (a scratch configuration that adds the two corners to review/crossings.toml, same tree). CA and RX1's coupling cap set the input and noise match with LA and LE, and the 10% smaller bcs caps move RX1's source impedance off its noise optimum. RX1's cap was only 121 fF, about 55 ohm at 24 GHz, so its spread alone moved the base's source reactance by about 5.5 ohm.
+
+Single-change runs at ss_hot, the crossing and tt (noise_rx and sp_rx decks of the extracted core with an edited cap size or coil, a scratch harness in build/, not committed) showed the trade. A larger RX1 cap lowered the NF at both corners but raised receive S11 at the crossing (at 11 um a side, 4.386 dB and -5.99 dB). A larger LA did the same, and a smaller CA restored S11 at a cost in NF. A Nelder-Mead search over CA, RX1's cap, LA and LE, scoring the least margin of noise_rx, sp_rx and sp_tx over the four corners and the four crossings, kept raising RX1's cap and LE together. At 14.9 um and 88 pH it reached 4.34 dB at the crossing with S11 at -8.0 dB, and at 17 um and 104 pH about the same NF with less receive gain. With RX1's cap held at 13 um the search gave 4.36 dB and S11 of -7.6 dB, so we took 13 um. At 14.9 um the shifted RX1 row put its emitter vias against its bias feed's (V1.b), and at 13 um the core draws without a DRC error.
+
+RX1's coupling cap is now 13 x 13 um (251 fF), CA 8.8 x 8.8 um (117 fF), LA 239 pH and LE 80 pH, and the core was redrawn. Both columns are `signoff sim review/crossings.toml BENCH --corner ...` of noise_rx, sp_rx and sp_tx on the extracted core, the before column on the tree of commit c538524 (the circuit of 58db6c5) and the after column on the tree of commit 5300d0f, with `make crossings` on the same tree:
+
+| Figure | Corner | Before (58db6c5) | After (5300d0f) |
+|---|---|---|---|
+| Receive NF | ss_hot_passive_bcs | 4.689 dB | 4.365 dB |
+| Receive NF | ss_hot | 4.380 dB | 4.147 dB |
+| Receive NF | tt | 3.396 dB | 3.195 dB |
+| Receive NF, bcs caps only | ss, 85 C, 1.14 V | 4.732 dB | 4.404 dB |
+| Receive NF, bcs resistors only | ss, 85 C, 1.14 V | 4.341 dB | 4.111 dB |
+| Receive S11 | ss_hot_passive_bcs | -7.38 dB | -7.49 dB |
+| Receive S11 | ss_passive_bcs | -7.42 dB | -7.54 dB |
+| Receive S21 | ss_hot | 18.49 dB | 18.92 dB |
+| Transmit S21 | ss_hot | 12.42 dB | 12.61 dB |
+| rx_loop_gain | ff_cold | -12.15 dB | -11.22 dB |
+| Least K | ff_cold | 1.56 | 1.43 |
+| Transmit output P1dB, code 13 | ss_hot_passive_bcs | | 0.57 dBm |
+| Transmit output P1dB, code 11 | ss_hot_passive_bcs | 0.69 dBm | 0.98 dBm |
+
+The spread between the two cap corners at 85 C fell from 0.35 to 0.26 dB. The code 11 runs are copies of p1db_tx's crossing deck with the trim sources set to 01011, one on the old extraction and coils and one on the new. This was the first attempt, and it reached the row. The off-direction gains moved by at most 1 dB and stay below -33 dB.
+
+In the tile, the element bench at the four corners (`signoff sim signoff/tile.toml element --corner tt,ss_cold,ss_hot,ff_cold -j 2`) gave an NF of 3.32 dB at tt and 4.50 dB at ss_hot (3.53 and 4.75 dB before), and an in-place phase error of 1.07, 5.08, 5.12 and 5.81 degrees (1.02, 5.08, 5.12 and 5.73 before). phase_p1db gave +4.55, +7.47, +6.08 and -1.46 dBm at tt, ss_cold, ss_hot and ff_cold (+4.52, +7.60, +6.08 and -3.08 dBm before). Both rows were already unmet. The worse corners moved by 0.08 degrees and 0.13 dB, and phase_p1db's worst corner rose by 1.6 dB.
+
+## TX2's base current at ff_cold once settled
+
+p1db_tx reads TX2's base current as the mean over 2 to 3 ns of each 3 ns level, before TX2's base network has settled, and its least figure at ff_cold was taken as proof that TX2 stays out of avalanche. To see the settled current we held single levels for 16 ns (40 ns where marked) in scratch copies of p1db_tx's ff_cold deck, code 13, TRX driven from 50 ohm, ANT in 50 ohm, IREF as benches/core.inc feeds it, 1 ps step. The current is the drop across TX2's RB over its 2406 ohm, averaged over whole 1 ns windows. The circuit of commit 58db6c5 (the earlier input network) ran on its own extraction and coils, the circuit of commit 5300d0f on the deck of the sign-off run.
+
+| Input | 58db6c5, 2 to 3 ns | 58db6c5, settled | 5300d0f, 2 to 3 ns | 5300d0f, settled |
+|---|---|---|---|---|
+| -16 dBm | | | +4.24 uA | +2.98 uA |
+| -15.5 dBm | | | +3.74 uA | +2.13 uA |
+| -15 dBm | +1.67 uA | -0.40 uA | +3.31 uA | +1.38 uA (+1.40 uA at 40 ns) |
+| -14.9 dBm | | | +3.28 uA | +1.32 uA |
+| -14.8 to -14 dBm | | | | relaxes, +2.0 to +15.1 uA |
+| -14.5 dBm | +1.69 uA | -0.56 uA (-0.48 uA at 40 ns) | | |
+| -14 dBm | +2.24 uA | 0.00 uA (-0.05 uA at 40 ns) | | |
+| -13 dBm | +9.48 uA | +8.85 uA | +18.34 uA | +17.15 uA |
+| -12 dBm | +17.10 uA | +15.81 uA | +21.65 uA | +20.24 uA |
+| -10 dBm | +24.97 uA | +23.32 uA | +27.29 uA | +25.73 uA |
+
+"Settled" is the mean from 10 to 16 ns. With the earlier input network the settled current was negative from -15 to -14 dBm, so TX2 was in avalanche there. With the present one it stays positive but falls to 1.3 uA near -15 dBm in, so avalanche at the collector takes most of the base current and TX2 is in avalanche there too.
+
+Between -14.8 and -14 dBm in (-14.8, -14.75, -14.5, -14.25 and -14 dBm were run) the present circuit does not settle. TX2's collector peak creeps up from 2.2 V over several nanoseconds, jumps to 2.5 V and falls back, again and again with a period of about 3 to 6 ns, and the collector swing carries a line 0.5 GHz from the tone at -28 to -42 dBc. At -13, -12 and -10 dBm it settles within a few nanoseconds. The earlier circuit settled at every level run (-15, -14.5, -14, -13, -12 and -10 dBm, the first three also for 40 ns). At tt, -12 dBm, the present circuit settles with the collector peak at 1.92 V. No bench of CI holds a level longer than 3 ns, so no row sees this, and it is listed in signoff/pending as tx2_avalanche. The collector is past BVCEO there, where the kit's model is beyond its fitted range.
