@@ -165,7 +165,7 @@ def table(header, lines):
 
 # CROSSINGS
 
-CROSSING_CORNERS = ["ff_hot_low", "ss_passive_bcs", "ss_hot_passive_bcs", "ff_passive_wcs"]
+CROSSINGS_CONFIG = "review/crossings.toml"
 CROSSING_BENCHES = ["sp_rx", "sp_tx", "noise_rx", "p1db_tx", "power", "bias_block", "trim"]
 TRIM_SAMPLES = 2                 # signoff refuses a single sample
 TABLE_FIGURES = {
@@ -213,13 +213,21 @@ def crossing_lines(run, rows):
     return lines
 
 
+def crossing_corners(root=ROOT):
+    """The corners that the crossings configuration adds to the macro's own."""
+    corners = tomllib.loads(Path(root, CROSSINGS_CONFIG).read_text()).get("corner", [])
+    if not corners:
+        raise SystemExit(f"{CROSSINGS_CONFIG} names no crossing corner")
+    return [corner["name"] for corner in corners]
+
+
 def crossings(arguments):
-    config = "review/crossings.toml"
+    config = CROSSINGS_CONFIG
     if CROSSINGS_DIR.exists():
         shutil.rmtree(CROSSINGS_DIR)
     tree = CROSSINGS_DIR / "tree"
     state = snapshot(tree, arguments.commit)
-    jobs = [(bench, corner) for bench in CROSSING_BENCHES for corner in CROSSING_CORNERS]
+    jobs = [(bench, corner) for bench in CROSSING_BENCHES for corner in crossing_corners(tree)]
     if arguments.function:
         jobs.append(("function", "ff_hot_low"))
 
@@ -289,7 +297,7 @@ VARIANTS = [
     Variant("pr3_coils", ["pr3_coils"], [Job("sp_rx", ["ss_hot", "ff_cold"]), Job("noise_rx", ["ss_hot", "ff_cold"])]),
     Variant("iref_tanh", ["bias_prints"], [Job("bias_block", FOUR_CORNERS)]),
     Variant("iref_ideal", ["bias_prints", "iref_ideal"], [Job("bias_block", FOUR_CORNERS)]),
-    Variant("iref_pmos", ["bias_prints", "iref_pmos"], [Job("bias_block", ["ss_hot", "ff_hot_low"], "review/crossings.toml")]),
+    Variant("iref_pmos", ["bias_prints", "iref_pmos"], [Job("bias_block", ["ss_hot", "ff_hot_low"], CROSSINGS_CONFIG)]),
     Variant("mismatch", ["bias_prints", "mismatch_rows"], [Job("bias_block", ["tt"], "review/mismatch.toml", 8),
                                                           Job("power", ["tt"], "review/mismatch.toml", 8)]),
     Variant("thermal_baseline", [], [Job("trim", ["tt"], samples=TRIM_SAMPLES), Job("function", ["tt", "ss_cold"])]),

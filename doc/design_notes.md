@@ -595,6 +595,6 @@ p1db_tx reads TX2's base current as the mean over 2 to 3 ns of each 3 ns level, 
 | -12 dBm | +17.10 uA | +15.81 uA | +21.65 uA | +20.24 uA |
 | -10 dBm | +24.97 uA | +23.32 uA | +27.29 uA | +25.73 uA |
 
-"Settled" is the mean from 10 to 16 ns. With the earlier input network the settled current was negative from -15 to -14 dBm, so TX2 was in avalanche there. With the present one it stays positive but falls to 1.3 uA near -15 dBm in, so avalanche at the collector takes most of the base current and TX2 is in avalanche there too.
+"Settled" is the mean from 10 to 16 ns. With the earlier input network the settled current was negative at -15 and -14.5 dBm and zero at -14 dBm, so TX2 was in avalanche there. With the present one it stays positive but falls to 1.3 uA near -15 dBm in, so avalanche at the collector takes most of the base current and TX2 is in avalanche there too.
 
 Between -14.8 and -14 dBm in (-14.8, -14.75, -14.5, -14.25 and -14 dBm were run) the present circuit does not settle. TX2's collector peak creeps up from 2.2 V over several nanoseconds, jumps to 2.5 V and falls back, again and again with a period of about 3 to 6 ns, and the collector swing carries a line 0.5 GHz from the tone at -28 to -42 dBc. At -13, -12 and -10 dBm it settles within a few nanoseconds. The earlier circuit settled at every level run (-15, -14.5, -14, -13, -12 and -10 dBm, the first three also for 40 ns). At tt, -12 dBm, the present circuit settles with the collector peak at 1.92 V. No bench of CI holds a level longer than 3 ns, so no row sees this, and it is listed in signoff/pending as tx2_avalanche. The collector is past BVCEO there, where the kit's model is beyond its fitted range.
