@@ -5,10 +5,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sp_rx sp_tx noise_rx p1db_tx p1db_rx power bias_block function trim model
+BENCHES := sp_rx sp_tx noise_rx p1db_tx p1db_rx power bias_block hold_tx function trim model
 TILE_BENCHES := phase_states combiner tile_bias element phase_p1db standby
 
-.PHONY: all benches test check signoff layout model trim records long-function plots clean
+.PHONY: all benches test check signoff layout model trim records long-function hold-sweep plots clean
 
 all: benches
 
@@ -49,6 +49,13 @@ records: model layout
 # tt and ss_cold, which set the bench's hold (build/long-function)
 long-function: layout
 	signoff sim review/long_function.toml function_long --corner tt,ss_cold --out build/long-function
+
+# Outside CI: the transmit levels from -16 to -5 dBm, each held 20 ns, at the
+# four corners and the four crossings (build/hold-sweep)
+HOLD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot_low,ss_passive_bcs,ss_hot_passive_bcs,ff_passive_wcs
+
+hold-sweep: layout
+	signoff sim review/crossings.toml hold_sweep --corner $(HOLD_CORNERS) -j 1 --out build/hold-sweep
 
 # Datasheet plots and both modes' Touchstone files at the four corners, committed,
 # from the CI run's output (build/signoff/giadu), the trim run and the model records.

@@ -123,7 +123,7 @@ The planted fault swaps the 180 and 90 degree PH lines in cells/element.sp, and 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), TX2's avalanche at ff_cold (tx2_avalanche, which no row covers), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), the transmit output's cycle at ff_cold (tx_hold_settle, whose bench holds six levels near the compression point 20 ns each) and TX2's avalanche there (tx2_avalanche), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
 
 These targets run outside CI and record their results under build/:
 
@@ -132,6 +132,7 @@ These targets run outside CI and record their results under build/:
 - `make long-function` runs the function bench's two records held 200 ns after the edge at tt and ss_cold, which set the bench's 24 ns hold (build/long-function, recorded in the design notes).
 - `make plots` draws the datasheet's plots and writes the Touchstone files of both modes at the four corners from a CI run's output (`RUN=`, build/signoff/giadu by default), the trim run and the records.
 - `make crossings` runs the short benches at the crossings of the specification's ranges (review/crossings.toml).
+- `make hold-sweep` holds transmit levels from -16 to -5 dBm in 1 dB steps, each 20 ns, at the four corners and the four crossings, with the hold bench of CI (review/crossings.toml, build/hold-sweep).
 - `make review` runs the design review's variants, each a patch to a copy of the schematic that the review closed, and the node bar variant, which inserts the bars' inductance into the extracted core of the working tree.
 
 doc/design_review.rst holds the figures of the last two.
