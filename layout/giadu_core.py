@@ -12,8 +12,8 @@ PRIMITIVES = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2
 # DEVICE SIZES, um
 # These must follow cells/*.sp, since LVS compares every size to 1%.
 SIZES = {
-    "CA": 8.8, "CB": 6.53, "CD": 40.0,
-    "rx1": {"n": 6, "cc": 13.0, "rb": 10.22},
+    "CA": 9.89, "CB": 6.53, "CD": 40.0,
+    "rx1": {"n": 6, "cc": 10.0, "rb": 10.22},
     "rx2": {"n": 4, "cc": 10.56, "rs": 9.0, "ct": 6.11, "ct_on": "base", "rb": 15.48},
     "tx1": {"n": 4, "cc": 6.9, "rs": 8.0, "ct": 7.0, "ct_on": "base", "rb": 15.48},
     "tx2": {"n": 12, "cc": 10.87, "rs": 16.5, "ct": 19.34, "ct_on": "feed", "rb": 4.98},
@@ -282,7 +282,7 @@ def draw_rf(kit, top):
     heads = {}
 
     # ANT PORT AND CA
-    ca = mim(kit, top, SIZES["CA"], 2.5, 188.0 - SIZES["CA"] / 2)
+    ca = mim(kit, top, SIZES["CA"], 1.6, 188.0 - SIZES["CA"] / 2)     # TM1.b clear of bar A
     rect(top, "TM1", 0.0, 186.0, ca["TM1"].left + 1.0, 190.0)
     label(top, "TM1", 0.5, 188.0, "ANT")
     rect(top, "M5", ca["M5"].right - 0.5, 184.5, BAR_A + BAR_W - 0.3, 191.5)
