@@ -10,8 +10,8 @@ Xcoils A M B E1 VDD VSS giadu_coils
 * The benches place the core and this set side by side, so that probes of
 * the drawn core's inner nets resolve.
 .subckt giadu_coils A M B E1 VDD VSS
-XLA A VDD coil l=268p
-XLM M VDD coil l=162p
+XLA A VDD coil l=260p
+XLM M VDD coil l=149p
 XLB B VDD coil l=351p
-XLE E1 VSS coil l=77p
+XLE E1 VSS coil l=91p
 .ends giadu_coils

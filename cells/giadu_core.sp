@@ -6,7 +6,7 @@
 
 .subckt giadu_core ANT TRX A M B E1 DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS
 * PORT COUPLING
-XCA ANT A cap_cmim w=9.89u l=9.89u            ; 147 fF, with LA matches ANT
+XCA ANT A cap_cmim w=9u l=9u                  ; 122 fF, with LA matches ANT
 XCB TRX B cap_cmim w=6.53u l=6.53u            ; 65 fF, with LB matches TRX
 
 * RECEIVE PATH

@@ -12,7 +12,7 @@ PRIMITIVES = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2
 # DEVICE SIZES, um
 # These must follow cells/*.sp, since LVS compares every size to 1%.
 SIZES = {
-    "CA": 9.89, "CB": 6.53, "CD": 40.0,
+    "CA": 9.0, "CB": 6.53, "CD": 40.0,
     "rx1": {"n": 6, "cc": 10.0, "rb": 10.22},
     "rx2": {"n": 4, "cc": 10.56, "rs": 9.0, "ct": 6.11, "ct_on": "base", "rb": 15.48},
     "tx1": {"n": 4, "cc": 6.9, "rs": 8.0, "ct": 7.0, "ct_on": "base", "rb": 15.48},
