@@ -55,23 +55,28 @@ def base_probes(netlist):
     raise SimulationError(f"{netlist}: giadu_core has neither the stage instances nor the nets xrx1_base and xtx2_base")
 
 
-def write_deck(folder, name, start_mode, header, netlist, vdd, first=FIRST_S, hold=HOLD_S, top=TOP):
+def macro_lines(title, header, netlist, vdd, top=TOP):
+    """A deck's title, models, cells, the top's subcircuits and the macro with its supply, reference and trim."""
     blocks = top_blocks(top)
     check_cells(blocks, netlist)
+    return [title,
+            f".include {header}",
+            f".include {netlist}",
+            f".param vdd={vdd:g}",
+            OPERATING_POINT,
+            "",
+            *(line for block in blocks for line in block),
+            "",
+            f".include {CORE}",
+            ""]
+
+
+def write_deck(folder, name, start_mode, header, netlist, vdd, first=FIRST_S, hold=HOLD_S, top=TOP):
     rxb, txb = base_probes(netlist)
     before, after = (0.0, vdd) if start_mode == "rx" else (vdd, 0.0)
     vectors = f"v(dir) v(ant) v(trx) v({rxb}) v({txb})"
 
-    lines = [f"* giadu whole-macro transient, record {name}, {start_mode} first",
-             f".include {header}",
-             f".include {netlist}",
-             f".param vdd={vdd:g}",
-             OPERATING_POINT,
-             "",
-             *(line for block in blocks for line in block),
-             "",
-             f".include {CORE}",
-             "",
+    lines = [*macro_lines(f"* giadu whole-macro transient, record {name}, {start_mode} first", header, netlist, vdd, top),
              "* DIRECTION",
              f"Vdir dirsrc 0 PWL(0 {before:g} {first:.6g} {before:g} {first + EDGE_S:.6g} {after:g})",
              "",
@@ -130,6 +135,18 @@ def environment(name):
     return value
 
 
+def run_inputs():
+    """Run folder, corner header, simulated netlist and VDD from signoff's environment, each checked."""
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    vdd = float(environment("SIGNOFF_VDD"))
+    for path in (header, netlist, TOP, CORE):
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such file")
+    return folder, header, netlist, vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/function.py", description="Whole-macro transient, both records.")
     parser.add_argument("--hold", type=float, default=HOLD_S, help="hold after the DIR edge, s")
@@ -139,15 +156,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        vdd = float(environment("SIGNOFF_VDD"))
+        folder, header, netlist, vdd = run_inputs()
         temperature = float(environment("SIGNOFF_TEMP"))
-        for path in (header, netlist, TOP, CORE):
-            if not path.is_file():
-                raise SimulationError(f"{path}: no such file")
-
         decks = [write_deck(folder, name, mode, header, netlist, vdd, hold=arguments.hold) for name, mode in RECORDS]
         cpu = run_records(decks)
         for name, seconds in cpu.items():

@@ -6,39 +6,27 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from function import environment, run_records  # noqa: E402
+from function import macro_lines, run_inputs, run_records  # noqa: E402
 from giadu import hold  # noqa: E402
-from giadu.spice import OPERATING_POINT, SimulationError  # noqa: E402
-from trim import check_cells, top_blocks  # noqa: E402
+from giadu.spice import SimulationError  # noqa: E402
 
 TOP = ROOT / "cells" / "giadu.sp"
-CORE = ROOT / "benches" / "core.inc"
 
 # LEVELS
 # Available input power at TRX in dBm, each held 20 ns from the operating point.
-# At ff_cold, the corner of most gain, p1db_tx put the input P1dB at -13.4 dBm
-# (commit e94ddb3), and the levels span the 1.6 dB under it where that
-# circuit's transmit output cycled with a period of 3 to 7 ns.
+# At ff_cold, the corner of most gain, p1db_tx puts the input P1dB at -13.6 dBm
+# (CI run of 974f449). The levels span the 1.6 dB under -13.4 dBm, the input
+# P1dB of commit e94ddb3, whose transmit output cycled there with a period of
+# 3 to 7 ns.
 LEVELS_DBM = [-15.0, -14.75, -14.5, -14.25, -14.0, -13.0]
 TONE_HZ = hold.TONE_HZ
 TRANSIENT = "tran 1p {stop:.6g} 0 1p"      # as p1db_tx, 42 points in a period
 
 
 def write_deck(folder, index, level_dbm, header, netlist, vdd, top=TOP):
-    blocks = top_blocks(top)
-    check_cells(blocks, netlist)
     emf = (8 * 50 * 1e-3 * 10 ** (level_dbm / 10)) ** 0.5
     name = f"hold_{index}"
-    lines = [f"* giadu transmit hold at {level_dbm:g} dBm available at TRX",
-             f".include {header}",
-             f".include {netlist}",
-             f".param vdd={vdd:g}",
-             OPERATING_POINT,
-             "",
-             *(line for block in blocks for line in block),
-             "",
-             f".include {CORE}",
-             "",
+    lines = [*macro_lines(f"* giadu transmit hold at {level_dbm:g} dBm available at TRX", header, netlist, vdd, top),
              "* TRANSMIT, SOURCE AT TRX, LOAD AT ANT",
              "Vdir dirsrc 0 {vdd}",
              f"Vsrc src 0 dc 0 sin(0 {emf:.6g} {TONE_HZ:g})",
@@ -65,13 +53,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        vdd = float(environment("SIGNOFF_VDD"))
-        for path in (header, netlist, TOP, CORE):
-            if not path.is_file():
-                raise SimulationError(f"{path}: no such file")
+        folder, header, netlist, vdd = run_inputs()
         decks = [write_deck(folder, k, level, header, netlist, vdd)
                  for k, level in enumerate(arguments.levels, start=1)]
         cpu = run_records(decks)

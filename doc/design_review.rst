@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had only the requirements and the plan, then a second time by reading the plan and the specification, and once more when the core was to be drawn (RV and PR findings). The table keeps each finding, how the design answers it, and the run or test that covers it.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5). The rows RV-9 to RV-13 name their own runs. Their CI figures are from ``.ci/run`` at commit 0a6f23e, on the core with the input mirror's cascodes, so they differ slightly from the rows above. The rows DR-1, DR-4 to DR-8, DR-10, SR-2, RV-1, RV-2, RV-10, RV-11, RV-14, TR-1, TR-2, TR-4 and TR-6 to TR-9 and the crossing row XR-1 take their figures from the sign-off run: ``signoff run`` of giadu.toml, giadu_core.toml and tile.toml by ``make signoff`` in a clean clone on 2026-12-24 at commit 7b67884, after the input network was changed for XR-1. Its tile.toml run simulated the macro's extracted core with the schematic shifter, combiner and tile_bias. The findings on parts not built yet say so.
+Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`` by ``.ci/run`` in a clean clone on 2026-12-23 at commit 75db3a7, on the extracted core with the schematic coils at the four corners. Figures marked "review run" come from ``make review`` on the schematic that the review closed (commit c64824e, before the core was drawn, with estimated wire loads), each a variant patch against an unpatched copy of the same commit. Figures marked "single-change run" come from ``signoff sim`` on a copy of the extracted design at commit 75db3a7 with one change, and are not repeated by a make target. The rows RV-4 to RV-6, PR-4 and PR-5 take their figures from the CI run at commit 5dd68ca, whose benches gave the same row figures as the run at 75db3a7. TX2's least base current now reads 2.20 uA at ff_cold against 1.98 uA, because it is divided by the resistor's value at that corner (RV-5). The rows RV-9 to RV-13 name their own runs. Their CI figures are from ``.ci/run`` at commit 0a6f23e, on the core with the input mirror's cascodes, so they differ slightly from the rows above. The rows DR-1, DR-4 to DR-8, DR-10, SR-2, RV-1, RV-2, RV-10, RV-11, RV-14, TR-1, TR-2, TR-4 and TR-6 to TR-9 and the crossing rows XR-1 and XR-2 take their figures from the CI run: ``signoff run`` of giadu.toml, giadu_core.toml and tile.toml by ``.ci/run`` in a clean clone beside shared/ with an empty HOME on 2026-12-25 at commit 974f449, after the input network was changed for XR-2. Its tile.toml run simulated the macro's extracted core with the schematic shifter, combiner and tile_bias. The findings on parts not built yet say so.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - An off stage's Cbc bridges two shared nodes beside the on stage's Cmu, so the reverse gain reaches about -17 dB.
      - high
      - Each node is tuned per mode with its on and off stages. Stages run at 1 mA per emitter, so the bridging Cbc is halved, and RX2, TX1 and TX2 have base taps.
-     - sp_rx and sp_tx: off_gain_db -34.0 to -37.1 dB, k_min 1.43 to 4.03. Review run with the off stages replaced by their capacitances to ground (1.70 fF Cbc, 2.39 fF Cbe, 1.12 fF Ccs per emitter at tt): the bridging costs 1.7 to 2.1 dB of receive gain, about 6 dB of receive isolation and round trip, and 13 to 17 dB of transmit isolation and round trip. The transmit input match is tuned with the bridge in place and falls to 6.1 dB of return loss at ff_cold without it.
+     - sp_rx and sp_tx: off_gain_db -34.5 to -37.1 dB, k_min 1.57 to 4.05. Review run with the off stages replaced by their capacitances to ground (1.70 fF Cbc, 2.39 fF Cbe, 1.12 fF Ccs per emitter at tt): the bridging costs 1.7 to 2.1 dB of receive gain, about 6 dB of receive isolation and round trip, and 13 to 17 dB of transmit isolation and round trip. The transmit input match is tuned with the bridge in place and falls to 6.1 dB of return loss at ff_cold without it.
    * - DR-2
      - The trim range was lopsided, so a sample far low ended at the end code.
      - high
@@ -32,13 +32,13 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
    * - DR-4
      - Node A cannot give RX1 its noise match and TX2 its load.
      - medium
-     - RX1 has 6 emitters and an emitter coil, and node A is tuned for noise and TX2's load together. RX1's coupling cap is 251 fF, so the MIM corner moves its noise match little (XR-1).
-     - noise_rx: 3.19 dB at tt, 4.15 dB at ss_hot. sp_rx s11_db -9.20 dB at tt, -9.70 dB at ss_hot. Review run, RX1 alone as a two-port at node A (ngspice ``sp`` with noise): NFmin 1.10 dB, Ropt 148 ohm, Xopt 149 ohm at tt, and NFmin 1.46 dB, Ropt 137 ohm at ss_hot.
+     - RX1 has 6 emitters and an emitter coil, and node A is tuned for noise and TX2's load together. RX1's coupling cap is 150 fF, which keeps the off RX1 below turn-on under TX2's swing (XR-2), and LM's interstage tuning holds the noise match over the MIM corner (XR-1).
+     - noise_rx: 3.20 dB at tt, 4.24 dB at ss_hot. sp_rx s11_db -10.34 dB at tt, -11.35 dB at ss_hot. Review run, RX1 alone as a two-port at node A (ngspice ``sp`` with noise): NFmin 1.10 dB, Ropt 148 ohm, Xopt 149 ohm at tt, and NFmin 1.46 dB, Ropt 137 ohm at ss_hot.
    * - DR-5
      - The corner gain loss was under-budgeted.
      - medium
      - Typical gains of 22.5 dB receive and 16.8 dB transmit.
-     - sp_rx and sp_tx: 18.9 and 12.6 dB at ss_hot. Review run, gm at tt and ss_hot: RX1 165 and 137 mS, RX2 113 and 92 mS, TX1 112 and 91 mS, TX2 336 and 275 mS. fT from the operating point's capacitances falls by a factor of 0.76 from tt to ss_hot. Its absolute value (413 GHz at tt) reads high against 316 GHz from |h21| of one device, so only the ratio is used.
+     - sp_rx and sp_tx: 18.0 and 12.6 dB at ss_hot. Review run, gm at tt and ss_hot: RX1 165 and 137 mS, RX2 113 and 92 mS, TX1 112 and 91 mS, TX2 336 and 275 mS. fT from the operating point's capacitances falls by a factor of 0.76 from tt to ss_hot. Its absolute value (413 GHz at tt) reads high against 316 GHz from |h21| of one device, so only the ratio is used.
    * - DR-6
      - Self-heating was in no budget.
      - medium
@@ -48,12 +48,12 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - Break before make held on one edge only.
      - medium
      - Clamps from DIR and its inverse, pass gates from NANDs of DIR and a delayed copy.
-     - bias_block (schematic bias cell): gap_rise_ns and gap_fall_ns 0.71 to 1.25 ns at four corners, against 0.5 ns. function: overlap_ns 0 at four corners, burst_db 3.8 to 4.9 dB.
+     - bias_block (schematic bias cell): gap_rise_ns and gap_fall_ns 0.71 to 1.25 ns at four corners, against 0.5 ns. function: overlap_ns 0 at four corners, burst_db 2.8 to 4.3 dB.
    * - DR-8
      - The settling figure could pass an oscillation or a dead path.
      - medium
      - Two records, each starting in one mode. The final gain must match the gain before the first edge within 0.5 dB and the last two windows agree within 0.1 dB. spur_dbc is bounded at -25 dBc.
-     - test_settle.py: a 12 ns settle, a steady 23.7 GHz line (read by spur_dbc), a path that never turns on, a truncated record. function: spur_dbc -41.2 to -48.5 dBc.
+     - test_settle.py: a 12 ns settle, a steady 23.7 GHz line (read by spur_dbc), a path that never turns on, a truncated record. function: spur_dbc -42.2 to -49.6 dBc.
    * - DR-9
      - The off stages were lossy at a base path of 12 kohm per emitter.
      - medium
@@ -63,7 +63,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - TX2's peak VCE goes past the model's fitted range at ff_cold.
      - medium
      - The bound is a DC base current of TX2 that stays positive at every drive level.
-     - p1db_tx: tx2_ib_min_ua 3.3 uA at ff_cold and 44 uA at ss_hot, the mean over 2 to 3 ns of 3 ns runs, before TX2's base network settles. Settled, the bound fails at ff_cold near -15 dBm in. The current falls to 1.4 uA with TX2 in avalanche, and from -14.8 to -14 dBm the collector envelope relaxes (16 ns runs, design notes, pending as tx2_avalanche). tx2_vce_peak_v 1.91 to 2.43 V, so the ff_cold output P1dB relies on the model beyond its fitted range.
+     - p1db_tx: tx2_ib_min_ua 3.3 uA at ff_cold and 44 uA at ss_hot, the mean over 2 to 3 ns of 3 ns runs, before TX2's base network settles. Settled at ff_cold near -15 dBm in, the current stays positive but falls to 1.2 uA, with TX2 in avalanche, so the bound holds with little to spare (20 ns runs, design notes, pending as tx2_avalanche). The output settles there (hold_tx, XR-2). tx2_vce_peak_v 1.92 to 2.36 V, so the ff_cold output P1dB relies on the model beyond its fitted range.
    * - SR-1
      - A DAC mirrored from VREF copies QREF's current, not IREF, which halves the downward range and closes a loop.
      - high
@@ -73,17 +73,17 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - The gain, isolation and K budgets contradict, and K needs \|S12 S21\| near -10 dB.
      - high
      - Rows rx_loop_gain and tx_loop_gain bound \|S12 S21\| at -10 dB over 1 to 60 GHz at every corner.
-     - sp_rx and sp_tx: -13.3 and -18.1 dB at tt, -11.2 and -15.1 dB at ff_cold.
+     - sp_rx and sp_tx: -13.8 and -17.2 dB at tt, -11.7 and -14.4 dB at ff_cold.
    * - RV-1
      - The receive gain peaked at 21.75 to 23.0 GHz and the transmit gain at 22.25 to 23.75 GHz on the schematic, and the drawn core's capacitance pulls every peak lower. The first extraction with the schematic's coils put them at 20.5 to 21.5 GHz and 21.75 to 23.0 GHz (single-change run).
      - high
-     - Re-centred on the extracted core by the coils, from 296, 170, 329 and 60 pH to LA 254, LM 135, LB 351 and LE 69 pH, with RX2's series resistor back at 22 ohm. LA and LE are now 239 and 80 pH (XR-1). sp_rx and sp_tx print the gain peak and its 3 dB band.
-     - sp_rx and sp_tx (peak_ghz, band_low_ghz, band_high_ghz): receive peak 22.25 to 23.5 GHz and transmit peak 23.0 to 24.25 GHz over the four corners, 3 dB bands 21.1 to 26.2 GHz and 21.7 to 26.7 GHz at tt. test_sparam.py: a second-order band-pass of known centre and Q in both modes, and a band that runs past the sweep fails.
+     - Re-centred on the extracted core by the coils, from 296, 170, 329 and 60 pH to LA 254, LM 135, LB 351 and LE 69 pH, with RX2's series resistor back at 22 ohm. LA, LM and LE are now 260, 149 and 91 pH (XR-1, XR-2). sp_rx and sp_tx print the gain peak and its 3 dB band.
+     - sp_rx and sp_tx (peak_ghz, band_low_ghz, band_high_ghz): receive peak 21.75 to 23.0 GHz and transmit peak 22.25 to 23.5 GHz over the four corners, 3 dB bands 20.6 to 25.6 GHz and 21.2 to 25.6 GHz at tt, about 0.5 GHz lower than before XR-2. test_sparam.py: a second-order band-pass of known centre and Q in both modes, and a band that runs past the sweep fails.
    * - RV-2
      - Receive NF had 0.13 dB left at ss_hot on the schematic, with the input already at its noise optimum.
      - high
      - TX2's tap moved ahead of its series resistor, so the off TX2 no longer hangs a lossy branch on M (4.32 to 4.06 dB at ss_hot on the schematic). On the extracted core RX2's series resistor went back from 44 to 22 ohm, which the round trip there allows. A seventh RX1 emitter gave 0.07 dB and was not taken, because of the receive power.
-     - noise_rx: 4.15 dB at ss_hot on the extracted core, 0.35 dB inside the specification's 4.5 dB. RX1's coupling cap was doubled for XR-1, which also lowered the NF here. The contributions at ss_hot on the core before that change are in the design notes (RX1 54%, RX2 17%, LA 16% of the macro's output noise). RX1's NFmin and Ropt are under DR-4.
+     - noise_rx: 4.24 dB at ss_hot on the extracted core, 0.26 dB inside the specification's 4.5 dB. RX1's coupling cap was doubled for XR-1 and cut to 150 fF for XR-2, with LM retuned. The contributions at ss_hot on the core before that change are in the design notes (RX1 54%, RX2 17%, LA 16% of the macro's output noise). RX1's NFmin and Ropt are under DR-4.
    * - RV-3
      - The trim's upward range shrank at the slow corners, and the IREF pin sat at 0.99 V at the ss corners, with 0.15 V left to a 1.14 V supply.
      - high
@@ -93,7 +93,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - The planted fault edited the core's schematic, which stops reaching the benches once the core is extracted.
      - medium
      - tests/faults/la_to_ground.patch returns LA to VSS in giadu_coils, a part that stays schematic beside the extracted core. The layout fault tests/faults/rx1_base_via4_missing.patch leaves out the Via4 under RX1's coupling cap, with ``build = "make layout"``.
-     - faults in giadu.toml: the fault run's decks hold ``XLA A VSS coil l=239p`` and sp_tx gives -17.3 dB at tt in the sign-off run, so tx_gain fails. faults in giadu_core.toml: LVS fails on the split RX1 base.
+     - faults in giadu.toml: the fault run's decks hold ``XLA A VSS coil l=260p`` and sp_tx gives -15.8 dB at tt in the CI run of 974f449, so tx_gain fails. faults in giadu_core.toml: LVS fails on the split RX1 base.
    * - RV-8
      - IREF's value was written in three places.
      - low
@@ -137,8 +137,8 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
    * - PR-5
      - The model refits from whatever netlist it is given, so a circuit slip moves the transistors and the model together and rx_gain_error_db stays small.
      - high
-     - Rows of the project's own on the model's absolute figures: model_gain (model.rx_gain_db at least 12 dB), model_op1db (model.op1db_dbm at least 0 dBm) and model_nf (model.nf_db at most 4.5 dB). The planted fault tests/faults/le_decade.patch writes LE as 800 pH for 80 pH in giadu_coils.
-     - faults in giadu.toml, sign-off run: with LE at 800 pH the model's receive gain falls to 10.38 dB at tt, 9.46 dB at ss_cold, 8.40 dB at ss_hot and 11.98 dB at ff_cold, so model_gain fails. The model's NF rises to 9.43 dB at ss_hot. In the run of commit 3114759 the fault run at ss_hot stopped on a solver warning and the fault was not counted as caught, which the design notes record.
+     - Rows of the project's own on the model's absolute figures: model_gain (model.rx_gain_db at least 12 dB), model_op1db (model.op1db_dbm at least 0 dBm) and model_nf (model.nf_db at most 4.5 dB). The planted fault tests/faults/le_decade.patch writes LE as 910 pH for 91 pH in giadu_coils.
+     - faults in giadu.toml, CI run of 974f449: with LE at 910 pH the model's receive gain falls to 11.17 dB at tt, 9.49 dB at ss_cold, 8.50 dB at ss_hot and 13.65 dB at ff_cold, so model_gain fails at three corners. The model's NF rises to 8.37 dB at ss_hot. In the run of commit 3114759 the fault run at ss_hot stopped on a solver warning and the fault was not counted as caught, which the design notes record.
 
    * - RV-9
      - The function bench did not finish within its 30-minute time-out at any corner on a second machine, so giadu.toml ended SIGNOFF FAIL there. Each corner ran two 192 ns records in one ngspice process, three 64 ns states each, with every node saved.
@@ -149,12 +149,12 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - model_rx_gain compared receive S21 at 24 GHz, where the fit is forced, so it read 0.0000 dB at every corner. Over 22 to 26 GHz the single band-pass model missed 1 dB at ff_cold (1.044 dB) and was off by up to 16.6 dB on a port match and 2.7 dB on the transmit NF.
      - high
      - The locked row compares the largest receive S21 difference from 22 to 26 GHz, and the model bench prints it at every corner with the same band figure for transmit S21, both modes' S11 and S22 and both NFs. The model has two band-pass sections a path, series branches at its ports and a band-pass part in its noise, fitted together over 21 to 27 GHz.
-     - model_rx_gain 0.08 to 0.18 dB at the four corners. Transmit S21 within 0.21 dB, every port match within 0.77 dB and both NFs within 0.34 dB (datasheet, Verilog-A model). test_model.py: two synthetic S21 curves with a known largest difference at a known frequency, in both orders, and a missing, short, shifted or garbled sweep fails.
+     - model_rx_gain 0.06 to 0.25 dB at the four corners. Transmit S21 within 0.15 dB, every port match within 0.88 dB and both NFs within 0.72 dB (datasheet, Verilog-A model). test_model.py: two synthetic S21 curves with a known largest difference at a known frequency, in both orders, and a missing, short, shifted or garbled sweep fails.
    * - RV-11
      - No bench drove the receive path hard. The model's receive compression took the transmit path's limit, its transmit noise the receive noise current, and its transmit current against code the receive law.
      - medium
      - p1db_rx, 3 ns transients at five levels in receive on the extracted core, prints the input and output P1dB and the off stages' base swings, with a row of the project's own, receive input P1dB at least -25 dBm. The model bench fits its receive limit from receive transients of its own, its transmit noise from a transmit .noise run and its transmit current from operating points at codes 0, 13 and 31.
-     - rx_ip1db: -23.05 dBm at ff_cold to -19.19 dBm at ss_hot. The off TX2's VBE stays within 75 mV in receive up to -17 dBm. The model's receive input P1dB within 0.67 dB, transmit NF within 0.14 dB and transmit current within 0.36% of the transistors' (datasheet). test_compress.py (receive cubic in both level orders, bracketing, each mode refusing the other's files).
+     - rx_ip1db: -22.08 dBm at ff_cold to -18.16 dBm at ss_hot. The off TX2's VBE stays within 71 mV in receive up to -17 dBm. The model's receive input P1dB within 0.54 dB, transmit NF at 24 GHz within 0.26 dB and transmit current within 0.36% of the transistors' (datasheet). test_compress.py (receive cubic in both level orders, bracketing, each mode refusing the other's files).
    * - RV-12
      - The slow corners' untrimmed receive current sat about 10% low (-10.75% at ss_cold, -9.57% at ss_hot over 100 seeds at commit a5e36fb), because the input PMOS ran at 0.29 to 0.31 V of VSD behind its level-shift resistor while the copy had VDD less VREF, 0.10 V at ss_hot and code 0. Code 0 only just covered the mean less 4 sigma.
      - medium
@@ -184,7 +184,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - With the RF nodes at 0 V an off switch turns on near twice Vt of swing, so the shifter compressed near +4 dBm.
      - high
      - Every switch has its source on VSS, its drain biased at about 0.55 V through its own 10 kohm rppd behind a MIM block, its off capacitance resonated by its section's coil, and its gate at VSS when off.
-     - phase_p1db in place, lossiest state (code 19): +4.55 dBm at tt against +8 dBm, unmet at every corner and listed as pending. The same cells with the macro's small-signal TRX impedance as their load read +10.08 dBm at tt on the macro before XR-1, so the in-place figure is set by the macro's transmit input, whose port voltage compresses by 1.4 dB from -20 to 0 dBm (design notes). The 180 degree section's off drain swings from -0.79 to +1.37 V at +8 dBm (scratch run).
+     - phase_p1db in place, lossiest state (code 19): +5.35 dBm at tt against +8 dBm, unmet at every corner and listed as pending. The same cells with the macro's small-signal TRX impedance as their load read +10.08 dBm at tt on the macro before XR-1, so the in-place figure is set by the macro's transmit input, whose port voltage compresses by 1.4 dB from -20 to 0 dBm (design notes). The 180 degree section's off drain swings from -0.79 to +1.37 V at +8 dBm (scratch run).
    * - TR-3
      - tile_function could not meet the CPU limit with tones through the wake-up.
      - medium
@@ -204,22 +204,22 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
      - The element rows left out the combiner's excess loss and the 6.02 dB split, and .noise counted the other inputs' terminations.
      - high
      - Element gain is S(COM, ANT) or S(ANT, COM) plus 6.02 dB, every state; the other three combiner inputs are noiseless 50 ohm terminations; the lossiest state is at most 10.4 dB.
-     - element at four corners: least receive gain 9.63 dB and transmit gain 3.33 dB at ss_hot (rows 6 and 0 dB), NF at most 4.50 dB at ss_hot and 3.32 dB at tt (rows 5.0 and 3.8 dB). phase_states: lossiest state 8.24 dB at ss_hot. test_phase.py (split, noise figure on known pads). The array gain comes with the beam bench.
+     - element at four corners: least receive gain 8.65 dB and transmit gain 3.30 dB at ss_hot (rows 6 and 0 dB), NF at most 4.67 dB at ss_hot and 3.36 dB at tt (rows 5.0 and 3.8 dB). phase_states: lossiest state 8.24 dB at ss_hot. test_phase.py (split, noise figure on known pads). The array gain comes with the beam bench.
    * - TR-7
      - Standby could not meet 10 uA, because EN reached only tile_bias.
      - high
      - EN also turns off the shifter's drain-bias follower, and tile_bias's input branch opens when every EN is low. The macro must be off with its IREF at VSS, which RV-14 has not closed yet.
-     - standby at four corners: tile_bias 0.0004 to 0.007 uA and the shifter under 0.4 uA with every EN low (phase_states standby_ua); the element misses at 15.1 to 31.1 uA through the macro until RV-14 closes. The whole tile's standby current comes with tile_array.
+     - standby at four corners: tile_bias 0.0002 to 0.007 uA and the shifter under 0.4 uA with every EN low (phase_states standby_ua); the element misses at 15.1 to 31.1 uA through the macro until RV-14 closes. The whole tile's standby current comes with tile_array.
    * - TR-8
      - The pointing budget gave all 2 degrees to mismatch.
      - high
      - Quantisation 0.54, state errors within +-2 degrees (0.33 e), spread 1.4 degrees RMS (0.56 sigma).
-     - element's in-place phase error: 1.07 degrees at tt (row 2 degrees), 5.08 to 5.81 degrees at the other corners, unmet and pending. The spread half comes with the mismatch runs.
+     - element's in-place phase error: 1.19 degrees at tt (row 2 degrees), 4.57 to 5.80 degrees at the other corners, unmet and pending. The spread half comes with the mismatch runs.
    * - TR-9
      - tile_function could not measure its settling row, and nothing measured the wake-up to 1 dB.
      - medium
      - One tone from EN's rising edge for 60 ns in the standby bench; tile_function's three windows come with the register.
-     - standby: wake-up to 1 dB 15.7 to 20.1 ns at the four corners against 50 ns (giadu.wake, test_wake.py). tile_function is not built yet.
+     - standby: wake-up to 1 dB 15.6 to 20.0 ns at the four corners against 50 ns (giadu.wake, test_wake.py). tile_function is not built yet.
    * - TR-10
      - The beam bench could not set a steering state in the tile netlist.
      - medium
@@ -228,13 +228,18 @@ Unless a row says otherwise, figures come from ``signoff run signoff/giadu.toml`
    * - XR-1
      - Receive NF 4.69 dB at slow transistors, fast passives, 85 C and 1.14 V.
      - medium
-     - RX1 coupling cap 251 fF, CA 117 fF, LA 239 pH, LE 80 pH.
-     - make crossings: 4.37 dB there.
+     - Input network retuned; since XR-2, RX1 coupling cap 150 fF, CA 122 fF, LA 260 pH, LM 149 pH, LE 91 pH.
+     - make crossings at 974f449: 4.39 dB there.
+   * - XR-2
+     - Transmit output cycled at ff_cold near -14.5 dBm: RX1's 251 fF cap forward-biased the off RX1.
+     - high
+     - RX1's cap 150 fF, network retuned; hold_tx row.
+     - hold_tx at ff_cold: 1.87 dB before, 0.0033 dB after; make hold-sweep: at most 0.012 dB.
 
 Crossings
 ---------
 
-Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges, with ``make crossings`` on the working tree that became commit 5300d0f (review/crossings.toml, one ``signoff sim`` at a time, on the extracted core with the schematic coils, the same design as the sign-off run). Slow and cold is ss_cold, which CI runs. Trim ran with 2 fixed-seed samples, the fewest that ``signoff sim`` accepts. The function bench ran at ff_hot_low only.
+Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges, with ``make crossings`` at commit 974f449 (review/crossings.toml, one ``signoff sim`` at a time, on the extracted core with the schematic coils, the same design as the CI run). Slow and cold is ss_cold, which CI runs. Trim ran with 2 fixed-seed samples, the fewest that ``signoff sim`` accepts. The function bench ran at ff_hot_low only.
 
 - ff_hot_low: ff, hbt, res and cap bcs, 85 C, 1.14 V (fast and hot at low supply)
 - ss_passive_bcs: ss, hbt wcs, res and cap bcs, 27 C, 1.2 V (passives against transistors)
@@ -251,60 +256,60 @@ Each block's shortest bench ran once, outside CI, at the crossings of the specif
      - ss_hot_passive_bcs
      - ff_passive_wcs
    * - Receive S21 (>= 12 dB)
-     - 24.1 dB
-     - 20.8 dB
-     - 19.8 dB
-     - 24.0 dB
-   * - Transmit S21 (>= 10 dB)
-     - 18.3 dB
-     - 14.3 dB
-     - 13.0 dB
+     - 23.3 dB
+     - 20.0 dB
      - 19.0 dB
+     - 23.0 dB
+   * - Transmit S21 (>= 10 dB)
+     - 19.4 dB
+     - 15.2 dB
+     - 14.1 dB
+     - 18.8 dB
    * - Receive NF (<= 4.5 dB)
-     - 3.41 dB
-     - 3.79 dB
-     - 4.37 dB
+     - 3.35 dB
+     - 3.81 dB
+     - 4.39 dB
      - 2.72 dB
    * - Receive S11, S22 (<= -7 dB)
-     - -8.06, -12.7 dB
-     - -7.54, -11.7 dB
-     - -7.49, -12.3 dB
-     - -11.9, -8.16 dB
+     - -8.40, -11.8 dB
+     - -7.93, -11.1 dB
+     - -7.78, -11.6 dB
+     - -14.2, -8.61 dB
    * - Transmit input return loss (>= 7 dB)
-     - 9.62 dB
-     - 11.6 dB
-     - 11.9 dB
-     - 8.56 dB
+     - 12.2 dB
+     - 13.9 dB
+     - 14.2 dB
+     - 10.8 dB
    * - Off-direction gain, receive and transmit (<= -20 dB)
-     - -36.2, -35.2 dB
-     - -34.9, -33.8 dB
-     - -34.6, -33.5 dB
-     - -37.8, -36.6 dB
+     - -36.1, -34.6 dB
+     - -34.9, -33.5 dB
+     - -34.6, -33.0 dB
+     - -37.9, -37.3 dB
    * - Least K, receive and transmit (> 1)
-     - 1.55, 1.77
-     - 1.88, 2.61
-     - 2.04, 2.89
-     - 1.92, 2.41
+     - 1.76, 1.84
+     - 2.14, 2.68
+     - 2.31, 2.96
+     - 2.13, 2.45
    * - \|S12 S21\|, receive and transmit (<= -10 dB)
-     - -12.1, -16.2 dB
-     - -14.0, -19.1 dB
-     - -14.8, -19.9 dB
-     - -13.1, -17.3 dB
+     - -12.6, -15.3 dB
+     - -14.6, -18.2 dB
+     - -15.3, -18.9 dB
+     - -13.5, -16.6 dB
    * - Transmit output P1dB (>= 0 dBm)
-     - 3.94 dBm
-     - 1.96 dBm
-     - 0.57 dBm
-     - 5.82 dBm
+     - 4.89 dBm
+     - 4.16 dBm
+     - 2.70 dBm
+     - 6.22 dBm
    * - Receive and transmit power (<= 17 and 25 mW, a tt row)
-     - 14.7, 21.5 mW
+     - 14.6, 21.5 mW
      - 15.2, 22.0 mW
      - 14.3, 20.5 mW
-     - 15.6, 22.9 mW
+     - 15.5, 22.9 mW
    * - Trimmed receive current (+-5%)
-     - -0.98 to -0.27%
-     - -0.89 to +0.29%
-     - -0.34 to +0.97%
-     - -0.23 to +0.75%
+     - -0.25 to -0.08%
+     - +0.29 to +0.53%
+     - -1.22 to -0.82%
+     - +0.40 to +0.51%
    * - DAC headroom (>= 0.3 V), schematic bias cell
      - 0.300 V
      - 0.390 V
@@ -316,22 +321,27 @@ Each block's shortest bench ran once, outside CI, at the crossings of the specif
      - 0.81 ns
      - 1.00 ns
    * - Start-up (<= 50 ns), schematic bias cell
-     - 10.0 ns
+     - 9.4 ns
+     - 10.6 ns
+     - 14.1 ns
      - 10.8 ns
-     - 14.2 ns
-     - 12.5 ns
    * - Whole-macro gain, receive and transmit (>= 12 and 10 dB)
-     - 23.9, 18.4 dB
+     - 23.1, 18.9 dB
      - not run
      - not run
      - not run
    * - Direction change (<= 50 ns, stretch), spurs (<= -25 dBc)
-     - 7.97 ns, -41.4 dBc
+     - 7.82 ns, -42.3 dBc
      - not run
      - not run
      - not run
+   * - Transmit output spread, -16 to -5 dBm held 20 ns (<= 0.05 dB, own row)
+     - 0.0102 dB
+     - 0.0076 dB
+     - 0.0090 dB
+     - 0.0088 dB
 
-Every binding row and every row of the project's own holds at the four crossings. The receive NF at ss_hot_passive_bcs is 4.37 dB. The stretch row on NF at tt (3.5 dB) was judged at the crossings too, since ``--corner`` replaces a row's corners, and reads 3.79 dB at ss_passive_bcs and 4.37 dB at ss_hot_passive_bcs. The thinnest margins are the DAC headroom at ff_hot_low (0.4 mV), receive S11 at ss_hot_passive_bcs (0.49 dB) and the transmit output P1dB there (0.57 dBm at code 13). At code 11 it is 0.98 dBm (a copy of the crossing's p1db_tx deck with the trim sources changed, design notes).
+Every binding row and every row of the project's own holds at the four crossings. The receive NF at ss_hot_passive_bcs is 4.39 dB. The stretch row on NF at tt (3.5 dB) was judged at the crossings too, since ``--corner`` replaces a row's corners, and reads 3.81 dB at ss_passive_bcs and 4.39 dB at ss_hot_passive_bcs. The thinnest margins are the DAC headroom at ff_hot_low (0.4 mV), the receive NF at ss_hot_passive_bcs (0.11 dB) and receive S11 there (0.78 dB). The transmit output spread is from ``make hold-sweep`` on the same commit (review/crossings.toml, twelve levels from -16 to -5 dBm in 1 dB steps, each held 20 ns), which also ran the four corners.
 
 Mismatch
 --------

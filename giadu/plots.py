@@ -433,7 +433,7 @@ def trim_figure(samples, source):
 def datasheet_touchstone(run, mode, corner, commit):
     folder, network, comments = run_touchstone(run, mode, corner)
     comments = comments + [
-        f"Written by make plots (giadu.plots) from the sp_{mode} run of commit {commit} at {corner}",
+        f"Written by giadu.plots from the sp_{mode} run of commit {commit} at {corner}",
         "The core is extracted (capacitance only) and the coils are their schematic models",
     ]
     return sparam.touchstone(network, comments)

@@ -194,7 +194,7 @@ def test_datasheet_touchstone_keeps_its_ports(generated, mode, corner):
     # each corner's run has its own gain, 8 dB at tt to 11 dB at ff_cold, so a swapped corner shows
     gain = sparam.at_frequency(written)[(1, 0) if mode == "rx" else (0, 1)]
     assert abs(gain) == pytest.approx(8.0 + plots.TOUCHSTONE_CORNERS.index(corner), rel=1e-6)
-    assert "make plots" in written.comments and f"sp_{mode} run of commit 0123abc at {corner}" in written.comments
+    assert "giadu.plots" in written.comments and f"sp_{mode} run of commit 0123abc at {corner}" in written.comments
     assert str(generated) not in written.comments
     assert "extracted" in written.comments and "port 1 ANT" in written.comments
 

@@ -19,34 +19,34 @@ The core is drawn by one klayout.db script and signed off with DRC, LVS and extr
 
 ## Results
 
-The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone, run by `make signoff` on 2026-12-24 at commit 7b67884. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
+The figures below are the worst over the corners tt, ss_cold, ss_hot and ff_cold (power at tt alone, as the specification gives it), at trim code 13 except where the trim search sets it. They come from `signoff run signoff/giadu.toml` in a clean clone beside shared/ with an empty HOME, run by `.ci/run` on 2026-12-25 at commit 974f449. Extracted means the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these rows "on the schematic", because the coils stay schematic. The bias_block rows simulate the schematic bias cell.
 
 | Figure | Specification | Worst | Margin | Corner | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Receive gain, whole-macro transient | >= 12 dB | 18.7 dB (22.2 dB at tt) | 6.7 dB | ss_hot | extracted | function |
-| Transmit gain, whole-macro transient | >= 10 dB | 12.2 dB (16.5 dB at tt) | 2.2 dB | ss_hot | extracted | function |
-| Receive S21 at 24 GHz | >= 12 dB | 18.9 dB | 6.9 dB | ss_hot | extracted | sp_rx |
+| Receive gain, whole-macro transient | >= 12 dB | 17.7 dB (21.3 dB at tt) | 5.7 dB | ss_hot | extracted | function |
+| Transmit gain, whole-macro transient | >= 10 dB | 11.9 dB (16.5 dB at tt) | 1.9 dB | ss_hot | extracted | function |
+| Receive S21 at 24 GHz | >= 12 dB | 18.0 dB | 6.0 dB | ss_hot | extracted | sp_rx |
 | Transmit S21 at 24 GHz | >= 10 dB | 12.6 dB | 2.6 dB | ss_hot | extracted | sp_tx |
-| Receive NF at 24 GHz | <= 4.5 dB | 4.15 dB | 0.35 dB | ss_hot | extracted | noise_rx |
-| Receive NF at tt (stretch) | <= 3.5 dB | 3.19 dB | 0.31 dB | tt | extracted | noise_rx |
-| Transmit output P1dB | >= 0 dBm | 2.5 dBm | 2.5 dB | ss_hot | extracted | p1db_tx |
-| Off-direction gain, receive | <= -20 dB | -35.5 dB | 15.5 dB | ss_hot | extracted | sp_rx |
-| Off-direction gain, transmit | <= -20 dB | -34.0 dB | 14.0 dB | ss_hot | extracted | sp_tx |
-| Receive S11 | <= -7 dB | -8.92 dB | 1.92 dB | ff_cold | extracted | sp_rx |
-| Receive S22 | <= -7 dB | -8.52 dB | 1.52 dB | ss_cold | extracted | sp_rx |
-| Transmit input return loss | >= 7 dB | 9.02 dB | 2.02 dB | ss_cold | extracted | sp_tx |
-| Least K, 1 to 60 GHz, receive | > 1 | 1.43 | 0.43 | ff_cold | extracted | sp_rx |
-| Least K, 1 to 60 GHz, transmit | > 1 | 1.50 | 0.50 | ff_cold | extracted | sp_tx |
-| Receive supply current after trim, 8 mismatch samples a corner | target +-5% | -1.29% (untrimmed -7.1% to +8.3%) | 3.7% | ss_hot | extracted | trim |
-| The same, 100 samples a corner, outside CI | target +-5% | +1.36% (untrimmed -11.9% to +9.7%) | 3.6% | ss_hot | extracted | make trim at 5300d0f |
+| Receive NF at 24 GHz | <= 4.5 dB | 4.24 dB | 0.26 dB | ss_hot | extracted | noise_rx |
+| Receive NF at tt (stretch) | <= 3.5 dB | 3.20 dB | 0.30 dB | tt | extracted | noise_rx |
+| Transmit output P1dB | >= 0 dBm | 3.3 dBm | 3.3 dB | ss_hot | extracted | p1db_tx |
+| Off-direction gain, receive | <= -20 dB | -35.8 dB | 15.8 dB | ss_hot | extracted | sp_rx |
+| Off-direction gain, transmit | <= -20 dB | -34.5 dB | 14.5 dB | ss_hot | extracted | sp_tx |
+| Receive S11 | <= -7 dB | -9.30 dB | 2.30 dB | ff_cold | extracted | sp_rx |
+| Receive S22 | <= -7 dB | -8.93 dB | 1.93 dB | ss_cold | extracted | sp_rx |
+| Transmit input return loss | >= 7 dB | 11.08 dB | 4.08 dB | ss_cold | extracted | sp_tx |
+| Least K, 1 to 60 GHz, receive | > 1 | 1.61 | 0.61 | ff_cold | extracted | sp_rx |
+| Least K, 1 to 60 GHz, transmit | > 1 | 1.57 | 0.57 | ff_cold | extracted | sp_tx |
+| Receive supply current after trim, 8 mismatch samples a corner | target +-5% | -1.49% (untrimmed -6.3% to +4.9%) | 3.5% | ff_cold | extracted | trim |
+| The same, 100 samples a corner, outside CI | target +-5% | +1.36% (untrimmed -11.9% to +9.7%) | 3.6% | ss_hot | extracted | make trim at 5300d0f, before the input network change of 974f449 |
 | Receive power | <= 17 mW | 15.4 mW | 1.6 mW | tt | extracted | power |
 | Transmit power | <= 25 mW | 22.4 mW | 2.6 mW | tt | extracted | power |
 | Direction change to within 1 dB (stretch) | <= 50 ns | 9.7 ns | 40 ns | ss_cold | extracted | function |
-| Model against transistors, largest receive S21 difference from 22 to 26 GHz | <= 1 dB | 0.18 dB | 0.82 dB | ff_cold | model against extracted | model |
+| Model against transistors, largest receive S21 difference from 22 to 26 GHz | <= 1 dB | 0.25 dB | 0.75 dB | tt | model against extracted | model |
 
-The model follows the transistors within 0.18 dB on receive S21 and 0.21 dB on transmit S21, 0.77 dB on every port match and 0.34 dB on the NF of either direction from 22 to 26 GHz at every corner, and its own rows bound its absolute figures (receive gain 18.92 dB, output P1dB 2.55 dBm and NF 4.16 dB at ss_hot, against 12 dB, 0 dBm and 4.5 dB). The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (17.3 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-41.2 dBc at ff_cold), |S12 S21| at -10 dB or less over 1 to 60 GHz (-11.2 dB in receive at ff_cold) and a receive input P1dB of at least -25 dBm (-23.1 dBm at ff_cold, p1db_rx), extracted. The transmit P1dB at ff_cold (6.6 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.43 V there. At ff_cold TX2 is in avalanche near -15 dBm in. Once its bias settles its DC base current falls to 1.4 uA there, most of it taken by avalanche current, and from -14.8 to -14 dBm in the collector envelope relaxes with a period of 3 to 6 ns (design notes, and signoff/pending as tx2_avalanche). In receive RX2's collector reaches 2.36 V at ff_cold at 5 dB past the input P1dB, and the off TX2's base swings by 75 mV at most. The datasheet has the safe operating table.
+The model follows the transistors within 0.25 dB on receive S21 and 0.15 dB on transmit S21, 0.88 dB on every port match and 0.72 dB on the NF of either direction from 22 to 26 GHz at every corner, and its own rows bound its absolute figures (receive gain 17.96 dB, output P1dB 3.37 dBm and NF 4.29 dB at ss_hot, against 12 dB, 0 dBm and 4.5 dB). The trim target is 12.8 mA of receive supply current at VDD, IREF apart. The project's own rows add break before make of at least 0.5 ns (0.71 ns at ff_cold), DAC headroom of at least 0.3 V (0.34 V at ff_cold) and start-up within 50 ns (17.1 ns at ss_hot), all from bias_block on the schematic bias cell, and spurs at -25 dBc or less (-42.2 dBc at ff_cold), |S12 S21| at -10 dB or less over 1 to 60 GHz (-11.7 dB in receive at ff_cold), a receive input P1dB of at least -25 dBm (-22.1 dBm at ff_cold, p1db_rx) and a settled transmit output, whose 24 GHz level over 1 ns windows from 10 to 20 ns spreads by at most 0.05 dB at six levels from -15 to -13 dBm in, each held 20 ns at ff_cold (0.0033 dB, hold_tx), extracted. The transmit P1dB at ff_cold (7.0 dBm) relies on the transistor model beyond its fitted range, since TX2's collector swings to 2.36 V there. At ff_cold TX2 is in avalanche near -15 dBm in. Once its bias settles its DC base current falls to 1.2 uA there, most of it taken by avalanche current (20 ns runs, design notes, and signoff/pending as tx2_avalanche). Held 20 ns, the transmit output settles at every level run up to -5 dBm at the four corners and the four crossings (`make hold-sweep` at 974f449, every spread within 0.012 dB against the row's 0.05 dB). In receive RX2's collector reaches 2.36 V at ff_cold at 5 dB past the input P1dB, and the off TX2's base swings by 71 mV at most. The datasheet has the safe operating table.
 
-The receive gain peaks at 22.25 to 23.5 GHz and the transmit gain at 23.0 to 24.25 GHz over the four corners, with 3 dB bands of 21.1 to 26.2 GHz in receive and 21.7 to 26.7 GHz in transmit at tt (sp_rx and sp_tx, same run).
+The receive gain peaks at 21.75 to 23.0 GHz and the transmit gain at 22.25 to 23.5 GHz over the four corners, with 3 dB bands of 20.6 to 25.6 GHz in receive and 21.2 to 25.6 GHz in transmit at tt (sp_rx and sp_tx, same run). Both peaks sit about 0.5 GHz lower than before the input network change of commit 974f449, which traded that for the receive NF with RX1's smaller coupling cap (design notes).
 
 ## Drawn core
 
@@ -58,10 +58,10 @@ Each coil tap pin sits on its node bar. The external coil is the value below les
 
 | Coil | Value at the node | Route from the pin | External coil |
 |---|---|---|---|
-| LA | 239 pH | 0.4 pH (pin to RX1's CC) | 239 pH |
-| LM | 135 pH | 0.4 pH (pin to RX1's collectors) | 135 pH |
+| LA | 260 pH | 0.4 pH (pin to RX1's CC) | 260 pH |
+| LM | 149 pH | 0.4 pH (pin to RX1's collectors) | 149 pH |
 | LB | 351 pH | 0.4 pH (pin to RX2's collectors) | 351 pH |
-| LE | 80 pH | 3.2 pH (lead from RX1's emitter plane) | 77 pH |
+| LE | 91 pH | 3.2 pH (lead from RX1's emitter plane) | 88 pH |
 
 Along the bars the far branches sit up to 17.5 pH (TX2's second row on A), 12.9 pH (TX2's CC on M) and 10.5 pH (TX1's CC on B) from the pin. That inductance is not in any simulated figure.
 
@@ -92,7 +92,7 @@ The analog blocks are built as first cuts sized at tt. The register (tile_ctrl),
 
 State k of PH4..PH0 (PH4 the 180 degree bit) lags state 0 by k x 11.25 degrees. The element gain below is S(COM, ANT) or S(ANT, COM) plus the ideal 6.02 dB four-way split, and its NF is taken with the other three combiner inputs terminated in noiseless 50 ohm. Every state is judged, so the worst state sets each figure.
 
-The figures below come from `signoff run signoff/tile.toml`, run by `make signoff` in a clean clone beside shared/ at commit 7b67884 on 2026-12-24, with the macro's extracted core and the schematic shifter, combiner, tile_bias and coils. That run ended SIGNOFF OPEN. The rows are the project's own, from the tile plan's budgets, and hold at all four corners unless they say otherwise.
+The figures below come from `signoff run signoff/tile.toml`, run by `.ci/run` in a clean clone beside shared/ with an empty HOME at commit 974f449 on 2026-12-25, with the macro's extracted core and the schematic shifter, combiner, tile_bias and coils. That run ended SIGNOFF OPEN. The rows are the project's own, from the tile plan's budgets, and hold at all four corners unless they say otherwise.
 
 | Figure | Bound | Worst | Corner | tt | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -101,17 +101,17 @@ The figures below come from `signoff run signoff/tile.toml`, run by `make signof
 | Shifter RMS gain error | <= 0.8 dB | 0.47 dB | ss_hot | 0.41 dB | schematic | phase_states |
 | Shifter RMS phase error, 22 to 26 GHz | <= 8 deg | 5.35 deg | ff_cold | 2.95 deg | schematic | phase_states |
 | Shifter return loss, both ports | >= 14 dB | 15.2 dB | ff_cold | 19.5 dB | schematic | phase_states |
-| Shifter input P1dB in place, lossiest state | >= +8 dBm | -1.46 dBm (unmet, pending) | ff_cold | +4.55 dBm (unmet) | extracted macro | phase_p1db |
+| Shifter input P1dB in place, lossiest state | >= +8 dBm | -0.02 dBm (unmet, pending) | ff_cold | +5.35 dBm (unmet) | extracted macro | phase_p1db |
 | Combiner excess loss, 22 to 26 GHz | <= 1.5 dB | 1.32 dB | ss_hot | 1.19 dB | schematic | combiner |
 | Combiner isolation | >= 15 dB | 17.5 dB | ff_cold | 19.5 dB | schematic | combiner |
 | Combiner match | <= -12 dB | -20.2 dB | ff_cold | -22.8 dB | schematic | combiner |
-| Element receive gain, every state | >= 6 dB | 9.63 dB | ss_hot | 14.06 dB | extracted macro | element |
-| Element transmit gain, every state | >= 0 dB | 3.33 dB | ss_hot | 8.24 dB | extracted macro | element |
-| Element NF, every state | <= 5.0 dB (3.8 dB at tt) | 4.50 dB | ss_hot | 3.32 dB | extracted macro | element |
-| Element phase error, every state, in place | <= 2 deg | 5.81 deg (unmet, pending) | ff_cold | 1.07 deg | extracted macro | element |
+| Element receive gain, every state | >= 6 dB | 8.65 dB | ss_hot | 13.15 dB | extracted macro | element |
+| Element transmit gain, every state | >= 0 dB | 3.30 dB | ss_hot | 8.59 dB | extracted macro | element |
+| Element NF, every state | <= 5.0 dB (3.8 dB at tt) | 4.67 dB | ss_hot | 3.36 dB | extracted macro | element |
+| Element phase error, every state, in place | <= 2 deg | 5.80 deg (unmet, pending) | ff_cold | 1.19 deg | extracted macro | element |
 | Element standby current | <= 10 uA | 31.1 uA (unmet, pending) | ff_cold | 24.1 uA | extracted macro | standby |
 | tile_bias current, every EN low | <= 40 uA | 0.007 uA | ss_hot | 0.003 uA | schematic | standby |
-| Element wake-up to 1 dB from EN | <= 50 ns | 20.1 ns | ss_hot | 17.7 ns | extracted macro | standby |
+| Element wake-up to 1 dB from EN | <= 50 ns | 20.0 ns | ss_hot | 17.6 ns | extracted macro | standby |
 
 Three rows miss, and each stands in signoff/pending with its figures:
 
@@ -123,7 +123,7 @@ The planted fault swaps the 180 and 90 degree PH lines in cells/element.sp, and 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), the transmit output's cycle at ff_cold (tx_hold_settle, whose bench holds six levels near the compression point 20 ns each) and TX2's avalanche there (tx2_avalanche), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs the tests, draws the core and then runs `signoff run` on each configuration in signoff/: giadu.toml (kind models, every locked row on the whole macro), giadu_core.toml (kind analog, DRC, LVS, extraction and the core's own current row, with the planted layout fault) and tile.toml (kind models, the tile's own rows on the macro's corners, with the planted PH-line fault). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. In the CI run above both macro configurations ended SIGNOFF PASS. signoff/pending now lists RV-14 (the macro is not yet off with IREF at VSS), TX2's avalanche at ff_cold (tx2_avalanche), the tile's rows that miss, and the tile's parts not built yet, so tile.toml ends SIGNOFF OPEN.
 
 These targets run outside CI and record their results under build/:
 
@@ -144,7 +144,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes). The run at commit d7b4880 (2026-12-24, clean clone, empty HOME), the first with the tile, took 34 minutes 36 seconds and 154.5 CPU minutes, with two cores busy with other simulations beside it and the three configurations still run one after another. That is over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The tile's benches cost about 6 CPU minutes a corner for standby, 4 for phase_p1db and 1.5 for element. The run at commit e3b3e04, with the three configurations side by side, passed in 33 minutes 21 seconds and 181 CPU minutes (10789 s user, 74 s system), with the same helper load beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. Side by side cost CPU without saving wall time here, so `make signoff` went back to running them one after another, as at d7b4880, and the budget gap is open. The run at commit cb9adb2 (2026-12-24, clean clone beside shared/, empty HOME, nothing else running), after the input network change, passed in 31 minutes 7 seconds and 155.5 CPU minutes (9267 s user, 64 s system): giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. That is still over the budget of 30 minutes and 150 CPU minutes.
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes). The run at commit d7b4880 (2026-12-24, clean clone, empty HOME), the first with the tile, took 34 minutes 36 seconds and 154.5 CPU minutes, with two cores busy with other simulations beside it and the three configurations still run one after another. That is over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The tile's benches cost about 6 CPU minutes a corner for standby, 4 for phase_p1db and 1.5 for element. The run at commit e3b3e04, with the three configurations side by side, passed in 33 minutes 21 seconds and 181 CPU minutes (10789 s user, 74 s system), with the same helper load beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. Side by side cost CPU without saving wall time here, so `make signoff` went back to running them one after another, as at d7b4880, and the budget gap is open. The run at commit cb9adb2 (2026-12-24, clean clone beside shared/, empty HOME, nothing else running), after the input network change, passed in 31 minutes 7 seconds and 155.5 CPU minutes (9267 s user, 64 s system): giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. That is still over the budget of 30 minutes and 150 CPU minutes. The run at commit 974f449 (2026-12-25, clean clone beside shared/, empty HOME), the first with the transmit hold bench, passed in 33 minutes 51 seconds and 171.7 CPU minutes (10238 s user, 62 s system), with `make crossings` and `make hold-sweep` running beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. The hold bench alone costs 31 CPU minutes at ff_cold (six levels of 268 to 344 s, run at once), so CI is further over the budget of 30 minutes and 150 CPU minutes, and the gap is open.
 
 ## Ports
 

@@ -13,7 +13,7 @@ Giadu is a 24 GHz bi-directional amplifier hard macro on IHP SG13G2 for the time
           pass switches, clamps and break-before-make drivers --> every base
 ```
 
-Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `make signoff` in a clean clone on 2026-12-24 at commit 7b67884 (the sign-off run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
+Unless a line says otherwise, every figure here comes from `signoff run signoff/giadu.toml` run by `.ci/run` in a clean clone beside shared/ with an empty HOME on 2026-12-25 at commit 974f449 (the CI run), on the Magic extraction of giadu_core (capacitance only) with the schematic coils beside it. signoff labels these figures "on the schematic", because the coils stay schematic. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_cold (1.26 V, -20 C), with the kit's wcs passives at the ss corners and bcs at ff_cold. The trim code is 13 except where the trim search sets it.
 
 ## Pins
 
@@ -29,21 +29,21 @@ Unless a line says otherwise, every figure here comes from `signoff run signoff/
 | A, M, B | coil taps | LA, LM and LB to VDD (core only) |
 | E1 | coil tap | LE to VSS, RX1's emitter (core only) |
 
-The macro is `giadu ANT TRX DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS` in cells/giadu.sp, which holds the drawn core `giadu_core` and its coil set `giadu_coils`. The coils are LA 239 pH, LM 135 pH, LB 351 pH and LE 80 pH at the node, with a Q of 15 at 24 GHz. The route from each pin to its node is inside those values, so the external coils are 239, 135, 351 and 77 pH (README, Drawn core).
+The macro is `giadu ANT TRX DIR TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF VDD VSS` in cells/giadu.sp, which holds the drawn core `giadu_core` and its coil set `giadu_coils`. The coils are LA 260 pH, LM 149 pH, LB 351 pH and LE 91 pH at the node, with a Q of 15 at 24 GHz. The route from each pin to its node is inside those values, so the external coils are 260, 149, 351 and 88 pH (README, Drawn core).
 
 ## Operation
 
 ### Receive
 
-With DIR low, the BRX line biases RX1 and RX2 and the clamps hold TX1's and TX2's bases at ground. RX1 has inductive emitter degeneration through LE. The receive gain peaks at 22.75 GHz at tt (22.25 to 23.5 GHz over the corners) with a 3 dB band of 21.1 to 26.2 GHz. The supply current at code 13 is 12.65 mA at tt (12.32 mA at ss_hot to 12.94 mA at ff_cold, model bench transistor runs).
+With DIR low, the BRX line biases RX1 and RX2 and the clamps hold TX1's and TX2's bases at ground. RX1 has inductive emitter degeneration through LE. The receive gain peaks at 22.5 GHz at tt (21.75 to 23.0 GHz over the corners) with a 3 dB band of 20.6 to 25.6 GHz. The supply current at code 13 is 12.62 mA at tt (12.31 mA at ss_hot to 12.89 mA at ff_cold, model bench transistor runs).
 
 ### Transmit
 
-With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.75 GHz at tt (23.0 to 24.25 GHz) with a 3 dB band of 21.7 to 26.7 GHz. The supply current at code 13 is 18.51 mA at tt (model bench transistor run).
+With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.0 GHz at tt (22.25 to 23.5 GHz) with a 3 dB band of 21.2 to 25.6 GHz. The supply current at code 13 is 18.51 mA at tt (model bench transistor run). Held 20 ns at ff_cold, the corner of most gain, the output settles at every level from -16 to -5 dBm in (hold_tx in CI, and the hold sweep, below).
 
 ### Direction change
 
-A DIR edge switches the bias lines break before make. The outgoing clamp closes at least 0.71 ns before the incoming pass switch opens (bias_block, schematic bias cell, ff_cold). The gain settles to within 1 dB of its final value in 8.4 to 9.7 ns, which is mostly the stage devices' thermal time constant. It overshoots by up to 0.05 dB 12 to 16 ns after the edge and is within 0.05 dB of its value 200 ns later from 11 to 16 ns on (long record at tt and ss_cold, design notes). A receive edge carries a burst of up to 4.94 dB above the steady output (ss_hot). No two directions are biased at once (overlap 0 ns at every corner).
+A DIR edge switches the bias lines break before make. The outgoing clamp closes at least 0.71 ns before the incoming pass switch opens (bias_block, schematic bias cell, ff_cold). The gain settles to within 1 dB of its final value in 8.4 to 9.7 ns, which is mostly the stage devices' thermal time constant. It overshoots by up to 0.05 dB 12 to 16 ns after the edge and is within 0.05 dB of its value 200 ns later from 11 to 16 ns on (long record at tt and ss_cold, design notes). A receive edge carries a burst of up to 4.33 dB above the steady output (ss_hot). No two directions are biased at once (overlap 0 ns at every corner).
 
 ![direction change](giadu_direction.png)
 
@@ -68,40 +68,41 @@ Least and greatest over the four corners, with the tt figure as typical. Every l
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| Receive S21 | 24 GHz | 18.92 | 22.45 | 25.85 | dB | extracted | sp_rx |
-| Receive gain, whole-macro transient | -40 dBm at 24 GHz | 18.68 | 22.23 | 25.61 | dB | extracted | function |
-| Receive NF | 24 GHz, source at 290 K | 2.51 | 3.19 | 4.15 | dB | extracted | noise_rx |
-| Receive input P1dB | 24 GHz | -23.05 | -20.82 | -19.19 | dBm | extracted | p1db_rx |
-| Receive output P1dB | 24 GHz | -1.32 | 0.58 | 1.75 | dBm | extracted | p1db_rx |
-| Receive S11 | 24 GHz | -10.02 | -9.20 | -8.92 | dB | extracted | sp_rx |
-| Receive S22 | 24 GHz | -10.79 | -9.28 | -8.52 | dB | extracted | sp_rx |
-| Receive off-direction gain (S12) | 24 GHz | -37.12 | -36.14 | -35.50 | dB | extracted | sp_rx |
-| Receive gain peak | | 22.25 | 22.75 | 23.5 | GHz | extracted | sp_rx |
-| Transmit S21 (TRX to ANT) | 24 GHz | 12.61 | 16.79 | 20.96 | dB | extracted | sp_tx |
-| Transmit gain, whole-macro transient | -40 dBm at 24.25 GHz | 12.22 | 16.49 | 20.76 | dB | extracted | function |
-| Transmit output P1dB | 24 GHz | 2.51 | 4.78 | 6.58 | dBm | extracted | p1db_tx |
-| Transmit NF (TRX to ANT) | 24 GHz, source at 290 K | 6.47 | 7.91 | 9.87 | dB | extracted | model (transistor run) |
-| Transmit input return loss (TRX) | 24 GHz | 9.02 | 9.50 | 9.50 | dB | extracted | sp_tx |
-| Transmit output reflection (ANT) | 24 GHz | -6.63 | -6.07 | -5.81 | dB | extracted | sp_tx |
-| Transmit off-direction gain | 24 GHz | -36.25 | -34.89 | -34.02 | dB | extracted | sp_tx |
-| Transmit gain peak | | 23.0 | 23.75 | 24.25 | GHz | extracted | sp_tx |
-| Least K, 1 to 60 GHz | receive, transmit | 1.43, 1.50 | 1.87, 2.48 | | | extracted | sp_rx, sp_tx |
-| Largest \|S12 S21\|, 1 to 60 GHz | receive, transmit | | -13.28, -18.10 | -11.22, -15.10 | dB | extracted | sp_rx, sp_tx |
-| Strongest other line, 1 to 60 GHz | both tones on | | -45.13 | -41.21 | dBc | extracted | function |
-| Direction change to within 1 dB | either edge | 8.41 | 8.69 | 9.71 | ns | extracted | function |
-| Receive supply current | code 13, untrimmed | 12.32 | 12.65 | 12.94 | mA | extracted | model (transistor run) |
-| Transmit supply current | codes 0, 13, 31, untrimmed | 24.98, 17.75, 12.42 | 28.00, 18.51, 12.80 | 29.82, 19.30, 13.15 | mA | extracted | model (transistor run) |
-| Receive supply current after trim | 8 samples a corner | -1.29 | | +1.25 | % of 12.8 mA | extracted | trim |
-| Receive power | VDD and IREF | | 15.42 | | mW | extracted | power (tt) |
+| Receive S21 | 24 GHz | 17.96 | 21.54 | 25.02 | dB | extracted | sp_rx |
+| Receive gain, whole-macro transient | -40 dBm at 24 GHz | 17.69 | 21.29 | 24.74 | dB | extracted | function |
+| Receive NF | 24 GHz, source at 290 K | 2.46 | 3.20 | 4.24 | dB | extracted | noise_rx |
+| Receive input P1dB | 24 GHz | -22.08 | -19.70 | -18.16 | dBm | extracted | p1db_rx |
+| Receive output P1dB | 24 GHz | -1.25 | 0.79 | 1.89 | dBm | extracted | p1db_rx |
+| Receive S11 | 24 GHz | -11.93 | -10.34 | -9.30 | dB | extracted | sp_rx |
+| Receive S22 | 24 GHz | -10.10 | -9.34 | -8.93 | dB | extracted | sp_rx |
+| Receive off-direction gain (S12) | 24 GHz | -37.05 | -36.25 | -35.76 | dB | extracted | sp_rx |
+| Receive gain peak | | 21.75 | 22.5 | 23.0 | GHz | extracted | sp_rx |
+| Transmit S21 (TRX to ANT) | 24 GHz | 12.61 | 17.09 | 21.59 | dB | extracted | sp_tx |
+| Transmit gain, whole-macro transient | -40 dBm at 24.25 GHz | 11.94 | 16.49 | 21.02 | dB | extracted | function |
+| Transmit output P1dB | 24 GHz | 3.34 | 5.68 | 6.97 | dBm | extracted | p1db_tx |
+| Transmit output spread, 1 ns windows from 10 to 20 ns | -15 to -13 dBm in, each held 20 ns, ff_cold | | | 0.0033 | dB | extracted | hold_tx |
+| Transmit NF (TRX to ANT) | 24 GHz, source at 290 K | 6.13 | 7.52 | 9.50 | dB | extracted | model (transistor run) |
+| Transmit input return loss (TRX) | 24 GHz | 11.08 | 11.36 | 12.00 | dB | extracted | sp_tx |
+| Transmit output reflection (ANT) | 24 GHz | -6.76 | -5.53 | -4.39 | dB | extracted | sp_tx |
+| Transmit off-direction gain | 24 GHz | -36.11 | -35.08 | -34.51 | dB | extracted | sp_tx |
+| Transmit gain peak | | 22.25 | 23.0 | 23.5 | GHz | extracted | sp_tx |
+| Least K, 1 to 60 GHz | receive, transmit | 1.61, 1.57 | 2.10, 2.53 | | | extracted | sp_rx, sp_tx |
+| Largest \|S12 S21\|, 1 to 60 GHz | receive, transmit | | -13.80, -17.25 | -11.73, -14.38 | dB | extracted | sp_rx, sp_tx |
+| Strongest other line, 1 to 60 GHz | both tones on | | -46.18 | -42.16 | dBc | extracted | function |
+| Direction change to within 1 dB | either edge | 8.37 | 8.61 | 9.70 | ns | extracted | function |
+| Receive supply current | code 13, untrimmed | 12.31 | 12.62 | 12.89 | mA | extracted | model (transistor run) |
+| Transmit supply current | codes 0, 13, 31, untrimmed | 24.98, 17.75, 12.42 | 28.00, 18.51, 12.80 | 29.81, 19.29, 13.15 | mA | extracted | model (transistor run) |
+| Receive supply current after trim | 8 samples a corner | -1.49 | | +1.24 | % of 12.8 mA | extracted | trim |
+| Receive power | VDD and IREF | | 15.38 | | mW | extracted | power (tt) |
 | Transmit power | VDD and IREF | | 22.45 | | mW | extracted | power (tt) |
 | IREF pin voltage | codes 0, 13, 31 | 0.52 | 0.57 | 0.63 | V | schematic bias cell | bias_block |
-| Start-up | IREF on | 9.89 | 9.89 | 17.34 | ns | schematic bias cell | bias_block |
+| Start-up | IREF on | 9.41 | 9.41 | 17.14 | ns | schematic bias cell | bias_block |
 
 The transmit output reflection is not a limit of the specification. The transmit output is set by TX2's load line into 50 ohm, not by a conjugate match.
 
 ![S-parameters](giadu_sparameters.png)
 
-The S-parameters of both modes at the four corners, 1 to 60 GHz, are in the Touchstone files below, with port 1 at ANT in both. `make plots` copies them from the sp_rx and sp_tx runs of the sign-off run, which write them through giadu.sparam.
+The S-parameters of both modes at the four corners, 1 to 60 GHz, are in the Touchstone files below, with port 1 at ANT in both. giadu.plots copied them from the sp_rx and sp_tx runs of the CI run, which write them through giadu.sparam. The S-parameter, noise, compression and direction plots were drawn by giadu.plots from the same run and the records below; `make plots` as a whole was not run, because it also redraws the trim plot, whose 100-sample run was not repeated for 974f449.
 
 | Corner | Receive | Transmit |
 |---|---|---|
@@ -122,21 +123,21 @@ These are the peaks seen in the benches, for the integrator to hold against the 
 
 | Quantity | Conditions | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| TX2 peak VCE, V | transmit, up to -5 dBm in | 2.16 | 2.01 | 1.91 | 2.43 | p1db_tx |
-| TX2 least DC base current, uA | transmit, each of the five levels, mean over 2 to 3 ns of 3 ns runs, which have not settled (settled at ff_cold near -15 dBm in: 1.4 uA) | 18.36 | 21.22 | 44.03 | 3.32 | p1db_tx |
-| Off RX1 greatest VBE, V | transmit, up to -5 dBm in | 0.82 | 0.80 | 0.69 | 0.91 | p1db_tx |
-| Off RX1 least VBE, V | transmit, up to -5 dBm in | -0.85 | -0.77 | -0.68 | -1.07 | p1db_tx |
-| RX2 peak VCE, V | receive, up to -17 dBm in | 2.06 | 1.85 | 1.77 | 2.36 | p1db_rx |
-| RX1 VBE range, V | receive, up to -17 dBm in | 0.83 to 0.90 | 0.89 to 0.95 | 0.81 to 0.87 | 0.85 to 0.92 | p1db_rx |
-| Off TX2 VBE range, mV | receive, up to -17 dBm in | -65 to +65 | -57 to +58 | -53 to +54 | -75 to +73 | p1db_rx |
-| Off TX1 VBE range, mV | receive, up to -17 dBm in | -336 to +332 | -292 to +278 | -266 to +247 | -391 to +426 | p1db_rx |
-| Off TX2 VBE range, mV | receive, -40 dBm tones | -4 to +5 | -4 to +7 | -4 to +6 | -5 to +5 | function |
+| TX2 peak VCE, V | transmit, up to -5 dBm in | 2.13 | 2.01 | 1.92 | 2.36 | p1db_tx |
+| TX2 least DC base current, uA | transmit, each of the five levels, mean over 2 to 3 ns of 3 ns runs, which have not settled (settled at ff_cold near -15 dBm in: 1.2 uA) | 18.37 | 21.22 | 44.02 | 3.26 | p1db_tx |
+| Off RX1 greatest VBE, V | transmit, up to -5 dBm in | 0.74 | 0.71 | 0.64 | 0.85 | p1db_tx |
+| Off RX1 least VBE, V | transmit, up to -5 dBm in | -0.78 | -0.70 | -0.63 | -0.90 | p1db_tx |
+| RX2 peak VCE, V | receive, up to -17 dBm in | 2.05 | 1.83 | 1.74 | 2.36 | p1db_rx |
+| RX1 VBE range, V | receive, up to -17 dBm in | 0.85 to 0.89 | 0.90 to 0.94 | 0.81 to 0.86 | 0.87 to 0.91 | p1db_rx |
+| Off TX2 VBE range, mV | receive, up to -17 dBm in | -60 to +59 | -52 to +52 | -49 to +49 | -71 to +69 | p1db_rx |
+| Off TX1 VBE range, mV | receive, up to -17 dBm in | -332 to +330 | -284 to +270 | -250 to +234 | -390 to +425 | p1db_rx |
+| Off TX2 VBE range, mV | receive, -40 dBm tones | -4 to +5 | -4 to +6 | -3 to +6 | -5 to +5 | function |
 
-TX2's collector swings past BVCEO at full drive, and TX2 is driven into avalanche at ff_cold near -15 dBm in. Once its bias settles its DC base current falls to 1.4 uA there, most of it taken by avalanche current, and from -14.8 to -14 dBm in the collector envelope relaxes with a period of 3 to 6 ns and a line 0.5 GHz from the tone at -28 to -42 dBc (16 ns runs, design notes). Whether that swing is safe over the product's life is for the kit's reliability rules. The transmit P1dB at ff_cold relies on the kit's transistor model beyond its fitted range. At ff_cold the off RX1 is forward biased at 0.91 V on the peaks of the transmit swing. In receive, RX2's collector reaches 2.36 V at ff_cold at the top level of p1db_rx, 5 dB past the input P1dB, which is past BVCEO as TX2's is in transmit. The off TX2's base swings by at most 75 mV there, because its tap divides the swing at M, while the off TX1, whose base follows B, swings by up to 0.43 V, under its VBE at the bias of an on stage. The receive compression bench reads the last 1 ns of 3 ns transients at -40, -25, -22, -19.5 and -17 dBm, at a 1 ps step, which reads the input P1dB about 0.17 dB higher than 0.5 ps at tt (design notes).
+TX2's collector swings past BVCEO at full drive, and TX2 is driven into avalanche at ff_cold near -15 dBm in. Once its bias settles its DC base current falls to 1.2 uA there, most of it taken by avalanche current (20 ns runs, design notes). Held 20 ns, the transmit output settles at every level run: within 0.0033 dB over 1 ns windows from 10 to 20 ns at six levels from -15 to -13 dBm at ff_cold (hold_tx, CI), and within 0.012 dB from -16 to -5 dBm in 1 dB steps at the four corners and the four crossings (`make hold-sweep` at 974f449). Whether that swing is safe over the product's life is for the kit's reliability rules. The transmit P1dB at ff_cold relies on the kit's transistor model beyond its fitted range. At ff_cold the off RX1 reaches 0.85 V on the peaks of the transmit swing. Its coupling cap is sized to keep it there: at 251 fF it reached 0.91 to 0.94 V, conducted into M and set the transmit output cycling (design notes). In receive, RX2's collector reaches 2.36 V at ff_cold at the top level of p1db_rx, 5 dB past the input P1dB, which is past BVCEO as TX2's is in transmit. The off TX2's base swings by at most 71 mV there, because its tap divides the swing at M, while the off TX1, whose base follows B, swings by up to 0.43 V, under its VBE at the bias of an on stage. The receive compression bench reads the last 1 ns of 3 ns transients at -40, -25, -22, -19.5 and -17 dBm, at a 1 ps step, which reads the input P1dB about 0.17 dB higher than 0.5 ps at tt (design notes).
 
 ## Production trim
 
-`make trim` ran the trim search on the extracted core at each corner with 100 fixed mismatch seeds (signoff's samples 1 to 100), starting 2026-12-24 19:06 UTC at commit 5300d0f, whose circuit and layout are those of the sign-off run, with 4 jobs on this 8-core machine beside other simulations. It took 52 min 15 s of wall time and 156 min 38 s of CPU, about 23 s of CPU a search. All 400 searches ended inside the window. No sample failed, and none ended at code 0 or 31.
+`make trim` ran the trim search on the extracted core at each corner with 100 fixed mismatch seeds (signoff's samples 1 to 100), starting 2026-12-24 19:06 UTC at commit 5300d0f, before the input network change of commit 974f449, which moved caps and coils of the RF path only, so the DC bias differs only by the coils' series resistance (the 8-sample trim rows of the CI run of 974f449 give -1.49% to +1.24% after trim; the 100-sample run was not repeated), with 4 jobs on this 8-core machine beside other simulations. It took 52 min 15 s of wall time and 156 min 38 s of CPU, about 23 s of CPU a search. All 400 searches ended inside the window. No sample failed, and none ended at code 0 or 31.
 
 | Corner | Samples | Failed | Error before trim, % | Mean | Sigma | Error after trim, % | Mean | Sigma | Codes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -170,39 +171,39 @@ To use it:
 
 All small-signal parameters of a mode are fitted together to the four S-parameters from 21 to 27 GHz, with points every GHz from 15 to 35 GHz at a lower weight, and the forward gain is then matched exactly at 24 GHz. The noise is fitted to the NF over 22 to 26 GHz in each direction. Receive compression, transmit noise and transmit supply current against code are each fitted from a transistor run of their own: receive 3 ns transients at -40, -25, -20 and -15 dBm (2 ps step), a transmit .noise run from TRX to ANT, and operating points with DIR high at codes 0, 13 and 31.
 
-Largest difference in dB between the model and the transistors from 22 to 26 GHz, with its frequency in GHz, from the model bench in the sign-off run:
+Largest difference in dB between the model and the transistors from 22 to 26 GHz, with its frequency in GHz, from the model bench in the CI run of commit 974f449:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Receive S21 (the specification's 1 dB row) | 0.16 (22.25) | 0.08 (22.25) | 0.13 (22.25) | 0.18 (23.25) |
-| Transmit S21 | 0.08 (22) | 0.17 (22.25) | 0.21 (22.25) | 0.20 (22.25) |
-| Receive S11 (ANT) | 0.43 (24.5) | 0.26 (22.25) | 0.57 (22) | 0.58 (25.5) |
-| Receive S22 (TRX) | 0.61 (22.25) | 0.23 (22.25) | 0.26 (24.75) | 0.44 (26) |
-| Transmit S11 (ANT) | 0.09 (25.75) | 0.77 (22.75) | 0.51 (22.75) | 0.27 (24.5) |
-| Transmit S22 (TRX) | 0.50 (23) | 0.39 (23.5) | 0.30 (23) | 0.32 (25) |
-| Receive NF | 0.02 (26) | 0.03 (26) | 0.04 (26) | 0.01 (26) |
-| Transmit NF | 0.16 (26) | 0.34 (26) | 0.33 (26) | 0.09 (26) |
+| Receive S21 (the specification's 1 dB row) | 0.25 (22.5) | 0.06 (23) | 0.11 (25.25) | 0.11 (22.5) |
+| Transmit S21 | 0.12 (22.5) | 0.11 (25.5) | 0.12 (25.5) | 0.15 (22) |
+| Receive S11 (ANT) | 0.42 (25.25) | 0.17 (25.75) | 0.38 (23.75) | 0.46 (22.5) |
+| Receive S22 (TRX) | 0.41 (26) | 0.11 (26) | 0.31 (24.5) | 0.64 (23.25) |
+| Transmit S11 (ANT) | 0.88 (22.5) | 0.47 (22) | 0.53 (22) | 0.88 (22) |
+| Transmit S22 (TRX) | 0.20 (22) | 0.31 (23) | 0.37 (23) | 0.64 (23.5) |
+| Receive NF | 0.03 (26) | 0.08 (26) | 0.12 (26) | 0.01 (26) |
+| Transmit NF | 0.30 (26) | 0.61 (22) | 0.72 (22) | 0.11 (26) |
 
 The fitted figures against the transistors' own, same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Receive input P1dB, transistors, dBm | -20.63 | -19.26 | -19.00 | -22.80 |
-| Model error, dB | 0.04 | 0.39 | 0.67 | 0.25 |
-| Transmit output P1dB, transistors, dBm | 4.78 | 4.31 | 2.51 | 6.59 |
-| Model error, dB | 0.04 | 0.08 | 0.04 | 0.07 |
-| Transmit NF at 24 GHz, transistors, dB | 7.91 | 8.19 | 9.87 | 6.47 |
-| Model error, dB | 0.05 | 0.14 | 0.14 | 0.01 |
-| Transmit current at codes 0, 13, 31, model error, % | 0.04, 0.15, 0.13 | 0.03, 0.10, 0.09 | 0.11, 0.36, 0.30 | 0.03, 0.12, 0.11 |
+| Receive input P1dB, transistors, dBm | -19.38 | -18.43 | -17.99 | -22.18 |
+| Model error, dB | 0.25 | 0.41 | 0.54 | 0.30 |
+| Transmit output P1dB, transistors, dBm | 5.68 | 4.75 | 3.34 | 6.97 |
+| Model error, dB | 0.03 | 0.04 | 0.03 | 0.07 |
+| Transmit NF at 24 GHz, transistors, dB | 7.52 | 7.93 | 9.50 | 6.13 |
+| Model error, dB | 0.13 | 0.22 | 0.26 | 0.02 |
+| Transmit current at codes 0, 13, 31, model error, % | 0.04, 0.15, 0.14 | 0.03, 0.11, 0.10 | 0.11, 0.36, 0.29 | 0.03, 0.13, 0.12 |
 | Receive current at code 13, model error, % | 0.00 | 0.00 | 0.00 | 0.00 |
-| Direction lag, transistors, ns | 9.29 | 10.61 | 8.44 | 10.18 |
+| Direction lag, transistors, ns | 9.29 | 10.61 | 8.44 | 10.15 |
 | Model error, ns | 0.02 | 0.06 | 0.00 | 0.04 |
 
 The model bench's receive transients run at a 2 ps step, which reads the input P1dB about 0.4 dB higher than p1db_rx's 1 ps, so its transistor figure is not the p1db_rx row's. From 15 to 35 GHz the model's S21 stayed within 3.2 dB of the transistors' in the model bench runs at commit a742d43, on the core before the input mirror's cascodes. The NF is fitted only from 22 to 26 GHz, and outside that band the model's noise falls back towards its white part while the transistors' NF rises.
 
-The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (18.92 dB at ss_hot), output P1dB at least 0 dBm (2.55 dBm at ss_hot) and NF at most 4.5 dB (4.16 dB at ss_hot). A slipped decimal in LE (800 pH) is the planted circuit fault that the receive gain row catches.
+The model's own rows bound its absolute figures at every corner: receive gain at least 12 dB (17.96 dB at ss_hot), output P1dB at least 0 dBm (3.37 dBm at ss_hot) and NF at most 4.5 dB (4.29 dB at ss_hot). A slipped decimal in LE (910 pH) is the planted circuit fault that the receive gain row catches.
 
-Records too long for CI come from the model at tt (`make records`, into build/records, run on commit 7b67884): the compression curve over 30 levels from -40 to +5 dBm, S-parameters and NF from 18 to 30 GHz, and six DIR edges with tones on.
+Records too long for CI come from the model at tt (giadu.records on the model bench run at tt of the CI run of 974f449, into build/records): the compression curve over 30 levels from -40 to +5 dBm, S-parameters and NF from 18 to 30 GHz, and six DIR edges with tones on.
 
 ## Not simulated
 

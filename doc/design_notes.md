@@ -556,7 +556,7 @@ The cause is the MIM corner. At ss, 85 C and 1.14 V the NF was 4.732 dB with bcs
 
 Single-change runs at ss_hot, the crossing and tt (noise_rx and sp_rx decks of the extracted core with an edited cap size or coil, a scratch harness in build/, not committed) showed the trade. A larger RX1 cap lowered the NF at both corners but raised receive S11 at the crossing (at 11 um a side, 4.386 dB and -5.99 dB). A larger LA did the same, and a smaller CA restored S11 at a cost in NF. A Nelder-Mead search over CA, RX1's cap, LA and LE, scoring the least margin of noise_rx, sp_rx and sp_tx over the four corners and the four crossings, kept raising RX1's cap and LE together. At 14.9 um and 88 pH it reached 4.34 dB at the crossing with S11 at -8.0 dB, and at 17 um and 104 pH about the same NF with less receive gain. With RX1's cap held at 13 um the search gave 4.36 dB and S11 of -7.6 dB, so we took 13 um. At 14.9 um the shifted RX1 row put its emitter vias against its bias feed's (V1.b), and at 13 um the core draws without a DRC error.
 
-RX1's coupling cap is now 13 x 13 um (251 fF), CA 8.8 x 8.8 um (117 fF), LA 239 pH and LE 80 pH, and the core was redrawn. Both columns are `signoff sim review/crossings.toml BENCH --corner ...` of noise_rx, sp_rx and sp_tx on the extracted core, the before column on the tree of commit c538524 (the circuit of 58db6c5) and the after column on the tree of commit 5300d0f, with `make crossings` on the same tree:
+At commit 5300d0f RX1's coupling cap became 13 x 13 um (251 fF), CA 8.8 x 8.8 um (117 fF), LA 239 pH and LE 80 pH, and the core was redrawn. That cap left the transmit output cycling at ff_cold, and the input network changed again (The transmit output cycled at ff_cold, below). Both columns are `signoff sim review/crossings.toml BENCH --corner ...` of noise_rx, sp_rx and sp_tx on the extracted core, the before column on the tree of commit c538524 (the circuit of 58db6c5) and the after column on the tree of commit 5300d0f, with `make crossings` on the same tree:
 
 | Figure | Corner | Before (58db6c5) | After (5300d0f) |
 |---|---|---|---|
@@ -595,6 +595,48 @@ p1db_tx reads TX2's base current as the mean over 2 to 3 ns of each 3 ns level, 
 | -12 dBm | +17.10 uA | +15.81 uA | +21.65 uA | +20.24 uA |
 | -10 dBm | +24.97 uA | +23.32 uA | +27.29 uA | +25.73 uA |
 
-"Settled" is the mean from 10 to 16 ns. With the earlier input network the settled current was negative at -15 and -14.5 dBm and zero at -14 dBm, so TX2 was in avalanche there. With the present one it stays positive but falls to 1.3 uA near -15 dBm in, so avalanche at the collector takes most of the base current and TX2 is in avalanche there too.
+"Settled" is the mean from 10 to 16 ns. With the earlier input network the settled current was negative at -15 and -14.5 dBm and zero at -14 dBm, so TX2 was in avalanche there. With the network of 5300d0f it stayed positive but fell to 1.3 uA near -15 dBm in, so avalanche at the collector took most of the base current and TX2 was in avalanche there too.
 
-Between -14.8 and -14 dBm in (-14.8, -14.75, -14.5, -14.25 and -14 dBm were run) the present circuit does not settle. TX2's collector peak creeps up from 2.2 V over several nanoseconds, jumps to 2.5 V and falls back, again and again with a period of about 3 to 6 ns, and the collector swing carries a line 0.5 GHz from the tone at -28 to -42 dBc. At -13, -12 and -10 dBm it settles within a few nanoseconds. The earlier circuit settled at every level run (-15, -14.5, -14, -13, -12 and -10 dBm, the first three also for 40 ns). At tt, -12 dBm, the present circuit settles with the collector peak at 1.92 V. No bench of CI holds a level longer than 3 ns, so no row sees this, and it is listed in signoff/pending as tx2_avalanche. The collector is past BVCEO there, where the kit's model is beyond its fitted range.
+Between -14.8 and -14 dBm in (-14.8, -14.75, -14.5, -14.25 and -14 dBm were run) the circuit of 5300d0f did not settle. TX2's collector peak crept up from 2.2 V over several nanoseconds, jumped to 2.5 V and fell back, again and again with a period of about 3 to 6 ns, and the collector swing carried a line 0.5 GHz from the tone at -28 to -42 dBc. At -13, -12 and -10 dBm it settled within a few nanoseconds. The earlier circuit settled at every level run (-15, -14.5, -14, -13, -12 and -10 dBm, the first three also for 40 ns). At tt, -12 dBm, it settled with the collector peak at 1.92 V. No bench of CI held a level longer than 3 ns, so no row saw this. The next entry finds its cause and mends it. The collector is past BVCEO there, where the kit's model is beyond its fitted range.
+
+## The transmit output cycled at ff_cold
+
+Held 20 ns, the transmit output of commit e94ddb3 at ff_cold and code 13 did not settle from -14.75 to -14 dBm in. The hold bench read a spread of the 24 GHz output over 1 ns windows from 10 to 20 ns of 1.87, 1.84, 1.58 and 1.31 dB at -14.75, -14.5, -14.25 and -14 dBm, and 0.002 and 0.003 dB at -15 and -13 dBm (`signoff sim signoff/giadu.toml hold_tx --corner ff_cold` at commit 91992d0, where the bench and its row tx_hold_settle came in).
+
+The cause is RX1's coupling cap. In transmit RX1 is off, and its base follows node A through that cap. With 251 fF against the off device's junctions, 0.89 of A's 24 GHz swing reached RX1's base-emitter junction at ff_cold (the AC ratio of the two in a transmit AC run). A scratch 20 ns hold at -14.5 dBm (the extracted ff_cold deck of p1db_tx with one level, scratch harness in build/, not committed) showed the cycle. TX2's collector peak crept from 2.18 to 2.30 V over about 3 ns while TX2's base rose from 0.882 to 0.907 V through its 2.4 kohm RB. Then, within about 1 ns, the peak jumped to 2.52 V, the off RX1's VBE peak rose from 0.87 to 0.94 V, and M's swing grew from 0.80 to 1.33 V peak to peak. At A's peaks, M is at its trough, so RX1's collector current pulls M further down. Once the off RX1 conducts, that is positive feedback around TX2. The larger swing drew more rectified base current through RB, TX2's base fell back to 0.882 V in about 1 ns, the output fell back, and the cycle repeated every 4.7 ns.
+
+Attempts, each on the extracted core of e94ddb3 with edited sizes in the same harness. Holds are 20 ns at ff_cold. NF and S11 are noise_rx and sp_rx decks at ss_hot_passive_bcs, the crossing where the receive NF has the least margin. The ratio is the 24 GHz transmit AC share of A at RX1's base-emitter junction at ff_cold.
+
+| Change from e94ddb3 | Ratio | Holds at ff_cold | NF | S11 |
+|---|---|---|---|---|
+| none | 0.890 | cycle, 1.84 dB at -14.5 dBm | 4.365 dB | -7.49 dB |
+| RX1's cap alone at 11 um | 0.845 | settle at -14.5 to -5 dBm (8 levels) | 4.561 dB | -8.10 dB |
+| a 100 fF tap at RX1's base | | settle at -14.5 and -14 dBm, 2 dB less output | | |
+| RX1's RB doubled | | cycle, 1.65 dB at -14.5 dBm | | |
+| RX1's cap at 12 um, CA, LA and LE searched | 0.868 | cycle at -14.75 to -14 dBm, 1.0 to 1.65 dB | 4.429 dB | -7.62 dB |
+| RX1's cap at 11 um, CA, LA and LE searched | 0.842 | settle at -14.75 to -14 dBm | 4.457 dB | -7.17 dB |
+| RX1's cap at 10 um, CA, LA, LE and LM searched (commit 2aeff35) | 0.821 | settle at -15 to -13 dBm | 4.273 dB | -8.24 dB |
+| RX1's cap at 10 um, the same with the band held (commit 974f449) | 0.820 | settle at -14.5 to -13 dBm | 4.399 dB | -7.74 dB |
+
+The searches were Nelder-Mead runs scoring the least margin of the NF at the crossing, ss_hot and tt, S11 at the same three, and the transmit input return loss at tt. With LM in the search, rx_loop_gain at -10.8 dB or below, receive gain at ff_cold at 26.3 dB or below and K at 1.25 or above at ff_cold were added as terms. The cycle starts between ratios of 0.845 and 0.868. At 11 um the cap alone misses the NF row, and with CA, LA and LE searched it meets it by 0.04 dB with the ratio close to the cycle. LM, the interstage coil, was the lever that bought the noise back. At 162 pH it gave 4.27 dB, but it pulled the receive gain peak down to 21.0 to 22.5 GHz over the four corners (sp_rx in the sign-off run of 2aeff35, stopped before the end), against 22.25 to 23.5 GHz before. The last search held the receive peak at 21.75 GHz or above and the top of its 3 dB band at 25 GHz or above at the four corners it scored. One that held the peak at 22 GHz reached at most 4.458 dB at the crossing.
+
+RX1's coupling cap is now 10 x 10 um (150 fF), CA 9 x 9 um (122 fF), LA 260 pH, LM 149 pH and LE 91 pH, and the core was redrawn with CA 0.9 um further left, clear of bar A on TopMetal1. The figures of that circuit are in the table below.
+
+| Figure | Corner | e94ddb3 | 974f449 |
+|---|---|---|---|
+| Transmit output spread, -15 to -13 dBm held 20 ns | ff_cold | 1.87 dB | 0.0033 dB |
+| Transmit output spread, -16 to -5 dBm held 20 ns | four corners, four crossings | | 0.0052 to 0.0120 dB |
+| Receive NF | ss_hot_passive_bcs | 4.365 dB | 4.390 dB |
+| Receive NF | ss_hot | 4.147 dB | 4.240 dB |
+| Receive NF | tt | 3.195 dB | 3.204 dB |
+| Receive S11 | ss_hot_passive_bcs | -7.49 dB | -7.78 dB |
+| Transmit output P1dB | ss_hot_passive_bcs | 0.57 dBm | 2.70 dBm |
+| Transmit output P1dB | ss_hot | 2.51 dBm | 3.34 dBm |
+| Receive S21 | ss_hot | 18.92 dB | 17.96 dB |
+| Receive gain peak | four corners | 22.25 to 23.5 GHz | 21.75 to 23.0 GHz |
+| rx_loop_gain | ff_cold | -11.22 dB | -11.73 dB |
+| Least K, receive | ff_cold | 1.43 | 1.61 |
+| Off RX1's greatest VBE in transmit | ff_cold | 0.91 V | 0.85 V |
+| TX2's settled base current, -15 dBm | ff_cold | 1.38 uA | 1.22 uA |
+
+The hold sweep's largest spreads were 0.0052 dB at tt, 0.0098 at ss_cold, 0.0120 at ss_hot, 0.0118 at ff_cold, 0.0102 at ff_hot_low, 0.0076 at ss_passive_bcs, 0.0090 at ss_hot_passive_bcs and 0.0088 dB at ff_passive_wcs. Every one is under a quarter of the row's 0.05 dB. Their cause was not looked into. The 974f449 column is the CI run of that commit (`.ci/run` in a clean clone) for the four corners, `make crossings` and `make hold-sweep` on the same commit for the crossings, and for TX2's base current 20 ns scratch holds of the extracted ff_cold deck as in the previous entry (mean of the drop across its 2406 ohm RB from 10 to 20 ns): 1.60, 1.22, 2.09 and 5.57 uA at -15.5, -15, -14.5 and -14 dBm, so TX2 is still in avalanche near -15 dBm in (signoff/pending, tx2_avalanche). The e94ddb3 column is the sign-off run of 7b67884, the same circuit, and the previous entries. The receive peak is about 0.5 GHz lower and the receive S21 at ss_hot 1 dB lower, the price of the smaller cap: holding the peak at 22 GHz or above cost the NF margin at the crossing (4.458 dB). In the tile, the element's NF at ss_hot rose from 4.50 to 4.67 dB against its 5.0 dB row, and the two listed misses moved: phase_ip1db to +5.35, +7.80, +6.37 and -0.02 dBm and element_phase_error to 1.19, 4.57, 4.64 and 5.80 degrees at tt, ss_cold, ss_hot and ff_cold (CI run of 974f449). Each corner of both improved except element_phase_error at tt, which rose by 0.12 degrees and still meets its row.
