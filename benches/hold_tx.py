@@ -10,8 +10,6 @@ from function import macro_lines, run_inputs, run_records  # noqa: E402
 from giadu import hold  # noqa: E402
 from giadu.spice import SimulationError  # noqa: E402
 
-TOP = ROOT / "cells" / "giadu.sp"
-
 # LEVELS
 # Available input power at TRX in dBm, each held 20 ns from the operating point.
 # At ff_cold, the corner of most gain, p1db_tx puts the input P1dB at -13.6 dBm
@@ -23,10 +21,10 @@ TONE_HZ = hold.TONE_HZ
 TRANSIENT = "tran 1p {stop:.6g} 0 1p"      # as p1db_tx, 42 points in a period
 
 
-def write_deck(folder, index, level_dbm, header, netlist, vdd, top=TOP):
+def write_deck(folder, index, level_dbm, header, netlist, vdd):
     emf = (8 * 50 * 1e-3 * 10 ** (level_dbm / 10)) ** 0.5
     name = f"hold_{index}"
-    lines = [*macro_lines(f"* giadu transmit hold at {level_dbm:g} dBm available at TRX", header, netlist, vdd, top),
+    lines = [*macro_lines(f"* giadu transmit hold at {level_dbm:g} dBm available at TRX", header, netlist, vdd),
              "* TRANSMIT, SOURCE AT TRX, LOAD AT ANT",
              "Vdir dirsrc 0 {vdd}",
              f"Vsrc src 0 dc 0 sin(0 {emf:.6g} {TONE_HZ:g})",

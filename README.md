@@ -144,7 +144,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make check
 ```
 
-`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes). The run at commit d7b4880 (2026-12-24, clean clone, empty HOME), the first with the tile, took 34 minutes 36 seconds and 154.5 CPU minutes, with two cores busy with other simulations beside it and the three configurations still run one after another. That is over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The tile's benches cost about 6 CPU minutes a corner for standby, 4 for phase_p1db and 1.5 for element. The run at commit e3b3e04, with the three configurations side by side, passed in 33 minutes 21 seconds and 181 CPU minutes (10789 s user, 74 s system), with the same helper load beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. Side by side cost CPU without saving wall time here, so `make signoff` went back to running them one after another, as at d7b4880, and the budget gap is open. The run at commit cb9adb2 (2026-12-24, clean clone beside shared/, empty HOME, nothing else running), after the input network change, passed in 31 minutes 7 seconds and 155.5 CPU minutes (9267 s user, 64 s system): giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. That is still over the budget of 30 minutes and 150 CPU minutes. The run at commit 974f449 (2026-12-25, clean clone beside shared/, empty HOME), the first with the transmit hold bench, passed in 33 minutes 51 seconds and 171.7 CPU minutes (10238 s user, 62 s system), with `make crossings` and `make hold-sweep` running beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. The hold bench alone costs 31 CPU minutes at ff_cold (six levels of 268 to 344 s, run at once), so CI is further over the budget of 30 minutes and 150 CPU minutes, and the gap is open.
+`make` alone runs every bench once at the typical corner and prints its figures. `bash .ci/run` is what CI runs, and installs what it needs first. On this 8-core machine the whole of `.ci/run` took 17 minutes 51 seconds and 93 CPU minutes (commit 0a6f23e, 2026-12-23, in a clean clone with an empty HOME and nothing else running). A second run, at commit aeb8f1a, which changed only documents and plots, gave the same figures in 16 minutes 44 seconds and 89 CPU minutes. That is over the project's budget of 80 CPU minutes, and the gap is open. A 2-core machine would need about 47 minutes, inside CI's 120. From the run folders, the benches cost about 23 CPU minutes for function (two 44 ns records a corner, each about 170 s), 17 for p1db_tx, 16 for model and as much again for its planted fault, 13 for trim and 7 for p1db_rx. Before the function bench was cut (commit 336c889) its ss_cold corner did not finish within its 30-minute time-out on this machine under load (design notes). The run at commit d7b4880 (2026-12-24, clean clone, empty HOME), the first with the tile, took 34 minutes 36 seconds and 154.5 CPU minutes, with two cores busy with other simulations beside it and the three configurations still run one after another. That is over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The tile's benches cost about 6 CPU minutes a corner for standby, 4 for phase_p1db and 1.5 for element. The run at commit e3b3e04, with the three configurations side by side, passed in 33 minutes 21 seconds and 181 CPU minutes (10789 s user, 74 s system), with the same helper load beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. Side by side cost CPU without saving wall time here, so `make signoff` went back to running them one after another, as at d7b4880, and the budget gap is open. The run at commit cb9adb2 (2026-12-24, clean clone beside shared/, empty HOME, nothing else running), after the input network change, passed in 31 minutes 7 seconds and 155.5 CPU minutes (9267 s user, 64 s system): giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. That is still over the budget of 30 minutes and 150 CPU minutes. The run at commit 974f449 (2026-12-25, clean clone beside shared/, empty HOME), the first with the transmit hold bench, passed in 33 minutes 51 seconds and 171.7 CPU minutes (10238 s user, 62 s system), with `make crossings` and `make hold-sweep` running beside it: giadu.toml and giadu_core.toml SIGNOFF PASS, tile.toml SIGNOFF OPEN. The hold bench alone costs 31 CPU minutes at ff_cold (six levels of 268 to 344 s, run at once), so CI is further over the budget of 30 minutes and 150 CPU minutes, and the gap is open. The run at commit 820d9a8 (2026-12-25, clean clone beside shared/, empty HOME, nothing else running), the same benches with the documents of that run, passed in 28 minutes 10 seconds and 157.6 CPU minutes (9398 s user, 58 s system), with the same figures: inside 30 minutes of wall time, still over 150 CPU minutes.
 
 ## Ports
 

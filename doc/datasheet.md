@@ -39,7 +39,7 @@ With DIR low, the BRX line biases RX1 and RX2 and the clamps hold TX1's and TX2'
 
 ### Transmit
 
-With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.0 GHz at tt (22.25 to 23.5 GHz) with a 3 dB band of 21.2 to 25.6 GHz. The supply current at code 13 is 18.51 mA at tt (model bench transistor run). Held 20 ns at ff_cold, the corner of most gain, the output settles at every level from -16 to -5 dBm in (hold_tx in CI, and the hold sweep, below).
+With DIR high, the BTX line biases TX1 and TX2 and the receive stages' bases are clamped. The transmit gain peaks at 23.0 GHz at tt (22.25 to 23.5 GHz) with a 3 dB band of 21.2 to 25.6 GHz. The supply current at code 13 is 18.51 mA at tt (model bench transistor run). Held 20 ns at ff_cold, the corner of most gain, the output settles at every level run from -16 to -5 dBm in (hold_tx in CI, and the hold sweep, below).
 
 ### Direction change
 
